@@ -38,8 +38,16 @@ XCf_n outp gn cap_cmim w=10u l=10u
 * slow-range capacitors, switched on the amplifier-input side
 * A 1 um channel keeps the switch charge that kicks the floating input
 * common mode small and the on-resistance under 1 kohm at ss_cold.
-XCs_p outn cs_p cap_cmim w=46.2u l=46.2u
-XCs_n outp cs_n cap_cmim w=46.2u l=46.2u
+XCs_p outn cs_p cap_cmim w=56u l=56u
+XCs_n outp cs_n cap_cmim w=56u l=56u
 XSs_p cs_p fast_l gp vss sg13_lv_nmos w=20u l=1u ng=4 as=4p ad=4p ps=30u pd=30u
 XSs_n cs_n fast_l gn vss sg13_lv_nmos w=20u l=1u ng=4 as=4p ad=4p ps=30u pd=30u
+
+* estimated wire loads to the core's pins
+* The network sits in the free area beside the CMFB, 80 to 130 um from the
+* core's gp, gn, outp and outn pins, at about 0.1 fF/um.
+Xw1 gp vss cparasitic c=15f
+Xw2 gn vss cparasitic c=15f
+Xw3 outp vss cparasitic c=20f
+Xw4 outn vss cparasitic c=20f
 .ends coopif_feedback

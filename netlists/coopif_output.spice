@@ -12,11 +12,13 @@ XRb pg vb_out vss rhigh w=0.5u l=145u
 
 * Miller compensation with nulling resistors
 * The cross cap from the other output cancels part of the direct one for the
-* differential signal and adds to it for the common mode, so the fast CMFB
-* loop (feedback factor near 1) gets 18 pF and the differential loop 2 pF.
-XCc out cz cap_cmim w=77.5u l=77.5u
+* differential signal and adds to it for the common mode, so the CMFB loop
+* (feedback factor near 1) gets 13 units and the differential loop one.
+* Both are built from one 26 um unit (about 1 pF), so that their difference
+* is exactly one unit and a single MIM device stays under its area limit.
+XCc out cz cap_cmim w=26u l=26u m=7
 XRz cz o1 vss rppd w=1u l=17u
-XCx outx cx cap_cmim w=73u l=73u
+XCx outx cx cap_cmim w=26u l=26u m=6
 XRx cx o1 vss rppd w=1u l=17u
 
 * hold o1 low in power-down
