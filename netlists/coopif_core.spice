@@ -9,12 +9,4 @@ Xop vdd vss o1p outp outn vb_out pd_h coopif_output
 Xon vdd vss o1n outn outp vb_out pd_h coopif_output
 Xcm vdd vss senp senn outp outn o1p o1n vtail ib_rep ib_cmt ib_zero pd_l coopif_cmfb
 
-* estimated wire loads
-Xw1 o1p vss cparasitic c=15f
-Xw2 o1n vss cparasitic c=15f
-Xw3 gp vss cparasitic c=20f
-Xw4 gn vss cparasitic c=20f
-Xw5 outp vss cparasitic c=30f
-Xw6 outn vss cparasitic c=30f
-Xw7 vtail vss cparasitic c=20f
 .ends coopif_core
