@@ -1,12 +1,12 @@
 # coopif: characterisation, checks and design tables
 
-CONFIGS := signoff/coopif.toml signoff/coopif_core.toml
+CONFIGS := signoff/coopif.toml signoff/coopif_schematic.toml signoff/coopif_core.toml
 BENCHES := ac noise loop current hd3 function startup
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all characterise check test signoff headroom clean
+.PHONY: all characterise check test layout signoff headroom clean
 
 all: characterise
 
@@ -20,7 +20,13 @@ characterise: $(VENV)/bin/python
 	signoff sim signoff/coopif.toml $(BENCHES) --corner tt --samples 0 --out build/characterise
 	@cat build/characterise/spec/table.md
 
-check: test signoff
+check: layout test signoff
+
+# Core layout from the kit's PCells, one device at a time, placed and wired by gdstk
+layout: build/layout/coopif_core.gds
+
+build/layout/coopif_core.gds: $(wildcard layout/*.py) $(VENV)/bin/python
+	python layout/coopif_core.py
 
 test: $(VENV)/bin/python
 	python -m pytest -q tests
@@ -32,7 +38,7 @@ signoff: $(VENV)/bin/python
 
 # Operating point at the five corners, written into the design notes
 headroom: $(VENV)/bin/python
-	signoff sim signoff/coopif.toml op --corner $(CORNERS) --out build/headroom
+	signoff sim signoff/coopif_schematic.toml headroom --corner $(CORNERS) --out build/headroom
 	python tools/headroom.py build/headroom doc/design_notes.rst
 
 clean:

@@ -1,16 +1,17 @@
-* coopif operating point: common mode and stack headroom in both ranges
+* coopif operating point from nets: common mode, offset and tail headroom, both ranges
+* The amplifier starts from power-down and settles in each range before the
+* figures are taken, since a DC operating point of a circuit with latched
+* states can need ngspice's transient fallback at ss_cold.
 .include netlists/coopif_bias.spice
 .include netlists/coopif_core.spice
 .include netlists/coopif_feedback.spice
 .include netlists/coopif.spice
 
-.param fastsel=1
-
 Vdd vdd 0 {vdd}
 Iref vdd iref 5u
-Vfast fast_s 0 {vdd*fastsel}
+Vfast fast_s 0 pwl(0 {vdd} 30u {vdd} 30.001u 0)
 Rfast fast_s fast 1k
-Vpd pd_s 0 0
+Vpd pd_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rpd pd_s pd 1k
 
 Vemf emf_p emf_n dc 0
@@ -25,40 +26,27 @@ Rl_n outn 0 50k
 
 Xdut vdd 0 inp inn outp outn iref fast pd coopif
 
-* The operating point has latched states, so Newton starts near the real one.
-.nodeset v(outp)=0.35 v(outn)=0.35 v(inp)=0.35 v(inn)=0.35
-+ v(xdut.xcore.o1p)=0.35 v(xdut.xcore.o1n)=0.35 v(xdut.xcore.xin.tail)=0.85
-
 .control
-set ranges = ( fast slow )
-foreach range $ranges
-  op
-  let vocm = (v(outp) + v(outn))/2
-  let vtail = v(vdd) - v(xdut.xcore.xin.tail)
-  let m_tail = @n.xdut.xcore.xin.xmtail.nsg13_lv_pmos[vds] - @n.xdut.xcore.xin.xmtail.nsg13_lv_pmos[vdss]
-  let m_inp = @n.xdut.xcore.xin.xmp_p.nsg13_lv_pmos[vds] - @n.xdut.xcore.xin.xmp_p.nsg13_lv_pmos[vdss]
-  let m_inn = @n.xdut.xcore.xin.xmn_p.nsg13_lv_nmos[vds] - @n.xdut.xcore.xin.xmn_p.nsg13_lv_nmos[vdss]
-  let m_outn = @n.xdut.xcore.xop.xmn.nsg13_lv_nmos[vds] - @n.xdut.xcore.xop.xmn.nsg13_lv_nmos[vdss]
-  let m_outp = @n.xdut.xcore.xop.xmp.nsg13_lv_pmos[vds] - @n.xdut.xcore.xop.xmp.nsg13_lv_pmos[vdss]
-  let m_cmfb = @n.xdut.xbias.xmcm.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmcm.nsg13_lv_pmos[vdss]
-  let vgsn = v(xdut.gp)
-  let vsgp = v(xdut.xcore.xin.tail) - v(xdut.gp)
-  let i_hi = @n.xdut.xcore.xcm.xmkp.nsg13_lv_nmos[ids]*1e6
-  let i_lo = @n.xdut.xcore.xcm.xmlp.nsg13_lv_nmos[ids]*1e6
-  echo "vocm_{$range}_v = $&vocm"
-  echo "high_sink_{$range}_ua = $&i_hi"
-  echo "low_sink_{$range}_ua = $&i_lo"
-  echo "vrep_{$range}_v = $&v(xdut.xcore.xcm.vrep)"
-  echo "vsgp_{$range}_v = $&vsgp"
-  echo "tail_vds_{$range}_v = $&vtail"
-  echo "margin_tail_{$range}_v = $&m_tail"
-  echo "margin_input_pmos_{$range}_v = $&m_inp"
-  echo "margin_input_nmos_{$range}_v = $&m_inn"
-  echo "margin_output_nmos_{$range}_v = $&m_outn"
-  echo "margin_output_pmos_{$range}_v = $&m_outp"
-  echo "margin_cmfb_source_{$range}_v = $&m_cmfb"
-  alterparam fastsel=0
-  reset
+save vdd outp outn xdut.xcore.xcm.vrep xdut.xcore.xin.tail xdut.gp
+tran 10n 60u 0 50n
+let vocm = (v(outp) + v(outn))/2
+let offset = (v(outp) - v(outn))*1e3
+let tail_vds = v(vdd) - v(xdut.xcore.xin.tail)
+let vsgp = v(xdut.xcore.xin.tail) - v(xdut.gp)
+let vrep = v(xdut.xcore.xcm.vrep)
+foreach quantity vocm offset vrep vsgp tail_vds
+  meas tran {$quantity}_f avg $quantity from=25u to=30u
+  meas tran {$quantity}_s avg $quantity from=55u to=60u
 end
+echo "vocm_fast_v = $&vocm_f"
+echo "vocm_slow_v = $&vocm_s"
+echo "offset_fast_mv = $&offset_f"
+echo "offset_slow_mv = $&offset_s"
+echo "vrep_fast_v = $&vrep_f"
+echo "vrep_slow_v = $&vrep_s"
+echo "vsgp_fast_v = $&vsgp_f"
+echo "vsgp_slow_v = $&vsgp_s"
+echo "tail_vds_fast_v = $&tail_vds_f"
+echo "tail_vds_slow_v = $&tail_vds_s"
 .endc
 .end

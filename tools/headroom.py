@@ -1,4 +1,4 @@
-"""Writes the operating-point table of the op testbench into the design notes."""
+"""Writes the operating-point table of the headroom testbench into the design notes."""
 
 import pathlib
 import re
@@ -19,7 +19,14 @@ QUANTITIES = (
     ("margin_cmfb_source", "CMFB source margin (V)"),
     ("high_sink", "High sink (uA)"),
     ("low_sink", "Low sink (uA)"),
+    ("tail", "Tail (uA)"),
+    ("tail_diode", "Tail diode (uA)"),
+    ("output_pmos", "Output PMOS, each side (uA)"),
+    ("output_nmos", "Output NMOS, each side (uA)"),
+    ("cmfb_pair", "Error pair (uA)"),
+    ("supply", "Supply, iref included (uA)"),
 )
+VOLTAGES = {key for key, title in QUANTITIES if title.endswith("(V)")}
 START = ".. headroom table, written by make headroom"
 END = ".. end of headroom table"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -27,7 +34,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 def figures(log):
     if not log.is_file():
-        sys.exit(f"headroom: {log} is missing; did the op testbench run?")
+        sys.exit(f"headroom: {log} is missing; did the headroom testbench run?")
     values = {}
     for line in log.read_text().splitlines():
         match = FIGURE.match(line)
@@ -37,14 +44,14 @@ def figures(log):
 
 
 def table(folder):
-    values = {corner: figures(folder / "spec" / "op" / corner / "run.log") for corner in CORNERS}
+    values = {corner: figures(folder / "spec" / "headroom" / corner / "run.log") for corner in CORNERS}
     header = ["Quantity"] + [f"{corner} {span}" for corner in CORNERS for span in RANGES]
     rows = []
     for key, title in QUANTITIES:
         cells = [title]
         for corner in CORNERS:
             for span in RANGES:
-                name = f"{key}_{span}_{'ua' if key.endswith('sink') else 'v'}"
+                name = f"{key}_{span}_{'v' if key in VOLTAGES else 'ua'}"
                 if name not in values[corner]:
                     sys.exit(f"headroom: {name} not printed at {corner}")
                 cells.append(f"{values[corner][name]:.3f}")
