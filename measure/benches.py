@@ -37,6 +37,10 @@ STARTUP_RANGES = ("fast", "slow")
 STARTUP_RELEASE_S = 6e-6
 STARTUP_BAND_V = 0.03
 
+# loop testbench: the driven nodes and the probe sources, p side first
+LOOP_NODES = ("v(outp)", "v(outn)")
+LOOP_PROBES = ("i(vprobe_p)", "i(vprobe_n)")
+
 
 def only_plot(raw, scale):
     return read_raw(raw).only(scale)
@@ -67,21 +71,29 @@ def noise(folder):
     ]
 
 
+def probe_loop_gain(voltage_raw, current_raw, mode, nodes=LOOP_NODES, probes=LOOP_PROBES):
+    """Loop gain of one mode from the voltage- and current-injection runs: (frequency, T)."""
+    combine = {"dm": differential, "cm": common}[mode]
+    voltage = only_plot(voltage_raw, "frequency")
+    current = only_plot(current_raw, "frequency")
+    if len(voltage.scale) != len(current.scale) or not np.allclose(voltage.scale, current.scale):
+        raise MeasureError(f"{voltage_raw} and {current_raw} sweep different frequencies")
+
+    loop_gain = tian_loop_gain(
+        combine(voltage[nodes[0]], voltage[nodes[1]]),
+        combine(voltage[probes[0]], voltage[probes[1]]),
+        combine(current[nodes[0]], current[nodes[1]]),
+        combine(current[probes[0]], current[probes[1]]))
+    return voltage.scale.real, loop_gain
+
+
 def loop(folder):
     figures = []
     for span in ("fast", "slow"):
-        for mode, combine in (("dm", differential), ("cm", common)):
-            voltage = only_plot(folder / f"loop_{span}_{mode}_v.raw", "frequency")
-            current = only_plot(folder / f"loop_{span}_{mode}_i.raw", "frequency")
-            if not np.allclose(voltage.scale, current.scale):
-                raise MeasureError(f"loop_{span}_{mode}: the two runs sweep different frequencies")
-
-            loop_gain = tian_loop_gain(
-                combine(voltage["v(outp)"], voltage["v(outn)"]),
-                combine(voltage["i(vprobe_p)"], voltage["i(vprobe_n)"]),
-                combine(current["v(outp)"], current["v(outn)"]),
-                combine(current["i(vprobe_p)"], current["i(vprobe_n)"]))
-            margin, crossover = phase_margin(voltage.scale.real, loop_gain)
+        for mode in ("dm", "cm"):
+            freq, loop_gain = probe_loop_gain(folder / f"loop_{span}_{mode}_v.raw",
+                                              folder / f"loop_{span}_{mode}_i.raw", mode)
+            margin, crossover = phase_margin(freq, loop_gain)
             figures.append((f"pm_{mode}_{span}_deg", margin))
             figures.append((f"fc_{mode}_{span}_mhz", crossover * 1e-6))
             if mode == "cm":

@@ -83,3 +83,27 @@ def rc_raw(tmp_path_factory):
 @pytest.fixture(scope="session")
 def loop_raw(tmp_path_factory):
     return run_ngspice("loop_fd.cir", tmp_path_factory.mktemp("loop"))
+
+
+@pytest.fixture(scope="session")
+def ac_raw(tmp_path_factory):
+    return run_ngspice("ac_rc.cir", tmp_path_factory.mktemp("ac"))
+
+
+def write_raw(path, time, vectors):
+    """An ngspice binary raw file with one real transient plot."""
+    names = ["time"] + list(vectors)
+    header = [
+        "Title: test case",
+        "Date: none",
+        "Plotname: Transient Analysis",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(time)}",
+        "Variables:",
+    ]
+    header += [f"\t{number}\t{name}\t{'time' if number == 0 else 'voltage'}"
+               for number, name in enumerate(names)]
+    header.append("Binary:")
+    data = np.column_stack([time] + [vectors[name] for name in vectors]).astype("<f8")
+    path.write_bytes(("\n".join(header) + "\n").encode() + data.tobytes())

@@ -3,28 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from conftest import irregular_time
+from conftest import irregular_time, run_measure, write_raw
 from measure import MeasureError, RawFileError
 from measure import benches
-
-
-def write_raw(path, time, vectors):
-    """An ngspice binary raw file with one real transient plot."""
-    names = ["time"] + list(vectors)
-    header = [
-        "Title: test case",
-        "Date: none",
-        "Plotname: Transient Analysis",
-        "Flags: real",
-        f"No. Variables: {len(names)}",
-        f"No. Points: {len(time)}",
-        "Variables:",
-    ]
-    header += [f"\t{number}\t{name}\t{'time' if number == 0 else 'voltage'}"
-               for number, name in enumerate(names)]
-    header.append("Binary:")
-    data = np.column_stack([time] + [vectors[name] for name in vectors]).astype("<f8")
-    path.write_bytes(("\n".join(header) + "\n").encode() + data.tobytes())
 
 
 # Function testbench
@@ -97,3 +78,30 @@ def test_startup_outside_the_band_fails(tmp_path):
     startup_records(tmp_path, settle, final=0.45, vrep=0.39)
     with pytest.raises(MeasureError):
         benches.startup(tmp_path)
+
+
+# HD3 testbench
+
+def hd3_record(path, a3):
+    """Eight periods after four of settling, with a cubic term on the differential output."""
+    periods = benches.HD3_PERIODS + 4
+    time = irregular_time(periods / benches.HD3_TONE_HZ, periods * 200, seed=9)
+    x = 0.4 * np.sin(2 * np.pi * benches.HD3_TONE_HZ * time + 0.2)
+    output = x + a3 * x ** 3
+    write_raw(path / "hd3.raw", time, {"v(outp)": 0.38 + output / 2, "v(outn)": 0.38 - output / 2})
+
+
+def test_hd3_bench_of_known_cubic(tmp_path):
+    a3 = 0.1
+    hd3_record(tmp_path, a3)
+    expected = 20 * math.log10((a3 * 0.4 ** 3 / 4) / (0.4 + 3 * a3 * 0.4 ** 3 / 4))
+    assert dict(benches.hd3(tmp_path))["hd3_dbc"] == pytest.approx(expected, abs=0.2)
+
+
+def test_hd3_bench_on_truncated_record(tmp_path):
+    hd3_record(tmp_path, 0.1)
+    content = (tmp_path / "hd3.raw").read_bytes()
+    (tmp_path / "hd3.raw").write_bytes(content[:len(content) * 3 // 4])
+    result = run_measure("bench", "hd3", "--dir", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "hd3.raw" in result.stderr and "truncated" in result.stderr

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from conftest import figures, run_measure
-from measure import MeasureError, phase_margin, read_raw, tian_loop_gain
+from conftest import run_measure
+from measure import MeasureError, phase_margin, tian_loop_gain
+from measure.benches import probe_loop_gain
 
 FREQ = np.logspace(0, 10, 1001)
 
@@ -105,6 +106,10 @@ def test_phase_margin_errors():
 
 # Fully differential loop simulated by ngspice
 
+FD_NODES = ("v(xp)", "v(xn)")
+FD_PROBES = ("i(vprobep)", "i(vproben)")
+
+
 def expected_fd_loop_gain(freq, mode):
     # Element values of cases/loop_fd.cir, one side of the loop
     s = 2j * math.pi * freq
@@ -114,26 +119,27 @@ def expected_fd_loop_gain(freq, mode):
 
 
 @pytest.mark.parametrize("mode", ["dm", "cm"])
-def test_loop_command_on_ngspice_probes(loop_raw, mode):
-    raw_v, raw_i = loop_raw / f"loop_{mode}_v.raw", loop_raw / f"loop_{mode}_i.raw"
-    result = run_measure("loop", raw_v, raw_i, "--name", f"pm_{mode}", "--mode", mode,
-                         "--x-p", "v(xp)", "--x-n", "v(xn)", "--i-p", "i(vprobep)",
-                         "--i-n", "i(vproben)", "--lf-name", f"lf_{mode}")
-    assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
-
-    freq = read_raw(raw_v)[0].scale
+def test_probe_loop_gain_on_ngspice_probes(loop_raw, mode):
+    freq, loop_gain = probe_loop_gain(loop_raw / f"loop_{mode}_v.raw", loop_raw / f"loop_{mode}_i.raw",
+                                      mode, nodes=FD_NODES, probes=FD_PROBES)
     expected = expected_fd_loop_gain(freq, mode)
-    margin, crossover = phase_margin(freq, expected)
-    assert values[f"pm_{mode}"] == pytest.approx(margin, abs=0.05)
-    assert values[f"pm_{mode}_fc_mhz"] == pytest.approx(crossover * 1e-6, rel=0.002)
-    assert values[f"lf_{mode}_gain_db"] == pytest.approx(20 * math.log10(abs(expected[0])), abs=0.01)
-    assert abs(values[f"lf_{mode}_phase_deg"]) < 0.1
+    assert np.allclose(loop_gain, expected, rtol=1e-4)
+
+    margin, crossover = phase_margin(freq, loop_gain)
+    expected_margin, expected_crossover = phase_margin(freq, expected)
+    assert margin == pytest.approx(expected_margin, abs=0.05)
+    assert crossover == pytest.approx(expected_crossover, rel=0.002)
+    assert abs(np.angle(loop_gain[0], deg=True)) < 0.1
 
 
-def test_loop_command_rejects_swapped_mode(loop_raw):
-    result = run_measure("loop", loop_raw / "loop_dm_v.raw", loop_raw / "loop_dm_i.raw",
-                         "--name", "pm", "--mode", "cm", "--x-p", "v(xp)", "--x-n", "v(xn)",
-                         "--i-p", "i(vprobep)", "--i-n", "i(vproben)")
-    assert result.returncode != 0
-    assert "pm =" not in result.stdout
+def test_probe_loop_gain_rejects_swapped_mode(loop_raw):
+    freq, loop_gain = probe_loop_gain(loop_raw / "loop_dm_v.raw", loop_raw / "loop_dm_i.raw",
+                                      "cm", nodes=FD_NODES, probes=FD_PROBES)
+    with pytest.raises(MeasureError):
+        phase_margin(freq, loop_gain)
+
+
+def test_loop_bench_on_missing_runs(tmp_path):
+    result = run_measure("bench", "loop", "--dir", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "loop_fast_dm_v.raw" in result.stderr

@@ -1,5 +1,6 @@
 import math
 import re
+import shutil
 
 import numpy as np
 import pytest
@@ -142,10 +143,6 @@ def test_damaged_file_raises(rc_raw, tmp_path, damage, name):
         read_raw(path)
     assert str(path) in str(error.value)
 
-    result = run_measure("bandwidth", path, "--signal", "v(out)", "--ref", "1k", "--name", "bw")
-    assert result.returncode != 0
-    assert str(path) in result.stderr and result.stdout == ""
-
 
 def test_missing_and_empty_files(tmp_path):
     with pytest.raises(RawFileError, match="nothere.raw"):
@@ -157,63 +154,50 @@ def test_missing_and_empty_files(tmp_path):
 
 # Command line
 
-@pytest.mark.parametrize("name", RAW_FILES)
-def test_bandwidth_command(rc_raw, name):
-    result = run_measure_process("bandwidth", rc_raw / name, "--signal", "v(out)", "--ref", "1k",
-                                 "--name", "bw_rc_khz", "--scale", "1e-3")
+def rc_edge(capacitance, reference):
+    """-3 dB edge of the RC of cases/ac_rc.cir, taken from its level at the reference."""
+    corner = 1 / (2 * math.pi * R * capacitance)
+    return corner * math.sqrt(2 * (1 + (reference / corner) ** 2) - 1)
+
+
+def test_ac_bench_on_known_rc(ac_raw):
+    result = run_measure_process("bench", "ac", "--dir", ac_raw)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["bw_rc_khz"] == pytest.approx(159.15, rel=0.005)
+    values = figures(result.stdout)
+    assert values["bw_fast_mhz"] == pytest.approx(rc_edge(50e-12, 200e3) * 1e-6, rel=0.005)
+    assert values["bw_slow_khz"] == pytest.approx(rc_edge(400e-12, 20e3) * 1e-3, rel=0.005)
 
 
-def test_bandwidth_command_in_signoff_dir(rc_raw):
-    result = run_measure("bandwidth", "rc_bin.raw", "--plot-index", "0", "--signal", "v(out) - v(in)",
-                         "--ref", "1k", "--name", "bw", signoff_dir=rc_raw)
-    assert result.returncode != 0
-    assert "within 3 dB" in result.stderr
-
-    result = run_measure("bandwidth", "rc_bin.raw", "--plot-index", "0", "--signal", "v(out)",
-                         "--ref", "1k", "--name", "bw", signoff_dir=rc_raw)
-    assert figures(result.stdout)["bw"] == pytest.approx(RC_CORNER, rel=0.005)
-
-
-def test_hd3_command(rc_raw):
-    result = run_measure("hd3", rc_raw / "rc_bin.raw", "--signal", "v(out)", "--f0", "100k",
-                         "--periods", "4", "--name", "hd3_rc")
+def test_ac_bench_in_signoff_dir(ac_raw):
+    result = run_measure("bench", "ac", signoff_dir=ac_raw)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["hd3_rc"] < -100
+    assert figures(result.stdout)["bw_fast_mhz"] == pytest.approx(rc_edge(50e-12, 200e3) * 1e-6, rel=0.005)
+
+    result = run_measure("bench", "ac")
+    assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
 
 
-@pytest.mark.parametrize("options", [
-    ["--plot-index", "1", "--signal", "v(out)"],
-    ["--plot-index", "5", "--signal", "v(out)"],
-    ["--signal", "v(nope)"],
-])
-def test_command_errors(rc_raw, options):
-    result = run_measure("bandwidth", rc_raw / "rc_bin.raw", *options, "--ref", "1k", "--name", "bw")
+def cut_two_thirds(content):
+    return content[:2 * len(content) // 3]
+
+
+def renamed_vector(content):
+    return content.replace(b"\tout\t", b"\tnot\t", 1)
+
+
+@pytest.mark.parametrize("edit", [cut_two_thirds, letters_for_count, overwritten_keyword, renamed_vector])
+def test_ac_bench_on_damaged_run(ac_raw, tmp_path, edit):
+    shutil.copy(ac_raw / "ac_slow.raw", tmp_path)
+    path = corrupt(ac_raw / "ac_fast.raw", tmp_path / "ac_fast.raw", edit)
+    assert path.read_bytes() != (ac_raw / "ac_fast.raw").read_bytes()
+    result = run_measure("bench", "ac", "--dir", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
-    assert "rc_bin.raw" in result.stderr
+    assert "ac_fast.raw" in result.stderr
 
 
-def test_command_rejects_long_expression(rc_raw):
-    result = run_measure("bandwidth", rc_raw / "rc_bin.raw", "--signal", "v(out)-v(in)-v(out)",
-                         "--ref", "1k", "--name", "bw")
-    assert result.returncode != 0 and "NAME-NAME" in result.stderr
-
-
-def test_command_on_missing_file(tmp_path):
-    path = tmp_path / "missing.raw"
-    for args in (["bandwidth", path, "--signal", "v(out)", "--ref", "1k", "--name", "bw"],
-                 ["hd3", path, "--signal", "v(out)", "--f0", "1meg", "--periods", "4", "--name", "hd3"],
-                 ["loop", path, path, "--name", "pm", "--mode", "dm", "--x-p", "v(xp)", "--x-n", "v(xn)",
-                  "--i-p", "i(vprobep)", "--i-n", "i(vproben)"]):
-        result = run_measure_process(*args)
-        assert result.returncode != 0 and result.stdout == ""
-        assert "missing.raw" in result.stderr
-
-
-def test_command_on_truncated_file(rc_raw, tmp_path):
-    path = corrupt(rc_raw / "rc_bin.raw", tmp_path / "cut.raw", cut_data(1))
-    result = run_measure_process("hd3", path, "--signal", "v(out)", "--f0", "100k",
-                                 "--periods", "4", "--name", "hd3")
+@pytest.mark.parametrize("bench, first", [("ac", "ac_fast.raw"), ("hd3", "hd3.raw"),
+                                          ("noise", "noise_fast.raw"), ("startup", "startup_low_fast.raw")])
+def test_bench_on_missing_run(tmp_path, bench, first):
+    result = run_measure_process("bench", bench, "--dir", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
-    assert "cut.raw" in result.stderr and "truncated" in result.stderr
+    assert first in result.stderr
