@@ -4,9 +4,11 @@
 .include netlists/coopif_feedback.spice
 .include netlists/coopif.spice
 
+.param fastsel=1
+
 Vdd vdd 0 {vdd}
 Iref vdd iref 5u
-Vfast fast_s 0 {vdd}
+Vfast fast_s 0 {vdd*fastsel}
 Rfast fast_s fast 1k
 Vpd pd_s 0 0
 Rpd pd_s pd 1k
@@ -23,9 +25,7 @@ Rl_n outn 0 50k
 
 Xdut vdd 0 inp inn outp outn iref fast pd coopif
 
-* The operating point has latched states, so Newton starts near the real one.
-.nodeset v(outp)=0.35 v(outn)=0.35 v(inp)=0.35 v(inn)=0.35
-+ v(xdut.xcore.o1p)=0.35 v(xdut.xcore.o1n)=0.35 v(xdut.xcore.xin.tail)=0.85
+.include $ROOT/benches/nodeset.inc
 
 .control
 save outp outn
@@ -34,7 +34,8 @@ let out = v(outp) - v(outn)
 meas ac gain_fast_db find vdb(out) at=200k
 write ac_fast.raw out
 
-alter vfast dc=0
+alterparam fastsel=0
+reset
 ac dec 40 1k 10Meg
 let out = v(outp) - v(outn)
 meas ac gain_slow_db find vdb(out) at=20k

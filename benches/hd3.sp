@@ -1,5 +1,5 @@
 * coopif third harmonic at 0.8 Vppd output, 500 kHz, fast range
-* Eight whole periods after four of settling are sampled coherently.
+* Power-down ends at 1 us and the last eight whole periods are sampled coherently.
 .include netlists/coopif_bias.spice
 .include netlists/coopif_core.spice
 .include netlists/coopif_feedback.spice
@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 5u
 Vfast fast_s 0 {vdd}
 Rfast fast_s fast 1k
-Vpd pd_s 0 0
+Vpd pd_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rpd pd_s pd 1k
 
 * 40 mV peak differential for 0.4 V peak (0.8 Vppd) at the output
@@ -25,13 +25,9 @@ Rl_n outn 0 50k
 
 Xdut vdd 0 inp inn outp outn iref fast pd coopif
 
-* The operating point has latched states, so Newton starts near the real one.
-.nodeset v(outp)=0.35 v(outn)=0.35 v(inp)=0.35 v(inn)=0.35
-+ v(xdut.xcore.o1p)=0.35 v(xdut.xcore.o1n)=0.35 v(xdut.xcore.xin.tail)=0.85
-
 .control
 save outp outn
-tran 5n 24u 0 5n
+tran 5n 30u 0 5n
 write hd3.raw v(outp) v(outn)
 .endc
 .end

@@ -29,9 +29,24 @@ Iprobe_p 0 outp dc 0 ac {iac_p}
 Vprobe_n outn dn dc 0 ac {vac_n}
 Iprobe_n 0 outn dc 0 ac {iac_n}
 
-* The operating point has latched states, so Newton starts near the real one.
-.nodeset v(outp)=0.35 v(outn)=0.35 v(dp)=0.35 v(dn)=0.35 v(inp)=0.35 v(inn)=0.35
-+ v(xcore.o1p)=0.35 v(xcore.o1n)=0.35 v(xcore.xin.tail)=0.85
+.include $ROOT/benches/operating_point.inc
+* Start of the operating point
+.nodeset v(outp)={op_out} v(outn)={op_out} v(dp)={op_out} v(dn)={op_out} v(inp)={op_out} v(inn)={op_out}
++ v(gp)={op_out} v(gn)={op_out} v(xcore.o1p)={op_o1} v(xcore.o1n)={op_o1} v(xcore.xin.tail)={op_tail}
++ v(xcore.xin.vtailx)={op_vtailx} v(vtail)={op_vtail} v(ib_cmt)={op_ib_cmt} v(ib_rep)={op_ib_rep}
++ v(ib_zero)={op_ib_zero} v(vb_out)={op_vb_out} v(xcore.xop.pg)={op_vb_out} v(xcore.xon.pg)={op_vb_out}
++ v(xbias.pb)={op_pb} v(xbias.o_f)={op_o_f} v(iref)={op_iref}
++ v(xcore.xcm.dr)={op_dr} v(xcore.xcm.ds)={op_ds} v(xcore.xcm.hi)={op_sink} v(xcore.xcm.lo)={op_sink}
++ v(xcore.xcm.vrep)={op_vrep} v(xcore.xcm.vsense)={op_out}
++ v(xcore.xin.sw_p)={op_sw} v(xcore.xin.sw_n)={op_sw}
++ v(xfb.cs_p)={op_cs} v(xfb.cs_n)={op_cs}
++ v(xfb.fp1)={op_out} v(xfb.fn1)={op_out} v(xfb.fp2)={op_out} v(xfb.fn2)={op_out}
++ v(xfb.fp3)={op_out} v(xfb.fn3)={op_out} v(xfb.fp4)={op_out} v(xfb.fn4)={op_out}
++ v(xfb.fp5)={op_out} v(xfb.fn5)={op_out} v(xfb.fp6)={op_out} v(xfb.fn6)={op_out}
++ v(xfb.fp7)={op_out} v(xfb.fn7)={op_out} v(xfb.fp8)={op_out} v(xfb.fn8)={op_out}
++ v(xfb.fp9)={op_out} v(xfb.fn9)={op_out} v(xfb.fp10)={op_out} v(xfb.fn10)={op_out}
++ v(xfb.fp11)={op_out} v(xfb.fn11)={op_out}
++ v(xcore.xop.cz)={op_o1} v(xcore.xon.cz)={op_o1} v(xcore.xop.cx)={op_o1} v(xcore.xon.cx)={op_o1}
 
 Cl_p outp 0 2p
 Cl_n outn 0 2p

@@ -28,9 +28,7 @@ Rl_n outn 0 50k
 
 Xdut vdd 0 inp inn outp outn iref fast pd coopif
 
-* The operating point has latched states, so Newton starts near the real one.
-.nodeset v(outp)=0.35 v(outn)=0.35 v(inp)=0.35 v(inn)=0.35
-+ v(xdut.xcore.o1p)=0.35 v(xdut.xcore.o1n)=0.35 v(xdut.xcore.xin.tail)=0.85
+.include $ROOT/benches/nodeset.inc
 
 .control
 noise v(outp,outn) vemf dec 20 10k 10Meg

@@ -27,13 +27,14 @@ Rl_n outn 0 50k
 Xdut vdd 0 inp inn outp outn iref fast pd coopif
 
 .control
-save vdd outp outn xdut.xcore.xcm.vrep xdut.xcore.xin.tail xdut.gp
+* Nets inside the core's blocks take the flat names of the extracted core.
+save vdd outp outn xdut.xcore.xcm_vrep xdut.xcore.xin_tail xdut.gp
 tran 10n 60u 0 50n
 let vocm = (v(outp) + v(outn))/2
 let offset = (v(outp) - v(outn))*1e3
-let tail_vds = v(vdd) - v(xdut.xcore.xin.tail)
-let vsgp = v(xdut.xcore.xin.tail) - v(xdut.gp)
-let vrep = v(xdut.xcore.xcm.vrep)
+let tail_vds = v(vdd) - v(xdut.xcore.xin_tail)
+let vsgp = v(xdut.xcore.xin_tail) - v(xdut.gp)
+let vrep = v(xdut.xcore.xcm_vrep)
 foreach quantity vocm offset vrep vsgp tail_vds
   meas tran {$quantity}_f avg $quantity from=25u to=30u
   meas tran {$quantity}_s avg $quantity from=55u to=60u

@@ -35,7 +35,8 @@ Shold_n outn rail let 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.05 ron=100 roff=1e12
 
 .control
-save outp outn xdut.xcore.xcm.vrep
+* Nets inside the core's blocks take the flat names of the extracted core.
+save outp outn xdut.xcore.xcm_vrep
 set ranges = ( fast slow )
 foreach range $ranges
   foreach case low high ramp
@@ -50,7 +51,7 @@ foreach range $ranges
     end
     reset
     tran 10n 40u 0 20n
-    let vrep = v(xdut.xcore.xcm.vrep)
+    let vrep = v(xdut.xcore.xcm_vrep)
     write startup_{$case}_{$range}.raw v(outp) v(outn) vrep
     alterparam hold=0
     alterparam held=1
