@@ -28,9 +28,28 @@ Rl_n outn 0 50k
 
 Xdut vdd 0 inp inn outp outn iref fast pd coopif
 
-* The operating point has latched states, so Newton starts near the real one.
-.nodeset v(outp)=0.35 v(outn)=0.35 v(inp)=0.35 v(inn)=0.35
-+ v(xdut.xcore.o1p)=0.35 v(xdut.xcore.o1n)=0.35 v(xdut.xcore.xin.tail)=0.85
+* Start of the operating point, from the shared node values with the
+* schematic's hierarchical names
+.include $ROOT/benches/operating_point.inc
+.nodeset v(outp)={op_out} v(outn)={op_out} v(inp)={op_out} v(inn)={op_out}
++ v(xdut.gp)={op_out} v(xdut.gn)={op_out} v(xdut.xcore.o1p)={op_o1} v(xdut.xcore.o1n)={op_o1}
++ v(xdut.xcore.xin.tail)={op_tail} v(xdut.xcore.xin.vtailx)={op_vtailx} v(xdut.vtail)={op_vtail}
++ v(xdut.ib_cmt)={op_ib_cmt} v(xdut.ib_rep)={op_ib_rep} v(xdut.ib_zero)={op_ib_zero}
++ v(xdut.vb_out)={op_vb_out} v(xdut.xcore.xop.pg)={op_vb_out} v(xdut.xcore.xon.pg)={op_vb_out}
++ v(xdut.xbias.pb)={op_pb} v(xdut.xbias.o_f)={op_o_f} v(iref)={op_iref}
++ v(xdut.xcore.xcm.dr)={op_dr} v(xdut.xcore.xcm.ds)={op_ds} v(xdut.xcore.xcm.hi)={op_sink}
++ v(xdut.xcore.xcm.lo)={op_sink} v(xdut.xcore.xcm.vrep)={op_vrep} v(xdut.xcore.xcm.vsense)={op_out}
++ v(xdut.xcore.xin.sw_p)={op_sw} v(xdut.xcore.xin.sw_n)={op_sw}
++ v(xdut.xfb.cs_p)={op_cs} v(xdut.xfb.cs_n)={op_cs}
++ v(xdut.xfb.fp1)={op_out} v(xdut.xfb.fn1)={op_out} v(xdut.xfb.fp2)={op_out}
++ v(xdut.xfb.fn2)={op_out} v(xdut.xfb.fp3)={op_out} v(xdut.xfb.fn3)={op_out}
++ v(xdut.xfb.fp4)={op_out} v(xdut.xfb.fn4)={op_out} v(xdut.xfb.fp5)={op_out}
++ v(xdut.xfb.fn5)={op_out} v(xdut.xfb.fp6)={op_out} v(xdut.xfb.fn6)={op_out}
++ v(xdut.xfb.fp7)={op_out} v(xdut.xfb.fn7)={op_out} v(xdut.xfb.fp8)={op_out}
++ v(xdut.xfb.fn8)={op_out} v(xdut.xfb.fp9)={op_out} v(xdut.xfb.fn9)={op_out}
++ v(xdut.xfb.fp10)={op_out} v(xdut.xfb.fn10)={op_out} v(xdut.xfb.fp11)={op_out}
++ v(xdut.xfb.fn11)={op_out}
++ v(xdut.xcore.xop.cz)={op_o1} v(xdut.xcore.xon.cz)={op_o1} v(xdut.xcore.xop.cx)={op_o1} v(xdut.xcore.xon.cx)={op_o1}
 
 .control
 set ranges = ( fast slow )

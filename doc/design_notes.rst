@@ -8,8 +8,8 @@ coopif is an inverting feedback amplifier around a two-stage fully
 differential core. The input stage is the current-reuse pair: each input
 drives one NMOS (source at vss) and one PMOS (source on the shared tail), so
 one tail of about 80 uA gives gmn + gmp of 1.5 mS per side, 1.07 mS of it
-from the PMOS (op testbench, ``signoff sim signoff/coopif.toml op --corner
-tt``, schematic). The output stage is a common-source NMOS driven by o1, with
+from the PMOS (op testbench at tt on the schematic, before the core was
+drawn). The output stage is a common-source NMOS driven by o1, with
 a PMOS whose gate follows o1 through a 2 pF coupling capacitor above about
 150 kHz and takes its DC level from a range mirror through 400 kohm of rhigh.
 The gain is set by rppd resistors, 2.9 kohm in and twelve units (34.8 kohm)
@@ -34,7 +34,7 @@ where they are.
 
 We use one figure for the headroom throughout: the margin of a device is its
 Vds less the saturation voltage PSP reports (vdss). ``make headroom`` writes
-the table at the end of these notes from the op testbench.
+the table at the end of these notes from the headroom testbench.
 
 Changes from the plan
 ---------------------
@@ -49,14 +49,17 @@ Changes from the plan
   node (which swings about twice the output common mode) drove the input
   common mode through the gate-well capacitance and the common-mode margin
   fell below zero.
-- The Miller capacitors are cross-coupled: 9 pF from each output to its own
-  o1 and 8 pF from the other output, each behind 4.5 kohm of rppd. The
-  differential loop sees 1 pF and the common-mode loop 17 pF. The common-mode
-  loop has a feedback factor near one, and with plain 3 pF Miller capacitors
-  it crossed over above 20 MHz with 20 to 30 degrees of margin.
-- Cf is 0.15 pF in the fast range, not 0.75 pF. With 17 pF of common-mode
+- The Miller capacitors are cross-coupled: seven 26 um MIM units (about
+  1 pF each) from each output to its own o1 and six from the other output,
+  each group behind 4.5 kohm of rppd. The differential loop sees one unit and
+  the common-mode loop thirteen. The common-mode loop has a feedback factor
+  near one, and with plain 3 pF Miller capacitors it crossed over above
+  20 MHz with 20 to 30 degrees of margin. Building both from one unit keeps
+  their difference exact and every MIM device under the kit's area limit.
+- Cf is 0.15 pF in the fast range, not 0.75 pF. With 13 pF of common-mode
   Miller capacitance on o1 the gain-bandwidth is lower than planned, so the
   loop sets most of the fast band, and at ss_hot it needed the smaller Cf.
+  The slow range adds 4.7 pF (a 56 um MIM square).
 - The input resistor is 2.9 kohm, not 2.5 kohm, to centre the gain (see
   above). It stays under the 3 kohm that the noise allows.
 - The NMOS pair is 20/2 um a side, in ten 2 um fingers. Its Vgs puts Vocm
@@ -116,43 +119,152 @@ Design failures
   The testbenches now give ``.nodeset`` values near the real state, and the
   operating point converges by source stepping.
 
-Currents
---------
+The drawn core
+--------------
 
-Measured by the current testbench (transient, average after settling), at tt
-on the schematic: ``signoff sim signoff/coopif.toml current --corner tt``.
+``layout/coopif_core.py`` draws the core with gdstk from the kit's PCells, each
+size generated once by its own KLayout process (``make layout``). The output
+stages sit on top with their capacitor arrays, the input stage in the middle
+and the CMFB at the bottom, each drawn by a group module of its own. Two
+channels of Metal3 tracks run between the groups. A group brings every net it
+shares to a Metal2 stub on its edge, the stubs of the upper group end on
+tracks in the upper half of the channel and those of the lower group in the
+lower half, and a Metal4 column joins the two tracks of a net. The core is
+372 x 289 um (0.107 mm2), and most of it is capacitor.
+
+.. image:: coopif_core_layout.png
+   :width: 100%
+
+Matching follows the floorplan of the plan:
+
+- The input PMOS pair is eight pieces of ten 10 um fingers, ABBA over BAAB,
+  with two-finger dummies at the row ends.
+- The input NMOS pair is two rows of single 2/2 um fingers with both sides'
+  centroid at the centre. The always-on fingers flank the replica NMOS on the
+  centre line, so the slow range and the replica share the pair's centroid.
+- The tail mirror is one row with the diode's two fingers beside its centre.
+- Cc and Cx of each side are one checkerboard array of 26 um units, and the
+  two sides mirror about the centre line.
+- The error-pair slices are one row of 5 um fingers, and the sense resistors
+  are eleven straight 35 um rppd segments each, interleaved.
+
+Every dummy has its gate and both diffusions on one net, so that LVS drops
+it. The core passes the kit's DRC and LVS and is extracted for capacitance
+only (1.68 pF of wiring), by ``signoff run signoff/coopif_core.toml``.
+
+Design failures while drawing
+-----------------------------
+
+- The first top level did not match LVS, with the supplies in pieces. Cause:
+  the stub extensions ended at the near edge of their track, so the Metal2
+  to Metal3 vias at the track centre had no Metal2 under them. Fix: each stub
+  runs to the far edge of its track.
+- The sense resistors at 1.0 um pitch broke the SalBlock, EXTBlock and pSD
+  spacing rules. Fix: 1.4 um pitch.
+- Wells on different nets (the error pair on ib_cmt, the replica PMOS on
+  ib_rep, the power-down PMOS on vdd) closer than 3.2 um failed NBL.c and
+  NBL.d. Fix: 3.3 um between them.
+- Separate pSD shapes of neighbouring PMOS pieces left gaps under 0.31 um
+  (pSD.b), and the lone Metal2 of a Metal1 to Metal3 via was under the
+  minimum area (M2.d). Fix: one pSD shape over each PMOS row, and a 0.4 um
+  Metal2 pad at those vias.
+- Probes of nets inside the core's blocks (the replica level, the tail) found
+  no vector on the extracted core, because signoff renames probes only one
+  level below the deck and the core sits below the schematic top level. Fix:
+  those probes use the extracted core's flat names (``xdut.xcore.xcm_vrep``).
+- On the extracted core, the loop testbench at ss_cold reached its operating
+  point only by ngspice's transient fallback, and landed in a false state
+  (differential phase margin 80 degrees instead of 95, crossover 3.0 MHz
+  instead of 4.4 MHz). On the schematic, a fuller nodeset from one set of
+  mid-corner values still left 5 of 16 op samples at ss_cold on the
+  fallback, and ngspice's gminsteps, srcsteps, itl and rshunt options made
+  it rarer but did not remove it. Fix: the AC testbenches start
+  from one shared set of node values for each range and each kind of
+  silicon (``benches/operating_point.inc``), and the transient ones start
+  from power-down. No run or sample uses the fallback now.
+- Larger CMFB mirrors (2 um channels, four times the area) were tried against
+  the bw_fast spread at ss_hot. The spread fell only from 0.18 to 0.17 MHz and
+  the common-mode margin at ff_hot fell by 9 degrees, so they were dropped.
+  Lowering Cc and Cx to seven and six units did the job instead.
+
+Schematic and extracted core
+----------------------------
+
+Each figure is the worst over the five corners from ``signoff run
+signoff/coopif.toml``, first on the schematic with estimated wire loads in
+the core (before the core's layout key was added), then on the extracted
+core with the bias block and the feedback network as schematic.
 
 .. list-table::
    :header-rows: 1
 
-   * - Branch
-     - Fast (uA)
-     - Slow (uA)
-   * - Tail
-     - 81
-     - 8
-   * - Output PMOS, each side
-     - 38
-     - 27
-   * - Error pair
-     - 19
-     - 19
-   * - Supply, iref included
-     - 198
-     - 104
+   * - Row
+     - Schematic
+     - Extracted core
+   * - Gain, fast (dB)
+     - 19.83 to 20.18
+     - 19.83 to 20.18
+   * - Gain, slow (dB)
+     - 19.69 to 20.06
+     - 19.69 to 20.06
+   * - bw_fast (MHz)
+     - 3.24 to 6.30
+     - 3.24 to 6.34
+   * - bw_fast, 16 samples at ss_hot (MHz)
+     - 3.14 to 3.31
+     - 3.07 to 3.36
+   * - bw_slow (kHz)
+     - 400 to 728
+     - 398 to 727
+   * - Noise at 1 MHz, fast (nV/rtHz)
+     - 13.87
+     - 13.87
+   * - Differential margin, fast / slow (deg)
+     - 80.3 / 105.7
+     - 78.7 / 104.8
+   * - Common-mode margin, fast / slow (deg)
+     - 62.8 / 86.8
+     - 62.4 / 85.3
+   * - HD3 (dBc)
+     - -52.9
+     - -52.7
+   * - HD3, 16 samples (dBc)
+     - -66.0
+     - -65.9
+   * - Whole circuit, gain error (dB)
+     - 0.33
+     - 0.33
+   * - Start-up (us)
+     - 5.1
+     - 5.1
 
-The tail runs at 81 uA rather than the planned 100 uA because Vocm settles
-about 10 mV below the replica level at tt, where the NMOS pair draws less.
-The slow-range current misses its stretch row (50 uA) because the CMFB keeps
-its fast-range currents.
+The extracted core moves little, because its own wiring (1.68 pF in all) is
+small next to the compensation and load capacitors, and it replaces the
+estimated loads that the schematic carried. The bias block and the feedback
+network keep estimated loads on the nets to the core's pins, sized from the
+pin positions at about 0.1 fF/um.
+
+Currents
+--------
+
+The supply current comes from the current testbench on the extracted core, a
+transient average after settling (``signoff run signoff/coopif.toml``, tt):
+198 uA in the fast range and 104 uA in the slow range, iref included. The
+branch currents are in the operating-point table below. The tail runs at
+81 uA rather than the planned 100 uA because Vocm settles about 10 mV below
+the replica level at tt, where the NMOS pair draws less. The slow-range
+current misses its stretch row (50 uA) because the CMFB keeps its fast-range
+currents.
 
 Operating point
 ---------------
 
-The table is the op testbench at the five corners on the schematic, run by
-``make headroom`` (``signoff sim signoff/coopif.toml op``). A margin is Vds
-less vdss. Every stack device keeps a positive margin at ss_cold, 1.08 V, in
-both ranges.
+The table is the headroom testbench at the five corners on the schematic, run
+by ``make headroom`` (``signoff sim signoff/coopif_schematic.toml headroom``).
+It reads devices by instance name, which the extracted core does not keep,
+and the extraction adds only capacitance, so the DC figures stand for the
+drawn core too. A margin is Vds less vdss. Every stack device keeps a positive
+margin at ss_cold, 1.08 V, in both ranges.
 
 .. headroom table, written by make headroom
 
@@ -210,7 +322,7 @@ both ranges.
      - 0.261
      - 0.286
      - 0.365
-     - 0.549
+     - 0.550
      - 0.608
      - 0.631
      - 0.705
@@ -302,5 +414,71 @@ both ranges.
      - 0.006
      - 0.397
      - 0.365
+   * - Tail (uA)
+     - 80.793
+     - 8.090
+     - 71.055
+     - 7.058
+     - 76.354
+     - 7.676
+     - 86.159
+     - 8.657
+     - 88.918
+     - 9.830
+   * - Tail diode (uA)
+     - 4.042
+     - 3.983
+     - 3.923
+     - 3.791
+     - 3.937
+     - 3.876
+     - 4.140
+     - 4.104
+     - 4.202
+     - 4.548
+   * - Output PMOS, each side (uA)
+     - 37.642
+     - 27.372
+     - 32.843
+     - 24.621
+     - 34.705
+     - 25.573
+     - 41.586
+     - 29.679
+     - 41.460
+     - 29.408
+   * - Output NMOS, each side (uA)
+     - 30.045
+     - 19.785
+     - 24.352
+     - 16.151
+     - 26.614
+     - 17.495
+     - 34.496
+     - 22.601
+     - 34.328
+     - 22.225
+   * - Error pair (uA)
+     - 18.695
+     - 18.696
+     - 14.932
+     - 14.935
+     - 17.044
+     - 17.045
+     - 20.926
+     - 20.926
+     - 21.585
+     - 21.583
+   * - Supply, iref included (uA)
+     - 198.055
+     - 103.747
+     - 172.483
+     - 91.079
+     - 184.861
+     - 96.940
+     - 215.194
+     - 112.716
+     - 218.776
+     - 114.792
 
 .. end of headroom table

@@ -4,8 +4,10 @@ Design review
 The plan was read against the specification before any design work, by
 reviewers who had no part in it. They worked concrete cases through the plan
 by hand and reported only faults they could show. A second reading of the plan
-added three more cases (C1 to C3). Each row gives the failing case, how bad it
-was, what was done, the run that covers it and where it stands now.
+added three more cases (C1 to C3). A third reading, of the circuit as built and
+of the layout plan, added R8 to R14, each checked by a run or against the
+kit's files. Each row gives the failing case, how bad it was, what was done,
+the run that covers it and where it stands now.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +98,62 @@ was, what was done, the run that covers it and where it stands now.
        keeps its current density and Vocm does not move with the range.
      - op testbench in both ranges, function
      - fixed
+   * - R8
+     - Mismatch took bw_fast under its floor at ss_hot (2.49 MHz in one of 16
+       samples on the schematic), and extraction would lower it again.
+     - blocking
+     - Cc and Cx went from 9 and 8 pF to seven and six 1 pF units, which
+       raises the differential crossover. The replica NMOS sits at the
+       centroid of the NMOS pair in the layout. Larger CMFB mirrors were
+       tried and dropped (see the design notes).
+     - bw_fast_mismatch (16 samples at ss_hot, extracted core)
+     - met, 3.07 MHz worst sample
+   * - R9
+     - At ss_cold the operating point of some testbenches converged only
+       through ngspice's transient fallback, which can leave a latched state.
+       On the extracted core the loop testbench did land in a false state.
+     - serious
+     - The transient testbenches (op, hd3, current, function, startup) start
+       from power-down. The AC testbenches start Newton from one shared set
+       of node values for each range and each kind of silicon.
+     - the notes of every signoff run
+     - no fallback in any run or sample
+   * - R10
+     - Only HD3 ran mismatch samples, while the common mode, the recovery
+       thresholds and the common-mode loop rest on matching.
+     - serious
+     - Rows for Vocm (ss_cold and ff_hot), the recovery sinks (ff_hot) and
+       the common-mode loop gain, sign and margin (ff_hot) over 16 samples.
+       The op testbench prints the output offset in both ranges.
+     - vocm_*_mismatch, cm_loop_*_mismatch, pm_cm_*_mismatch,
+       recovery_*_mismatch
+     - met
+   * - R11
+     - Cc (77.5 um square) was larger than one MIM device may be.
+     - blocking
+     - Cc and Cx are built from one 26 um unit in the schematic and the
+       layout, interleaved in one array per side.
+     - drc on the drawn core
+     - met
+   * - R12
+     - Device probes by instance name fail on the extracted core.
+     - blocking
+     - Testbenches under the layout read nets and supply currents only. The
+       device table moved to the headroom testbench in its own schematic
+       configuration.
+     - every row of signoff/coopif.toml on the extracted core
+     - met
+   * - R13
+     - Row-end dummies that share live diffusion stay in LVS.
+     - serious
+     - Every dummy has its gate and both diffusions on one net.
+     - lvs on the drawn core
+     - met
+   * - R14
+     - No wire loads remained outside the core once it was drawn.
+     - serious
+     - The feedback network and the bias block carry loads on the nets to
+       the core's pins, sized from the pin positions at about 0.1 fF/um.
+     - every row on the extracted core
+     - in place
+
