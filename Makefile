@@ -6,7 +6,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all characterise check test layout signoff headroom clean
+.PHONY: all characterise check test layout picture signoff headroom clean
 
 all: characterise
 
@@ -27,6 +27,9 @@ layout: build/layout/coopif_core.gds
 
 build/layout/coopif_core.gds: $(wildcard layout/*.py) $(VENV)/bin/python
 	python layout/coopif_core.py
+
+picture: build/layout/coopif_core.gds
+	$${PYTHON_EXE:-python3} tools/render_layout.py $< doc/coopif_core_layout.png
 
 test: $(VENV)/bin/python
 	python -m pytest -q tests

@@ -22,37 +22,58 @@ noise is 16 nV/rtHz or less at 1 MHz.
 
 ## Results
 
-All figures are from `signoff run signoff/coopif.toml`, on the schematic
-(transistors, kit rppd, rhigh and cap_cmim, junction areas and estimated wire
-loads), the worst over the five corners unless a corner is named. No layout is
-extracted yet and the model is not built, so no figure comes from either.
+The figures are from `signoff run signoff/coopif.toml`, the worst over the
+five corners unless a corner is named. They are simulated on the extracted
+core (the drawn layout with its capacitance, from Magic) inside the schematic
+bias block and feedback network (kit rppd, rhigh and cap_cmim, junction
+areas and estimated wire loads). The model is not built yet, so no figure
+comes from it.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Gain from the EMF, fast range, 200 kHz | 19.4 to 20.6 dB | 19.82 to 20.18 dB | ff_hot, ss_cold |
-| Gain from the EMF, slow range, 20 kHz | 19.4 to 20.6 dB | 19.68 to 20.05 dB | ff_hot, ss_cold |
-| Fast-range -3 dB bandwidth | 2.5 to 8 MHz | 2.58 to 5.00 MHz | ss_hot, ff_cold |
-| Slow-range -3 dB bandwidth | 250 to 1000 kHz | 424 to 819 kHz | ss_hot, ff_cold |
+| Gain from the EMF, fast range, 200 kHz | 19.4 to 20.6 dB | 19.83 to 20.18 dB | ff_hot, ss_cold |
+| Gain from the EMF, slow range, 20 kHz | 19.4 to 20.6 dB | 19.69 to 20.06 dB | ff_hot, ss_cold |
+| Fast-range -3 dB bandwidth | 2.5 to 8 MHz | 3.24 to 6.34 MHz | ss_hot, ff_cold |
+| Fast-range bandwidth, 16 mismatch samples | 2.5 to 8 MHz | 3.07 MHz | ss_hot |
+| Slow-range -3 dB bandwidth | 250 to 1000 kHz | 398 to 727 kHz | ss_hot, ff_cold |
 | Input-referred noise, 1 MHz, fast | 16 nV/rtHz | 13.9 nV/rtHz | ss_hot |
-| Input-referred noise, 100 kHz, slow (stretch) | 40 nV/rtHz | 29.3 nV/rtHz | ss_hot |
-| Differential phase margin, fast / slow | 55 deg | 82.6 / 95.4 deg | ff_hot |
-| Common-mode phase margin, fast / slow | 45 deg | 72.7 / 89.2 deg | ff_hot |
-| HD3, 0.8 Vppd, 500 kHz, fast | -45 dBc | -50.7 dBc | ff_hot |
-| HD3, 16 mismatch samples | -45 dBc | -63.6 dBc | tt |
+| Input-referred noise, 100 kHz, slow (stretch) | 40 nV/rtHz | 28.4 nV/rtHz | ss_hot |
+| Differential phase margin, fast / slow | 55 deg | 78.7 / 104.8 deg | ff_hot |
+| Common-mode phase margin, fast / slow | 45 deg | 62.4 / 85.3 deg | ff_hot |
+| Common-mode phase margin, 16 samples, fast / slow | 45 deg | 57.4 / 84.3 deg | ff_hot |
+| HD3, 0.8 Vppd, 500 kHz, fast | -45 dBc | -52.7 dBc | ff_hot |
+| HD3, 16 mismatch samples | -45 dBc | -65.9 dBc | tt |
 | Supply current, fast, tt | 240 uA | 198 uA | tt |
 | Supply current, slow, tt (stretch) | 50 uA | 104 uA, missed | tt |
 | Whole circuit, worst gain error | 0.6 dB | 0.33 dB | ff_hot |
 | Start-up, worst case | 20 us | 5.1 us | ss_cold |
 | Model bandwidth against transistors | 10 % | not built | |
 
-The project adds rows of its own in `signoff/coopif.toml`: the output common
-mode in its 0.30 to 0.54 V window and the saturation of the stack devices in
-both ranges, the recovery paths idle at the operating point, each start-up
-case in each range, and the common-mode loop gain and sign seen by the loop
-probe. All of them are met on the schematic at every corner.
+The project adds rows of its own. In `signoff/coopif.toml`, on the extracted
+core: the output common mode in its 0.30 to 0.54 V window (over 16 samples
+at ss_cold and ff_hot as well), the common-mode loop gain and sign seen by the
+loop probe (over 16 samples at ff_hot as well), and each start-up case in
+each range. In `signoff/coopif_schematic.toml`, on the schematic because they
+read devices by name: the saturation of the stack devices in both ranges and
+the recovery sinks idle at the operating point (over 16 samples at ff_hot as
+well). All of them are met at every corner.
+
+`signoff run signoff/coopif_core.toml` holds the drawn core alone: zero
+errors in the kit's KLayout DRC, an LVS match, and the noise row on the
+extracted core at every corner (13.9 nV/rtHz worst, ss_hot). Two planted
+faults are caught, one in each configuration (`tests/faults/`).
 
 The pending list (`signoff/pending`) holds every row and part not met or not
 built yet, and CI prints it.
+
+## Layout
+
+The core (both stages, the CMFB with its replica, the compensation) is drawn
+by `layout/coopif_core.py` with its three group modules, from the kit's
+KLayout PCells, and built into `build/layout/coopif_core.gds` by `make
+layout`. No GDS is committed. The core is 372 x 289 um (0.107 mm2).
+
+![coopif_core layout](doc/coopif_core_layout.png)
 
 ## Use
 
@@ -60,12 +81,13 @@ On a fresh machine, with the tools below installed:
 
 ```
 make          # the amplifier characterised at the typical corner, with its results table
-make check    # the tests: pytest, then signoff run on each configuration in signoff/
+make check    # the layout, then the tests: pytest, then signoff run on each configuration in signoff/
 ```
 
 `make headroom` writes the five-corner operating-point table into
-`doc/design_notes.rst`. CI runs `.ci/run`, which installs what it uses and then
-runs `make check`.
+`doc/design_notes.rst`, and `make picture` renders the layout into
+`doc/coopif_core_layout.png`. CI runs `.ci/run`, which installs what it uses
+and then runs `make check`.
 
 ## Tools
 
@@ -73,18 +95,23 @@ runs `make check`.
 - `signoff`, the project's sign-off command. Only a run whose last line is
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
   failed stands on the pending list.
-- Python 3.11 or newer. `make` installs numpy and pytest, pinned in
+- Python 3.11 or newer. `make` installs numpy, pytest and gdstk, pinned in
   `requirements.txt`, into `build/venv`.
+- KLayout's Python module, for the kit's PCells and the layout picture. The
+  layout script runs it as `$PYTHON_EXE` (default `python3`).
+- KLayout, Magic and Netgen, which signoff runs for DRC, extraction and LVS.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `netlists/` | one SPICE subcircuit a file, named as its cell, and the top level `coopif.spice` |
-| `benches/` | ngspice testbenches, one for each group of rows |
+| `layout/` | the core's layout script, its group modules and the PCell generator |
+| `benches/` | ngspice testbenches, one for each group of rows, and the shared starting node values |
 | `measure/` | Python that turns the testbenches' raw files into figures |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `tests/` | pytest tests of `measure/`, with their inputs in `tests/cases/` |
+| `tests/` | pytest tests of `measure/`, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tools/` | the operating-point table and the layout picture |
 | `doc/` | design review and design notes |
 
 ## Pins
