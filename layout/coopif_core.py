@@ -1,11 +1,4 @@
-"""Draws coopif_core into build/layout/coopif_core.gds.
-
-The output stages sit on top, the input stage in the middle and the CMFB at the
-bottom, each drawn by its own group module. Between two groups runs a channel
-of Metal3 tracks: the stubs of the upper group end on tracks in the upper half,
-those of the lower group in the lower half, and a Metal4 column joins the two
-tracks of a net.
-"""
+"""Draws coopif_core into build/layout/coopif_core.gds."""
 
 import gdstk
 
@@ -18,6 +11,11 @@ OUT = kit.ROOT / "build" / "layout" / "coopif_core.gds"
 
 SIGNAL, SUPPLY, SPACE = 0.6, 2.0, 0.8
 EDGE_GAP = 2.5   # free band beside a group edge, where the stubs of pin-only nets end
+
+# Output stages on top, input stage in the middle, CMFB at the bottom. In the
+# channel between two groups, the stubs of the upper group end on Metal3 tracks
+# in the upper half and those of the lower group in the lower half, so no two
+# stubs of different nets meet, and a Metal4 column joins the two tracks of a net.
 
 # Tracks of each channel half, from the group edge inward
 CHANNELS = {
