@@ -68,6 +68,14 @@ def track_levels(top, half_order, downward):
     return levels, y
 
 
+def channel_tracks(y_edge, halves):
+    """Track levels of a channel below y_edge, and the top edge of the group under it."""
+    upper, below = track_levels(y_edge, halves["upper"], True)
+    height = sum(width(net) + SPACE for net in halves["lower"]) + EDGE_GAP
+    lower, _ = track_levels(below - height, halves["lower"], False)
+    return {"upper": upper, "lower": lower}, below - height
+
+
 def shifted(ports, dy):
     return {net: [(edge, x0, y0 + dy, x1, y1 + dy) for edge, x0, y0, x1, y1 in stubs]
             for net, stubs in ports.items()}
@@ -82,26 +90,12 @@ def main():
     boxes = {name: cell.bounding_box() for name, (cell, _) in groups.items()}
 
     # Stack: output at the top, channel a, input, channel b, cmfb
-    placed, tracks = {}, {}
+    placed, tracks = {"output": -boxes["output"][0][1]}, {}
     y_edge = 0.0
-    dy = y_edge - boxes["output"][0][1]
-    placed["output"] = dy
-    upper, below = track_levels(y_edge, CHANNELS["a"]["upper"], True)
-    lower_count = CHANNELS["a"]["lower"]
-    height = sum(width(net) + SPACE for net in lower_count) + EDGE_GAP
-    input_top = below - height
-    lower, _ = track_levels(input_top, lower_count, False)
-    tracks["a"] = {"upper": upper, "lower": lower}
-    placed["input"] = input_top - boxes["input"][1][1]
-
-    y_edge = boxes["input"][0][1] + placed["input"]
-    upper, below = track_levels(y_edge, CHANNELS["b"]["upper"], True)
-    lower_count = CHANNELS["b"]["lower"]
-    height = sum(width(net) + SPACE for net in lower_count) + EDGE_GAP
-    cmfb_top = below - height
-    lower, _ = track_levels(cmfb_top, lower_count, False)
-    tracks["b"] = {"upper": upper, "lower": lower}
-    placed["cmfb"] = cmfb_top - boxes["cmfb"][1][1]
+    for channel, below in (("a", "input"), ("b", "cmfb")):
+        tracks[channel], top = channel_tracks(y_edge, CHANNELS[channel])
+        placed[below] = top - boxes[below][1][1]
+        y_edge = boxes[below][0][1] + placed[below]
 
     ports = {}
     for name, (cell, group_ports) in groups.items():
