@@ -2,8 +2,6 @@
 
 from dataclasses import dataclass
 
-import gdstk
-
 import kit
 
 
@@ -384,8 +382,7 @@ def port_stubs():
 
 
 def draw(library):
-    cell = gdstk.Cell("coopif_input_group")
-    library.add(cell)
+    cell = library.new_cell("coopif_input_group")
 
     draw_taps(cell, library)
     draw_nmos(cell, library)

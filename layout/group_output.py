@@ -2,8 +2,6 @@
 
 import math
 
-import gdstk
-
 import kit
 
 # Side coordinates: x runs outward from the centre line, so the n side is drawn as is
