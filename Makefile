@@ -41,7 +41,7 @@ signoff: $(VENV)/bin/python
 
 # Operating point at the five corners, written into the design notes
 headroom: $(VENV)/bin/python
-	signoff sim signoff/coopif_schematic.toml headroom --corner $(CORNERS) --out build/headroom
+	signoff sim signoff/coopif_schematic.toml headroom --corner $(CORNERS) --samples 0 --out build/headroom
 	python tools/headroom.py build/headroom doc/design_notes.rst
 
 clean:
