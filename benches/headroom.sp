@@ -40,7 +40,7 @@ Xdut vdd 0 inp inn outp outn iref fast pd coopif
 + v(xdut.xcore.xcm.dr)={op_dr} v(xdut.xcore.xcm.ds)={op_ds} v(xdut.xcore.xcm.hi)={op_sink}
 + v(xdut.xcore.xcm.lo)={op_sink} v(xdut.xcore.xcm.vrep)={op_vrep} v(xdut.xcore.xcm.vsense)={op_out}
 + v(xdut.xcore.xin.sw_p)={op_sw} v(xdut.xcore.xin.sw_n)={op_sw}
-+ v(xdut.xfb.cs_p)={op_cs} v(xdut.xfb.cs_n)={op_cs}
++ v(xdut.xfb.cs_p)={op_out} v(xdut.xfb.cs_n)={op_out}
 + v(xdut.xfb.fp1)={op_out} v(xdut.xfb.fn1)={op_out} v(xdut.xfb.fp2)={op_out}
 + v(xdut.xfb.fn2)={op_out} v(xdut.xfb.fp3)={op_out} v(xdut.xfb.fn3)={op_out}
 + v(xdut.xfb.fp4)={op_out} v(xdut.xfb.fn4)={op_out} v(xdut.xfb.fp5)={op_out}

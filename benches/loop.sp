@@ -21,7 +21,7 @@ Cs inp inn 2p
 
 Xbias vdd 0 iref fast pd fast_h fast_l pd_h pd_l vb_out ib_rep ib_cmt ib_zero vtail coopif_bias
 Xcore vdd 0 gp gn dp dn outp outn fast_h fast_l pd_h pd_l vb_out ib_rep ib_cmt ib_zero vtail coopif_core
-Xfb 0 inp inn gp gn outp outn fast_l coopif_feedback
+Xfb 0 inp inn gp gn outp outn fast_h fast_l coopif_feedback
 
 * probes
 Vprobe_p outp dp dc 0 ac {vac_p}
@@ -39,7 +39,7 @@ Iprobe_n 0 outn dc 0 ac {iac_n}
 + v(xcore.xcm.dr)={op_dr} v(xcore.xcm.ds)={op_ds} v(xcore.xcm.hi)={op_sink} v(xcore.xcm.lo)={op_sink}
 + v(xcore.xcm.vrep)={op_vrep} v(xcore.xcm.vsense)={op_out}
 + v(xcore.xin.sw_p)={op_sw} v(xcore.xin.sw_n)={op_sw}
-+ v(xfb.cs_p)={op_cs} v(xfb.cs_n)={op_cs}
++ v(xfb.cs_p)={op_out} v(xfb.cs_n)={op_out}
 + v(xfb.fp1)={op_out} v(xfb.fn1)={op_out} v(xfb.fp2)={op_out} v(xfb.fn2)={op_out}
 + v(xfb.fp3)={op_out} v(xfb.fn3)={op_out} v(xfb.fp4)={op_out} v(xfb.fn4)={op_out}
 + v(xfb.fp5)={op_out} v(xfb.fn5)={op_out} v(xfb.fp6)={op_out} v(xfb.fn6)={op_out}

@@ -10,7 +10,7 @@
 + v(xdut.xcore.xcm_dr)={op_dr} v(xdut.xcore.xcm_ds)={op_ds} v(xdut.xcore.xcm_hi)={op_sink}
 + v(xdut.xcore.xcm_lo)={op_sink} v(xdut.xcore.xcm_vrep)={op_vrep} v(xdut.xcore.xcm_vsense)={op_out}
 + v(xdut.xcore.xin_sw_p)={op_sw} v(xdut.xcore.xin_sw_n)={op_sw}
-+ v(xdut.xfb.cs_p)={op_cs} v(xdut.xfb.cs_n)={op_cs}
++ v(xdut.xfb.cs_p)={op_out} v(xdut.xfb.cs_n)={op_out}
 + v(xdut.xfb.fp1)={op_out} v(xdut.xfb.fn1)={op_out} v(xdut.xfb.fp2)={op_out}
 + v(xdut.xfb.fn2)={op_out} v(xdut.xfb.fp3)={op_out} v(xdut.xfb.fn3)={op_out}
 + v(xdut.xfb.fp4)={op_out} v(xdut.xfb.fn4)={op_out} v(xdut.xfb.fp5)={op_out}

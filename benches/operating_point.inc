@@ -20,4 +20,3 @@
 .param op_ds = {op_ss ? 0.401 : op_ff ? 0.324 : 0.357}
 .param op_vrep = {op_ss ? 0.426 : op_ff ? 0.359 : 0.390}
 .param op_sink = 0.03
-.param op_cs = {fastsel ? 0.2 : op_out}

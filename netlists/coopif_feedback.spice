@@ -1,6 +1,6 @@
 * coopif_feedback: input and feedback resistors, band-limit capacitors, range switches
 
-.subckt coopif_feedback vss inp inn gp gn outp outn fast_l
+.subckt coopif_feedback vss inp inn gp gn outp outn fast_h fast_l
 * input resistors, 2.9 kohm
 XRin_p inp gp vss rppd w=2u l=22.1u
 XRin_n inn gn vss rppd w=2u l=22.1u
@@ -42,6 +42,13 @@ XCs_p outn cs_p cap_cmim w=56u l=56u
 XCs_n outp cs_n cap_cmim w=56u l=56u
 XSs_p cs_p fast_l gp vss sg13_lv_nmos w=20u l=1u ng=4 as=4p ad=4p ps=30u pd=30u
 XSs_n cs_n fast_l gn vss sg13_lv_nmos w=20u l=1u ng=4 as=4p ad=4p ps=30u pd=30u
+
+* hold switches across the slow-range capacitors
+* In the fast range each capacitor is shorted, which holds it at the nearly
+* zero voltage it carries in the slow range and gives its inner plate a DC
+* level, so the change of range does not kick the amplifier's inputs.
+XSh_p cs_p fast_h outn vss sg13_lv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u
+XSh_n cs_n fast_h outp vss sg13_lv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u
 
 * estimated wire loads to the core's pins
 * The network sits in the free area beside the CMFB, 80 to 130 um from the
