@@ -6,7 +6,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all characterise check test layout picture signoff headroom clean
+.PHONY: all characterise check test layout model picture signoff headroom clean
 
 all: characterise
 
@@ -20,13 +20,20 @@ characterise: $(VENV)/bin/python
 	signoff sim signoff/coopif.toml $(BENCHES) --corner tt --samples 0 --out build/characterise
 	@cat build/characterise/spec/table.md
 
-check: layout test signoff
+check: layout model test signoff
 
 # Core layout from the kit's PCells, one device at a time, placed and wired by gdstk
 layout: build/layout/coopif_core.gds
 
 build/layout/coopif_core.gds: $(wildcard layout/*.py) $(VENV)/bin/python
 	python layout/coopif_core.py
+
+# Verilog-A model, compiled by OpenVAF
+model: build/model/coopif.osdi
+
+build/model/coopif.osdi: model/coopif.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 picture: build/layout/coopif_core.gds
 	$${PYTHON_EXE:-python3} tools/render_layout.py $< doc/coopif_core_layout.png

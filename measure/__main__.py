@@ -1,4 +1,4 @@
-"""Command line front end: python3 -m measure bench BENCH [--dir FOLDER]"""
+"""Command line front end: python3 -m measure bench BENCH | model"""
 
 import argparse
 import os
@@ -7,6 +7,7 @@ import sys
 
 from .benches import BENCHES
 from .figures import MeasureError
+from .model import characterise
 from .raw import RawFileError
 
 
@@ -16,9 +17,13 @@ def main(argv=None):
         folder = args.dir or os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
-        figures = BENCHES[args.bench](pathlib.Path(folder))
+        if args.command == "bench":
+            figures = BENCHES[args.bench](pathlib.Path(folder))
+        else:
+            figures = characterise(pathlib.Path.cwd(), pathlib.Path(folder).resolve(),
+                                   _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST"))
     except (RawFileError, MeasureError) as error:
-        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        print(f"measure {args.command}: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
         print(f"{name} = {value:.6g}")
@@ -34,7 +39,18 @@ def _parser():
     command = commands.add_parser("bench", help="every figure of one testbench")
     command.add_argument("bench", choices=sorted(BENCHES))
     command.add_argument("--dir", metavar="FOLDER", help="run folder (default: $SIGNOFF_DIR)")
+    command = commands.add_parser(
+        "model", help="fit the Verilog-A model to the block runs of one corner and compare it "
+                      "with the transistors (a signoff command testbench)")
+    command.add_argument("--dir", metavar="FOLDER", help="run folder (default: $SIGNOFF_DIR)")
     return parser
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set: the model runs as a signoff command testbench")
+    return value
 
 
 if __name__ == "__main__":

@@ -1,0 +1,45 @@
+* coopif model in the AC and noise testbench of the transistors
+.control
+pre_osdi $OSDI
+.endc
+.include $SIGNOFF_HEADER
+.include $MODEL_CARD
+.options sparse
+
+.param fastsel=1
+
+Vdd vdd 0 {vdd}
+Vfast fast_s 0 {vdd*fastsel}
+Rfast fast_s fast 1k
+Vpd pd_s 0 0
+Rpd pd_s pd 1k
+
+Vemf emf_p emf_n dc 0 ac 1
+Rs_p emf_p inp 500 noisy=0
+Rs_n emf_n inn 500 noisy=0
+Cs inp inn 2p
+
+Cl_p outp 0 2p
+Cl_n outn 0 2p
+Rl_p outp 0 50k
+Rl_n outn 0 50k
+
+Ndut vdd 0 inp inn outp outn fast pd coopif_model
+
+.control
+set ranges = ( fast slow )
+foreach range $ranges
+  ac dec 40 1k 200Meg
+  let out = v(outp) - v(outn)
+  write model_ac_{$range}.raw out
+
+  noise v(outp,outn) vemf dec 20 1k 20Meg
+  setplot noise1
+  write model_noise_{$range}.raw inoise_spectrum onoise_spectrum
+  setplot const
+
+  alterparam fastsel=0
+  reset
+end
+.endc
+.end

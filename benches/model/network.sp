@@ -1,0 +1,39 @@
+* coopif feedback network alone, for the model: admittances in each range
+* Every terminal is held at the output common mode. One AC source drives
+* the output (or the input) side, and the current into the held amplifier-
+* input node gives the admittance.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+.param fastsel=1 from_out=1
+.include $ROOT/benches/operating_point.inc
+
+Vfast_h fast_h 0 {vdd*fastsel}
+Vfast_l fast_l 0 {vdd*(1-fastsel)}
+
+Vin_p inp 0 dc {op_out} ac {1-from_out}
+Vin_n inn 0 dc {op_out}
+Vout_n outn 0 dc {op_out} ac {from_out}
+Vout_p outp 0 dc {op_out}
+Vg_p gp 0 dc {op_out}
+Vg_n gn 0 dc {op_out}
+
+Xfb 0 inp inn gp gn outp outn fast_h fast_l coopif_feedback
+
+.control
+set ranges = ( fast slow )
+foreach range $ranges
+  ac dec 20 1k 100Meg
+  let admittance = i(vg_p)
+  write feedback_{$range}.raw admittance
+  alterparam from_out=0
+  reset
+  ac dec 20 1k 100Meg
+  let admittance = i(vg_p)
+  write input_{$range}.raw admittance
+  alterparam from_out=1
+  alterparam fastsel=0
+  reset
+end
+.endc
+.end
