@@ -1,7 +1,7 @@
 # coopif: characterisation, checks and design tables
 
 CONFIGS := signoff/coopif.toml signoff/coopif_schematic.toml signoff/coopif_core.toml
-BENCHES := ac noise loop current hd3 function startup
+BENCHES := ac noise loop current hd3 function startup rejection range
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)

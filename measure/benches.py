@@ -37,6 +37,16 @@ STARTUP_RANGES = ("fast", "slow")
 STARTUP_RELEASE_S = 6e-6
 STARTUP_BAND_V = 0.03
 
+# rejection testbench: each range at its IF, and both at a low frequency
+REJECTION_RANGES = (("fast", 1.75e6), ("slow", 100e3))
+REJECTION_LOW_HZ = 10e3
+
+# range testbench: each change of range, from its edge to the next (s), and the bands
+RANGE_CHANGES = (("to_slow", 30e-6, 90e-6), ("to_fast", 90e-6, 150e-6))
+RANGE_FINAL_S = 5e-6
+RANGE_DIFFERENTIAL_BAND_V = 5e-3
+RANGE_COMMON_BAND_V = 0.03
+
 # loop testbench: the driven nodes and the probe sources, p side first
 LOOP_NODES = ("v(outp)", "v(outn)")
 LOOP_PROBES = ("i(vprobe_p)", "i(vprobe_n)")
@@ -139,6 +149,58 @@ def startup(folder):
     return figures
 
 
+def level_db(freq, response, frequency):
+    """Level of a swept response at one frequency, interpolated in dB over log frequency."""
+    if not freq[0] <= frequency <= freq[-1]:
+        raise MeasureError(f"{frequency:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    with np.errstate(divide="ignore"):
+        level = 20 * np.log10(np.abs(response))
+    value = np.interp(math.log10(frequency), np.log10(freq), level)
+    if not np.isfinite(value):
+        raise MeasureError(f"response is zero or not finite at {frequency:g} Hz")
+    return float(value)
+
+
+def rejection(folder):
+    figures = []
+    for span, intermediate_hz in REJECTION_RANGES:
+        dm, cm, supply = (only_plot(folder / f"rejection_{span}_{source}.raw", "frequency")
+                          for source in ("dm", "cm", "supply"))
+        gains = {
+            "dm": (dm, (dm["v(outp)"] - dm["v(outn)"]) / (dm["v(emf_p)"] - dm["v(emf_n)"])),
+            "cm": (cm, (cm["v(outp)"] - cm["v(outn)"]) / common(cm["v(emf_p)"], cm["v(emf_n)"])),
+            "supply": (supply, (supply["v(outp)"] - supply["v(outn)"]) / supply["v(vdd)"]),
+            "supply_cm": (supply, common(supply["v(outp)"], supply["v(outn)"]) / supply["v(vdd)"]),
+        }
+        for frequency, suffix in ((intermediate_hz, ""), (REJECTION_LOW_HZ, "_10k")):
+            level = {name: level_db(plot.scale.real, gain, frequency) for name, (plot, gain) in gains.items()}
+            figures.append((f"psrr_{span}{suffix}_db", level["dm"] - level["supply"]))
+            figures.append((f"cmrr_{span}{suffix}_db", level["dm"] - level["cm"]))
+            figures.append((f"supply_cm_gain_{span}{suffix}_db", level["supply_cm"]))
+    return figures
+
+
+def range_change(folder):
+    plot = only_plot(folder / "range.raw", "time")
+    output = plot["v(outp)"] - plot["v(outn)"]
+    level = common(plot["v(outp)"], plot["v(outn)"])
+
+    figures = []
+    for name, edge, end in RANGE_CHANGES:
+        segment = slice(np.searchsorted(plot.scale, edge, side="right") - 1,
+                        np.searchsorted(plot.scale, end, side="right"))
+        time = plot.scale[segment]
+        final = time >= end - RANGE_FINAL_S
+        output_final = output[segment][final].mean()
+        level_final = level[segment][final].mean()
+        settle = max(
+            settle_time(time, output[segment], output_final, RANGE_DIFFERENTIAL_BAND_V, edge),
+            settle_time(time, level[segment], level_final, RANGE_COMMON_BAND_V, edge))
+        figures.append((f"settle_{name}_us", settle * 1e6))
+        figures.append((f"kick_{name}_mv", np.abs(output[segment] - output_final).max() * 1e3))
+    return figures
+
+
 BENCHES = {
     "ac": ac,
     "noise": noise,
@@ -146,4 +208,6 @@ BENCHES = {
     "hd3": hd3,
     "function": function,
     "startup": startup,
+    "rejection": rejection,
+    "range": range_change,
 }

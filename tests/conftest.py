@@ -92,18 +92,29 @@ def ac_raw(tmp_path_factory):
 
 def write_raw(path, time, vectors):
     """An ngspice binary raw file with one real transient plot."""
-    names = ["time"] + list(vectors)
+    write_plot(path, "Transient Analysis", "time", time, vectors)
+
+
+def write_ac_raw(path, freq, vectors):
+    """An ngspice binary raw file with one complex AC plot."""
+    write_plot(path, "AC Analysis", "frequency", freq, vectors)
+
+
+def write_plot(path, plotname, scale, values, vectors):
+    names = [scale] + list(vectors)
+    complex_data = scale == "frequency"
     header = [
         "Title: test case",
         "Date: none",
-        "Plotname: Transient Analysis",
-        "Flags: real",
+        f"Plotname: {plotname}",
+        f"Flags: {'complex' if complex_data else 'real'}",
         f"No. Variables: {len(names)}",
-        f"No. Points: {len(time)}",
+        f"No. Points: {len(values)}",
         "Variables:",
     ]
-    header += [f"\t{number}\t{name}\t{'time' if number == 0 else 'voltage'}"
+    header += [f"\t{number}\t{name}\t{scale if number == 0 else 'voltage'}"
                for number, name in enumerate(names)]
     header.append("Binary:")
-    data = np.column_stack([time] + [vectors[name] for name in vectors]).astype("<f8")
+    data = np.column_stack([values] + [vectors[name] for name in vectors])
+    data = data.astype("<c16" if complex_data else "<f8")
     path.write_bytes(("\n".join(header) + "\n").encode() + data.tobytes())

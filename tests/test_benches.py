@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import irregular_time, run_measure, write_raw
+from conftest import irregular_time, run_measure, write_ac_raw, write_raw
 from measure import MeasureError, RawFileError
 from measure import benches
 
@@ -78,6 +78,102 @@ def test_startup_outside_the_band_fails(tmp_path):
     startup_records(tmp_path, settle, final=0.45, vrep=0.39)
     with pytest.raises(MeasureError):
         benches.startup(tmp_path)
+
+
+# Rejection testbench
+
+REJECTION_FREQ = np.logspace(3, 7, 161)
+REJECTION_POLES_HZ = {"fast": 5e6, "slow": 500e3}
+
+
+def rejection_responses(span):
+    """Gain of 10 with one pole; leaks to the outputs with a zero at 100 kHz or 1 MHz."""
+    s = 1j * REJECTION_FREQ
+    return {
+        "dm": 10 / (1 + s / REJECTION_POLES_HZ[span]),
+        "cm": 2e-4 * (1 + s / 1e6),
+        "supply": 1e-3 * (1 + s / 1e5),
+        "supply_cm": 0.02 * (1 + s / 1e6),
+    }
+
+
+def rejection_records(path, low_hz=1e3):
+    freq = REJECTION_FREQ[REJECTION_FREQ >= low_hz]
+    ones = np.ones(len(freq), dtype=complex)
+    for span, _ in benches.REJECTION_RANGES:
+        gain = {name: response[-len(freq):] for name, response in rejection_responses(span).items()}
+        runs = {
+            "dm": (gain["dm"], 0 * ones, ones / 2, -ones / 2, 0 * ones),
+            "cm": (gain["cm"], 0.3 * ones, ones, ones, 0 * ones),
+            "supply": (gain["supply"], gain["supply_cm"], 0 * ones, 0 * ones, ones),
+        }
+        for source, (output, level, emf_p, emf_n, supply) in runs.items():
+            write_ac_raw(path / f"rejection_{span}_{source}.raw", freq, {
+                "v(outp)": level + output / 2,
+                "v(outn)": level - output / 2,
+                "v(emf_p)": emf_p,
+                "v(emf_n)": emf_n,
+                "v(vdd)": supply,
+            })
+
+
+def test_rejection_of_known_leaks(tmp_path):
+    rejection_records(tmp_path)
+    figures = dict(benches.rejection(tmp_path))
+
+    def gain_db(span, name, frequency):
+        index = np.argmin(np.abs(REJECTION_FREQ - frequency))
+        assert REJECTION_FREQ[index] == pytest.approx(frequency)
+        return 20 * math.log10(abs(rejection_responses(span)[name][index]))
+
+    assert figures["psrr_slow_db"] == pytest.approx(
+        gain_db("slow", "dm", 1e5) - gain_db("slow", "supply", 1e5), abs=0.01)
+    assert figures["cmrr_fast_10k_db"] == pytest.approx(
+        gain_db("fast", "dm", 1e4) - gain_db("fast", "cm", 1e4), abs=0.01)
+    assert figures["supply_cm_gain_slow_10k_db"] == pytest.approx(
+        gain_db("slow", "supply_cm", 1e4), abs=0.01)
+
+    # 1.75 MHz lies between sweep points
+    dm = 10 / abs(1 + 1.75e6j / 5e6)
+    assert figures["psrr_fast_db"] == pytest.approx(
+        20 * math.log10(dm / abs(1e-3 * (1 + 1.75e6j / 1e5))), abs=0.01)
+    assert figures["cmrr_fast_db"] == pytest.approx(
+        20 * math.log10(dm / abs(2e-4 * (1 + 1.75e6j / 1e6))), abs=0.01)
+
+
+def test_rejection_outside_the_sweep_fails(tmp_path):
+    rejection_records(tmp_path, low_hz=20e3)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        benches.rejection(tmp_path)
+
+
+# Range testbench
+
+def range_record(path):
+    """Offsets of +3 mV fast and -4 mV slow, a step and a decay of both outputs at each change."""
+    time = irregular_time(150e-6, 30000, seed=10)
+    (_, to_slow, _), (_, to_fast, _) = benches.RANGE_CHANGES
+    since_slow = np.clip(time - to_slow, 0, None) * 1e6
+    since_fast = np.clip(time - to_fast, 0, None) * 1e6
+    slow = (time > to_slow) & (time <= to_fast)
+    fast_again = time > to_fast
+
+    output = np.where(slow, -4e-3 + 27e-3 * np.exp(-since_slow / 2.0),
+                      np.where(fast_again, 3e-3 - 19e-3 * np.exp(-since_fast / 1.0), 3e-3))
+    level = np.where(slow, 0.38 + 0.05 * np.exp(-since_slow / 1.0),
+                     np.where(fast_again, 0.38 - 0.1 * np.exp(-since_fast / 3.0), 0.38))
+    write_raw(path / "range.raw", time, {"v(outp)": level + output / 2, "v(outn)": level - output / 2})
+
+
+def test_range_change_settles_to_each_offset(tmp_path):
+    range_record(tmp_path)
+    figures = dict(benches.range_change(tmp_path))
+
+    # The differential output sets the time to slow, the common mode the time to fast
+    assert figures["settle_to_slow_us"] == pytest.approx(2.0 * math.log(27 / 5), rel=0.01)
+    assert figures["kick_to_slow_mv"] == pytest.approx(27, rel=0.02)
+    assert figures["settle_to_fast_us"] == pytest.approx(3.0 * math.log(100 / 30), rel=0.01)
+    assert figures["kick_to_fast_mv"] == pytest.approx(19, rel=0.02)
 
 
 # HD3 testbench

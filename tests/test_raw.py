@@ -196,7 +196,8 @@ def test_ac_bench_on_damaged_run(ac_raw, tmp_path, edit):
 
 
 @pytest.mark.parametrize("bench, first", [("ac", "ac_fast.raw"), ("hd3", "hd3.raw"),
-                                          ("noise", "noise_fast.raw"), ("startup", "startup_low_fast.raw")])
+                                          ("noise", "noise_fast.raw"), ("startup", "startup_low_fast.raw"),
+                                          ("rejection", "rejection_fast_dm.raw"), ("range", "range.raw")])
 def test_bench_on_missing_run(tmp_path, bench, first):
     result = run_measure_process("bench", bench, "--dir", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
