@@ -10,7 +10,8 @@ from .figures import MeasureError
 def fit_two_pole(freq, gain, weight, f_max):
     """Open-loop gain, two poles and a zero from a complex response: (a0, f1, f2, fz).
 
-    a0 is the gain at the lowest frequency. The poles and the zero minimise
+    a0 is the gain at the lowest frequency, a decade or more below the first
+    pole. The poles and the zero minimise
     the weighted complex log error (magnitude in nepers and phase in radians
     alike) up to f_max. With the weight 1/|1 + T| of a loop gain T, this is,
     to first order, the error of the closed loop that the gain serves. A zero
@@ -28,10 +29,10 @@ def fit_two_pole(freq, gain, weight, f_max):
     phase = np.unwrap(np.angle(gain))[keep]
     log_gain = np.log(np.abs(gain[keep])) + 1j * phase
     freq, weight = freq[keep], weight[keep]
-    ceiling = math.log(1e4 * f_max)
+    floor, ceiling = math.log(1e-4 * freq[0]), math.log(1e4 * f_max)
 
     def residual(parameters):
-        f1, f2, fz = np.exp(np.minimum(parameters, ceiling))
+        f1, f2, fz = np.exp(np.clip(parameters, floor, ceiling))
         model = (math.log(a0) - np.log1p(1j * freq / f1) - np.log1p(1j * freq / f2)
                  + np.log1p(1j * freq / fz))
         difference = (model - log_gain) * weight
@@ -48,8 +49,11 @@ def fit_two_pole(freq, gain, weight, f_max):
                 cost = float(error @ error)
                 if cost < best_cost:
                     best, best_cost = parameters, cost
-    f1, f2, fz = np.exp(np.minimum(best, ceiling))
+    f1, f2, fz = np.exp(np.clip(best, floor, ceiling))
     f1, f2 = sorted((f1, f2))
+    if f1 < 10 * freq[0]:
+        raise MeasureError(f"the first pole ({f1:.3g} Hz) lies too near the sweep's start, "
+                           "where the gain is taken as the DC gain")
     return float(a0), float(f1), float(f2), float(fz)
 
 

@@ -1,0 +1,117 @@
+import math
+
+import numpy as np
+import pytest
+
+from conftest import run_measure
+from measure.figures import MeasureError
+from measure.fit import (fit_cubic, fit_network, fit_noise, fit_series_rc, fit_two_pole,
+                         loop_crossover, two_pole)
+from measure.model import fit_parameters
+from measure.raw import RawFileError
+
+FREQ = np.logspace(3, 8, 201)
+
+
+@pytest.mark.parametrize("a0, f1, f2", [(2000, 30e3, 40e6), (400, 150e3, 8e6)])
+def test_two_pole_fitted_back(a0, f1, f2):
+    gain = two_pole(FREQ, a0, f1, f2)
+    fitted = fit_two_pole(FREQ, gain, np.ones_like(FREQ), 20e6)
+    assert fitted[0] == pytest.approx(a0, rel=1e-3)
+    assert fitted[1] == pytest.approx(f1, rel=1e-3)
+    assert fitted[2] == pytest.approx(f2, rel=1e-3)
+    assert fitted[3] > 1e3 * 20e6
+
+
+def test_two_pole_and_zero_fitted_back():
+    gain = two_pole(FREQ, 400, 130e3, 1.5e6, 3e6)
+    _, f1, f2, fz = fit_two_pole(FREQ, gain, np.ones_like(FREQ), 20e6)
+    assert (f1, f2, fz) == pytest.approx((130e3, 1.5e6, 3e6), rel=1e-3)
+
+
+def test_first_pole_near_sweep_start_fails():
+    gain = two_pole(FREQ, 2000, 3e3, 40e6)
+    with pytest.raises(MeasureError):
+        fit_two_pole(FREQ, gain, np.ones_like(FREQ), 20e6)
+
+
+def test_weight_limits_the_fit():
+    # A third pole above the weighted band leaves the two poles in place
+    gain = two_pole(FREQ, 1000, 30e3, 5e6) / (1 + 1j * FREQ / 60e6)
+    weight = np.where(FREQ < 3e6, 1.0, 1e-6)
+    _, f1, f2, _ = fit_two_pole(FREQ, gain, weight, 20e6)
+    assert f1 == pytest.approx(30e3, rel=0.01)
+    assert f2 == pytest.approx(5e6, rel=0.1)
+
+
+def test_loop_crossover_of_single_pole():
+    gain = two_pole(FREQ, 1000, 10e3, 1e12)
+    assert loop_crossover(FREQ, gain, 0.1) == pytest.approx(1e6, rel=0.01)
+
+
+def test_known_cubic():
+    output = np.linspace(-0.65, 0.65, 53)
+    core = 1e-4 + (output + 2.5 * output ** 3) / 400 + 3e-5 * output ** 2
+    a0, k3 = fit_cubic(output, core, 0.5)
+    assert a0 == pytest.approx(400, rel=1e-9)
+    assert k3 == pytest.approx(2.5, rel=1e-9)
+
+
+def test_known_noise():
+    density = np.sqrt(2e-17 + 4e-12 / FREQ)
+    white, flicker = fit_noise(FREQ, density, 1e3, 3e6)
+    assert white == pytest.approx(2e-17, rel=1e-6)
+    assert flicker == pytest.approx(4e-12, rel=1e-6)
+
+
+def test_known_network_and_series_rc():
+    feedback = 1 / 34.8e3 + 2j * math.pi * FREQ * 150e-15
+    inputs = np.full_like(feedback, 1 / 2.9e3)
+    rin, rf, capacitance = fit_network(FREQ, feedback, inputs, (1e6, 10e6))
+    assert (rin, rf, capacitance) == pytest.approx((2.9e3, 34.8e3, 150e-15), rel=1e-9)
+
+    admittance = 1 / (5e3 + 1 / (2j * math.pi * FREQ * 2e-12))
+    assert fit_series_rc(FREQ, admittance, 4e6) == pytest.approx((5e3, 2e-12), rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "negative"])
+def test_garbled_sweeps_fail(damage):
+    gain = two_pole(FREQ, 400, 150e3, 8e6)
+    output = np.linspace(-0.6, 0.6, 41)
+    core = output / 400
+    if damage == "nan":
+        gain[50] = np.nan
+        core[10] = np.nan
+    elif damage == "short":
+        gain, output, core = gain[:5], output[:5], core[:5]
+    else:
+        gain, core = -gain, -core
+    with pytest.raises(MeasureError):
+        fit_two_pole(FREQ[:len(gain)], gain, np.ones(len(gain)), 20e6)
+    with pytest.raises(MeasureError):
+        fit_cubic(output, core, 0.5)
+
+
+def test_cubic_needs_the_whole_swing():
+    output = np.linspace(-0.3, 0.3, 41)
+    with pytest.raises(MeasureError):
+        fit_cubic(output, output / 400, 0.5)
+
+
+def test_missing_runs_fail(tmp_path):
+    with pytest.raises(RawFileError):
+        fit_parameters(tmp_path)
+
+
+def test_garbled_run_fails(rc_raw, tmp_path):
+    for name in ("feedback_fast.raw", "input_fast.raw"):
+        (tmp_path / name).write_bytes((rc_raw / "rc_ascii.raw").read_bytes()[:300])
+    with pytest.raises(RawFileError):
+        fit_parameters(tmp_path)
+
+
+def test_command_needs_signoff(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    result = run_measure("model", "--dir", tmp_path)
+    assert result.returncode == 1
+    assert "SIGNOFF_HEADER" in result.stderr
