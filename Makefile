@@ -6,7 +6,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all characterise check test layout model picture signoff headroom clean
+.PHONY: all characterise check test layout model picture signoff headroom sweeps datasheet clean
 
 all: characterise
 
@@ -34,6 +34,12 @@ model: build/model/coopif.osdi
 build/model/coopif.osdi: model/coopif.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
+
+# The model's sweeps at the five corners, too long for CI; a corner that fails
+# is written into the results and ends the target with an error
+sweeps: model $(VENV)/bin/python
+	signoff sim signoff/coopif.toml model --corner $(CORNERS) --samples 0 --out build/sweeps
+	python -m measure sweeps build/sweeps/spec/model build/sweeps/sweeps.json
 
 picture: build/layout/coopif_core.gds
 	$${PYTHON_EXE:-python3} tools/render_layout.py $< doc/coopif_core_layout.png

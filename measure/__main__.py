@@ -1,4 +1,4 @@
-"""Command line front end: python3 -m measure bench BENCH | model"""
+"""Command line front end: python3 -m measure bench BENCH | model | sweeps RUNS RESULTS"""
 
 import argparse
 import os
@@ -8,11 +8,14 @@ import sys
 from .benches import BENCHES
 from .figures import MeasureError
 from .model import characterise
+from . import sweeps
 from .raw import RawFileError
 
 
 def main(argv=None):
     args = _parser().parse_args(argv)
+    if args.command == "sweeps":
+        return _sweeps(args)
     try:
         folder = args.dir or os.environ.get("SIGNOFF_DIR")
         if not folder:
@@ -43,7 +46,27 @@ def _parser():
         "model", help="fit the Verilog-A model to the block runs of one corner and compare it "
                       "with the transistors (a signoff command testbench)")
     command.add_argument("--dir", metavar="FOLDER", help="run folder (default: $SIGNOFF_DIR)")
+    command = commands.add_parser(
+        "sweeps", help="HD3 against amplitude and integrated noise from the fitted model of "
+                       "each corner")
+    command.add_argument("runs", help="folder of the model testbench's corner runs")
+    command.add_argument("results", help="JSON file for the results")
     return parser
+
+
+def _sweeps(args):
+    try:
+        results = sweeps.run(pathlib.Path.cwd(), pathlib.Path(args.runs))
+    except (RawFileError, MeasureError) as error:
+        print(f"measure sweeps: {error}", file=sys.stderr)
+        return 1
+    sweeps.write(results, args.results)
+    failed = [corner for corner, result in results.items() if "error" in result]
+    for corner in failed:
+        print(f"measure sweeps: {corner}: {results[corner]['error']}", file=sys.stderr)
+    print(f"sweeps of {len(results)} corners written to {args.results}"
+          + (f", {len(failed)} failed" if failed else ""))
+    return 1 if failed else 0
 
 
 def _environment(name):

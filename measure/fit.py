@@ -86,11 +86,11 @@ def fit_series_rc(freq, admittance, frequency):
 
 
 def fit_cubic(output, core, swing):
-    """Output term of the core from a DC swing sweep, over |v| <= swing: (a0, k3).
+    """Cubic term of the core from a DC swing sweep, over |v| <= swing: (a0, c3).
 
     The voltage across the core's inputs is taken as c0 + c1 v + c2 v^2 + c3 v^3
-    of the output v, so the core's DC gain is 1/c1 and the output obeys
-    a0 * x = v + k3 v^3 with k3 = c3 / c1.
+    of the output v, so the core's DC gain is 1/c1 and c3 (1/V^2) is the extra
+    input that the output's swing asks for.
     """
     output = np.asarray(output, dtype=float)
     core = np.asarray(core, dtype=float)
@@ -106,11 +106,9 @@ def fit_cubic(output, core, swing):
     c3, c2, c1, c0 = np.polyfit(output, core, 3)
     if c1 <= 0:
         raise MeasureError("the core's DC gain is not positive in the swing sweep")
-    k3 = c3 / c1
-    swing = np.max(np.abs(output))
-    if 1 + 3 * k3 * swing ** 2 <= 0:
-        raise MeasureError("the fitted output term folds back within the sweep")
-    return float(1 / c1), float(k3)
+    if c1 + 3 * c3 * swing ** 2 <= 0:
+        raise MeasureError("the fitted cubic term folds back within the sweep")
+    return float(1 / c1), float(c3)
 
 
 def fit_noise(freq, density, f_min, f_max):

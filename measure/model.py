@@ -27,7 +27,7 @@ NOISE_BAND_HZ = {"fast": (1e3, 3e6), "slow": (1e3, 1e6)}
 NETWORK_BAND_HZ = {"fast": (1e6, 10e6), "slow": (100e3, 1e6)}
 REFERENCE_HZ = {"fast": FAST_TONE_HZ, "slow": SLOW_TONE_HZ}
 
-# The output term is fitted over this differential swing (V peak)
+# The cubic term is fitted over this differential output swing (V peak)
 SWING_FIT_V = 0.5
 
 # Agreement of the network's resistors between the two range runs
@@ -81,8 +81,8 @@ def fit_parameters(folder):
         parameters.update({f"a0_{span}": a0, f"f1_{span}": f1, f"f2_{span}": f2, f"fz_{span}": fz})
 
         swing = read_raw(folder / f"swing_{span}.raw").only("v(v-sweep)")
-        _, k3 = fit_cubic(swing["out"].real, swing["core"].real, SWING_FIT_V)
-        parameters[f"k3_{span}"] = k3
+        _, c3 = fit_cubic(swing["out"].real, swing["core"].real, SWING_FIT_V)
+        parameters[f"c3_{span}"] = c3
 
         noise = read_raw(folder / f"noise_{span}.raw").only("frequency")
         freq, density = core_noise(noise)

@@ -16,7 +16,7 @@ module coopif(vdd, vss, inp, inn, outp, outn, fast, pd);
     parameter real fz_fast = 1T from (0:inf);
     parameter real cin_fast = 1f from (0:inf);
     parameter real rcin_fast = 1 from (0:inf);
-    parameter real k3_fast = 0;
+    parameter real c3_fast = 0;
     parameter real vocm_fast = 0.4;
     parameter real sw_fast = 1e-16 from [0:inf);
     parameter real kf_fast = 0 from [0:inf);
@@ -29,7 +29,7 @@ module coopif(vdd, vss, inp, inn, outp, outn, fast, pd);
     parameter real fz_slow = 1T from (0:inf);
     parameter real cin_slow = 1f from (0:inf);
     parameter real rcin_slow = 1 from (0:inf);
-    parameter real k3_slow = 0;
+    parameter real c3_slow = 0;
     parameter real vocm_slow = 0.4;
     parameter real sw_slow = 1e-16 from [0:inf);
     parameter real kf_slow = 0 from [0:inf);
@@ -45,7 +45,7 @@ module coopif(vdd, vss, inp, inn, outp, outn, fast, pd);
     parameter real vsmooth = 0.03 from (0:inf);
     parameter real rout = 10 from (0:inf);
 
-    real vsupply, fastness, on, tau1, tau2, tauz, a0, k3, vocm, vcm, cf, cin, rcin, kt4;
+    real vsupply, fastness, on, tau1, tau2, tauz, a0, c3, vocm, vcm, cf, cin, rcin, kt4;
 
     analog begin
         // range and power-down, each a smooth step at mid-supply
@@ -57,7 +57,7 @@ module coopif(vdd, vss, inp, inn, outp, outn, fast, pd);
         tau2 = fastness / (`M_TWO_PI * f2_fast) + (1 - fastness) / (`M_TWO_PI * f2_slow);
         tauz = fastness / (`M_TWO_PI * fz_fast) + (1 - fastness) / (`M_TWO_PI * fz_slow);
         a0 = fastness * a0_fast + (1 - fastness) * a0_slow;
-        k3 = fastness * k3_fast + (1 - fastness) * k3_slow;
+        c3 = fastness * c3_fast + (1 - fastness) * c3_slow;
         vocm = fastness * vocm_fast + (1 - fastness) * vocm_slow;
         cf = fastness * cf_fast + (1 - fastness) * cf_slow;
         cin = fastness * cin_fast + (1 - fastness) * cin_slow;
@@ -82,14 +82,13 @@ module coopif(vdd, vss, inp, inn, outp, outn, fast, pd);
         I(en) <+ flicker_noise(fastness * kf_fast + (1 - fastness) * kf_slow, 1, "core_flicker");
 
         // open-loop gain, two poles and the compensation zero
-        I(p1) <+ V(p1) - (V(gp, gn) + V(en));
+        // The output's swing asks for an extra input, cubic in the swing.
+        I(p1) <+ V(p1) - (V(gp, gn) + V(en) - c3 * pow(V(vo), 3));
         I(p1) <+ tau1 * ddt(V(p1));
         I(p2) <+ V(p2) - V(p1);
         I(p2) <+ tau2 * ddt(V(p2));
         I(z) <+ V(z) - V(p2) - tauz * ddt(V(p2));
-
-        // output swing: the drive rises with the cube of the swing
-        I(vo) <+ V(vo) + k3 * pow(V(vo), 3) - a0 * V(z);
+        I(vo) <+ V(vo) - a0 * V(z);
 
         // outputs about their common mode
         vcm = on * vocm;

@@ -52,9 +52,9 @@ def test_loop_crossover_of_single_pole():
 def test_known_cubic():
     output = np.linspace(-0.65, 0.65, 53)
     core = 1e-4 + (output + 2.5 * output ** 3) / 400 + 3e-5 * output ** 2
-    a0, k3 = fit_cubic(output, core, 0.5)
+    a0, c3 = fit_cubic(output, core, 0.5)
     assert a0 == pytest.approx(400, rel=1e-9)
-    assert k3 == pytest.approx(2.5, rel=1e-9)
+    assert c3 == pytest.approx(2.5 / 400, rel=1e-9)
 
 
 def test_known_noise():

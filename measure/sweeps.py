@@ -1,0 +1,88 @@
+"""The model's sweeps at each corner: HD3 against output amplitude, integrated noise."""
+
+import json
+import math
+import pathlib
+
+import numpy as np
+
+from .figures import MeasureError, hd3_dbc, tone_amplitude
+from .model import DECKS, OSDI, run_deck
+from .raw import RawFileError, read_raw
+
+OUTPUT_VPPD = tuple(round(0.1 * step, 1) for step in range(1, 13))
+NOMINAL_GAIN = 10.0
+TONE_HZ = {"fast": 500e3, "slow": 50e3}
+SETTLE_PERIODS = 4
+HD3_PERIODS = 8
+STEPS_PER_PERIOD = 256
+
+# Integration bands (Hz), each up to the specification's least bandwidth of the range
+NOISE_BAND_HZ = {"fast": (10e3, 2.5e6), "slow": (1e3, 250e3)}
+
+
+def integrated(freq, density, band):
+    """RMS of a noise density (per rtHz) over band, by the trapezoid rule on the power."""
+    freq = np.real(np.asarray(freq))
+    power = np.abs(np.asarray(density)) ** 2
+    if not freq[0] <= band[0] < band[1] <= freq[-1]:
+        raise MeasureError(f"the band {band[0]:g} to {band[1]:g} Hz exceeds the noise sweep")
+    grid = np.logspace(math.log10(band[0]), math.log10(band[1]), 2000)
+    values = np.exp(np.interp(np.log(grid), np.log(freq), np.log(power)))
+    return float(math.sqrt(np.trapezoid(values, grid)))
+
+
+def corner_sweeps(root, folder):
+    """HD3 and noise of the model fitted in one corner's run folder."""
+    card = folder / "model_card.spice"
+    header = folder / "header.spice"
+    if not card.is_file() or not header.is_file():
+        raise MeasureError(f"{folder} holds no fitted model: run the model testbench first")
+
+    results = {"hd3": {}, "noise": {}}
+    for fastsel, span in ((1, "fast"), (0, "slow")):
+        tone = TONE_HZ[span]
+        period = 1 / tone
+        peaks = [f"{vppd / 2 / NOMINAL_GAIN:.4g}" for vppd in OUTPUT_VPPD]
+        run_deck(root / DECKS / "hd3.sp", folder, {
+            "OSDI": str(root / OSDI), "SIGNOFF_HEADER": str(header), "MODEL_CARD": str(card),
+            "FASTSEL": str(fastsel), "TONE": f"{tone:g}", "RANGE": span,
+            "EMF_PEAKS": " ".join(peaks), "STEP": f"{period / STEPS_PER_PERIOD:.4g}",
+            "STOP": f"{(SETTLE_PERIODS + HD3_PERIODS) * period:.4g}"})
+        rows = []
+        for peak in peaks:
+            plot = read_raw(folder / f"hd3_{span}_{peak}.raw").only("time")
+            output = plot["v(outp)"] - plot["v(outn)"]
+            stop = plot.scale[-1]
+            amplitude = tone_amplitude(plot.scale, output, tone, stop - HD3_PERIODS * period, stop)
+            rows.append((2 * amplitude, hd3_dbc(plot.scale, output, tone, HD3_PERIODS)))
+        results["hd3"][span] = rows
+
+        noise = read_raw(folder / f"model_noise_{span}.raw").only("frequency")
+        band = NOISE_BAND_HZ[span]
+        results["noise"][span] = {
+            "output_uv": integrated(noise.scale, noise["onoise_spectrum"], band) * 1e6,
+            "input_uv": integrated(noise.scale, noise["inoise_spectrum"], band) * 1e6,
+            "input_nv_at_if": float(np.interp(
+                math.log(1.75e6 if span == "fast" else 100e3), np.log(noise.scale.real),
+                np.abs(noise["inoise_spectrum"]))) * 1e9,
+        }
+    return results
+
+
+def run(root, runs):
+    """Sweeps of every corner under runs (the model testbench's folders)."""
+    folders = sorted(path.parent for path in runs.glob("*/model_card.spice"))
+    if not folders:
+        raise MeasureError(f"no fitted model under {runs}")
+    results = {}
+    for folder in folders:
+        try:
+            results[folder.name] = corner_sweeps(root, folder)
+        except (MeasureError, RawFileError) as error:
+            results[folder.name] = {"error": str(error)}
+    return results
+
+
+def write(results, path):
+    pathlib.Path(path).write_text(json.dumps(results, indent=1) + "\n")
