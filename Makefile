@@ -41,6 +41,11 @@ sweeps: model $(VENV)/bin/python
 	signoff sim signoff/coopif.toml model --corner $(CORNERS) --samples 0 --out build/sweeps
 	python -m measure sweeps build/sweeps/spec/model build/sweeps/sweeps.json
 
+# Tables and plots of doc/datasheet.rst, after make sweeps and make signoff
+datasheet: $(VENV)/bin/python
+	python -m pip install -q -r requirements-doc.txt
+	python tools/datasheet.py build/signoff/coopif build/sweeps/sweeps.json build/signoff/coopif_core
+
 picture: build/layout/coopif_core.gds
 	$${PYTHON_EXE:-python3} tools/render_layout.py $< doc/coopif_core_layout.png
 

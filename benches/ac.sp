@@ -32,6 +32,7 @@ save outp outn
 ac dec 40 10k 100Meg
 let out = v(outp) - v(outn)
 meas ac gain_fast_db find vdb(out) at=200k
+meas ac gain_if_fast_db find vdb(out) at=1.75Meg
 write ac_fast.raw out
 
 alterparam fastsel=0
@@ -39,6 +40,7 @@ reset
 ac dec 40 1k 10Meg
 let out = v(outp) - v(outn)
 meas ac gain_slow_db find vdb(out) at=20k
+meas ac gain_if_slow_db find vdb(out) at=100k
 write ac_slow.raw out
 .endc
 .end

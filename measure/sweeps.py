@@ -17,6 +17,9 @@ SETTLE_PERIODS = 4
 HD3_PERIODS = 8
 STEPS_PER_PERIOD = 256
 
+# Spot noise (Hz), at the frequencies of the noise rows
+SPOT_NOISE_HZ = {"fast": 1e6, "slow": 100e3}
+
 # Integration bands (Hz), each up to the specification's least bandwidth of the range
 NOISE_BAND_HZ = {"fast": (10e3, 2.5e6), "slow": (1e3, 250e3)}
 
@@ -63,8 +66,8 @@ def corner_sweeps(root, folder):
         results["noise"][span] = {
             "output_uv": integrated(noise.scale, noise["onoise_spectrum"], band) * 1e6,
             "input_uv": integrated(noise.scale, noise["inoise_spectrum"], band) * 1e6,
-            "input_nv_at_if": float(np.interp(
-                math.log(1.75e6 if span == "fast" else 100e3), np.log(noise.scale.real),
+            "input_nv_spot": float(np.interp(
+                math.log(SPOT_NOISE_HZ[span]), np.log(noise.scale.real),
                 np.abs(noise["inoise_spectrum"]))) * 1e9,
         }
     return results

@@ -1,0 +1,326 @@
+coopif datasheet
+================
+
+coopif is a low-noise, fully differential IF amplifier for the receiver of a
+wireless sensor node, on IHP SG13G2 sg13_lv transistors at 1.2 V. It takes
+the floating output of a passive mixer and gives 20 dB of gain from the
+source EMF, in a fast range for a 1.75 MHz IF or a slow range for a 100 kHz
+IF. The input stage reuses its current: each input drives a stacked NMOS and
+PMOS, so one tail current gives the sum of both transconductances, and the
+input-referred noise stays under 16 nV/rtHz at 1 MHz on 0.2 mA.
+
+Design
+------
+
+The amplifier is an inverting feedback stage around a two-stage, fully
+differential core. The gain is set by rppd resistors (2.9 kohm in, 34.8 kohm
+back) with the 500 ohm source of the mixer. A MIM capacitor across each
+feedback resistor limits the fast band. In the slow range a 56 um square MIM
+capacitor is switched in parallel on the amplifier-input side, which lowers
+the band edge to about 500 kHz, and part of the input pair and of its tail
+current are switched off. Hold switches short these capacitors in the fast
+range, so they carry their slow-range voltage and a change of range does not
+kick the amplifier.
+
+The core's output stage is a class-AB common-source pair with cross-coupled
+Miller compensation. A continuous-time CMFB senses the outputs through
+resistors and compares their midpoint with a replica of the input NMOS, so
+the output common mode follows the input devices' operating point. Because
+the mixer floats, the input common mode equals the output common mode. A
+bias block mirrors the reference current and switches its ratios with the
+range. Range select and power-down are pins into transistor inverters, and
+coopif has no logic.
+
+::
+
+                 Rf || Cf, and Cs through a switch in the slow range
+              +-------/\/\/\-------||-------+
+     inp --/\/\/--+                         |     +----------- coopif_core -----------+
+           Rin    +--> gp ----------------------> | current-reuse pair, Miller stages  |--> outp
+     inn --/\/\/--+--> gn ----------------------> | class-AB output, CMFB with replica |--> outn
+           Rin    |                         |     +-----------------------------------+
+              +-------/\/\/\-------||-------+              ^ bias, range, power-down
+                    coopif_feedback                        |
+     iref, fast, pd -------------------------> coopif_bias --+
+
+Pins
+----
+
+=========  =========  =====================================================
+Pin        Direction  Function
+=========  =========  =====================================================
+vdd, vss   supply     1.08 to 1.32 V
+inp, inn   input      floating mixer output, 500 ohm a side, 2 pF across
+outp, outn output     differential output about a common mode of 0.33 to 0.43 V
+iref       input      5 uA reference current sunk into the pin from vdd
+fast       input      high selects the fast range, low the slow range
+pd         input      high powers the amplifier down
+=========  =========  =====================================================
+
+fast and pd are CMOS inputs that switch at about half the supply. In
+power-down the bias mirrors are cut off, iref is pulled to vss (the
+reference source keeps its 5 uA flowing into the pin) and both outputs rest
+at vss.
+
+Operating conditions
+--------------------
+
+=====================  ====================================================
+Condition              Range
+=====================  ====================================================
+Supply                 1.08 to 1.32 V
+Temperature            -20 to 85 C
+Reference current      5 uA into iref
+Source                 500 ohm a side, 2 pF across the inputs, DC-floating
+Load                   2 pF and 50 kohm to vss on each output
+=====================  ====================================================
+
+The characteristics below are simulated at five corners: typical (tt, 1.2 V,
+27 C) and slow and fast silicon at each end of supply and temperature
+(ss_cold and ss_hot at 1.08 V, -20 and 85 C, high-R, high-C passives;
+ff_cold and ff_hot at 1.32 V, -20 and 85 C, low-R, low-C passives).
+
+Electrical characteristics
+--------------------------
+
+The table holds the least, typical and greatest value over the five corners.
+Every figure comes from ``signoff run signoff/coopif.toml``, whose testbenches
+simulate the drawn core as extracted by Magic (with its wiring capacitance)
+inside the schematic bias block and feedback network. The model row compares
+the Verilog-A model with those transistors at each corner. A limit is the
+specification's, or the project's own where it says so. Rejection figures
+from the nominal corners depend only on the layout's small asymmetry. The
+mismatch table that follows gives their real spread.
+
+.. begin characteristics
+
+==================================================  =======  =====  =====  ======================  =======
+Parameter                                           Min      Typ    Max    Limit                   Unit
+==================================================  =======  =====  =====  ======================  =======
+Gain from the EMF, fast range, 200 kHz              19.82    20.03  20.18  19.4 to 20.6            dB
+Gain from the EMF, fast range, 1.75 MHz             not run                none                    dB
+Gain from the EMF, slow range, 20 kHz               19.69    19.93  20.06  19.4 to 20.6            dB
+Gain from the EMF, slow range, 100 kHz              not run                none                    dB
+-3 dB bandwidth, fast range                         3.24     4.52   6.34   2.5 to 8                MHz
+-3 dB bandwidth, slow range                         398      541    727    250 to 1000             kHz
+Input-referred noise, 1 MHz, fast range             10.2     11.9   13.9   16 max                  nV/rtHz
+Input-referred noise, 100 kHz, slow range           19.3     23.3   28.4   40 max (stretch)        nV/rtHz
+HD3, 0.8 Vppd output, 500 kHz, fast range           -71.3    -68.2  -52.7  -45 max                 dBc
+Differential phase margin, fast range               78.7     86.7   94.6   55 min                  deg
+Differential phase margin, slow range               104.8    107.2  110.6  55 min                  deg
+Common-mode phase margin, fast range                62.3     75.3   77.5   45 min                  deg
+Common-mode phase margin, slow range                85.3     87.4   89.7   45 min                  deg
+Output common mode, fast range                      0.330    0.379  0.425  0.30 to 0.54 (project)  V
+Output common mode, slow range                      0.333    0.378  0.423  0.30 to 0.54 (project)  V
+Supply current, fast range, tt only                 198      198    198    240 max                 uA
+Supply current, slow range, tt only                 104      104    104    50 max (stretch)        uA
+Supply current in power-down                        0.000    0.007  0.262  1 max (project)         uA
+Start-up from power-down, worst starting state      1.0      2.5    5.1    20 max                  us
+Settling after a change to the slow range           0.00     0.00   0.00   20 max (project)        us
+Settling after a change to the fast range           0.03     0.04   0.08   20 max (project)        us
+Whole circuit, worst gain error of the ranges       0.08     0.08   0.33   0.6 max                 dB
+Model fast-range bandwidth against the transistors  0.5      3.0    4.8    10 max                  %
+==================================================  =======  =====  =====  ======================  =======
+
+.. end characteristics
+
+The slow-range supply current misses its stretch target of 50 uA. The CMFB
+and the output stage keep most of their fast-range currents in the slow
+range, which holds the common-mode loop's poles in place.
+
+Over mismatch
+-------------
+
+Sixteen mismatch samples with fixed seeds at the typical corner, from the
+same run (``signoff run signoff/coopif.toml``, extracted core).
+
+.. begin mismatch
+
+===========================================  =======  =====  =====  =====  =====  ===================  ====
+Parameter                                    Samples  Min    Mean   Max    Sigma  Limit                Unit
+===========================================  =======  =====  =====  =====  =====  ===================  ====
+Output offset, fast range                    not run                              -50 to 50 (project)  mV
+Output offset, slow range                    not run                              -50 to 50 (project)  mV
+HD3, 0.8 Vppd output, 500 kHz, fast range    16       -69.3  -67.5  -65.9  1.0    -45 max              dBc
+Supply rejection, fast range, 1.75 MHz       16       59.1   69.6   88.5   7.2    40 min (project)     dB
+Supply rejection, slow range, 100 kHz        16       60.8   69.4   77.4   5.1    40 min (project)     dB
+Common-mode rejection, fast range, 1.75 MHz  16       55.3   69.0   81.7   7.6    40 min (project)     dB
+Common-mode rejection, slow range, 100 kHz   16       48.2   60.7   73.7   7.9    40 min (project)     dB
+===========================================  =======  =====  =====  =====  =====  ===================  ====
+
+.. end mismatch
+
+The run also holds the fast-range bandwidth over 16 samples at ss_hot (3.07
+MHz least), the output common mode over 16 samples at ss_cold and ff_hot
+(0.319 to 0.430 V), and the common-mode loop over 16 samples at ff_hot
+(57.4 deg least phase margin).
+
+The core alone is held in ``signoff run signoff/coopif_core.toml``: zero
+DRC errors in the kit's KLayout deck, an LVS match, and the fast-range noise
+on the extracted core at every corner.
+
+Behavioural model
+-----------------
+
+``model/coopif.va`` is a Verilog-A model of the whole amplifier for system
+simulation, compiled by OpenVAF (``make model`` writes
+``build/model/coopif.osdi``). Its pins are vdd, vss, inp, inn, outp, outn,
+fast and pd. The range and power-down pins are voltages, read through a
+smooth step at half the supply, so the model needs no events. It holds:
+
+- the core's DC gain, two poles and a zero, as ddt() on internal nodes
+- a series R and C on each core input, the core's input admittance
+- a cubic term, the extra input that the output's swing asks for
+- white and flicker input noise of the core
+- the feedback network's resistors, with their thermal noise, and its
+  band-limit capacitance in each range
+- the output common mode and the supply current of each range
+
+The model testbench (``python3 -m measure model``, run by signoff at each
+corner) fits every parameter to block simulations at that corner. The core
+with its real loads gives the open-loop gain, the input admittance and the
+noise (the noise of the core and bias devices, referred to the core's input)
+and a DC sweep of the output swing gives the cubic term. The feedback network
+alone gives its admittances in each range. The poles and the zero are fitted
+with each frequency weighted by the closed loop's sensitivity to the gain
+there, up to three times the loop's crossover. The testbench then runs the
+model in the AC testbench of the transistors. The fitted parameters are
+written to ``model_parameters.json`` and ``model_card.spice`` in each corner's
+run folder.
+
+The table compares the model with the transistors (extracted core) at each
+corner: the bandwidths from the model testbench, HD3 at 0.8 Vppd and 500 kHz
+in the fast range from the hd3 testbench and ``make sweeps``, and the
+fast-range input-referred noise at 1 MHz from the noise testbench and ``make
+sweeps``.
+
+.. begin model
+
+=======  ==========================  ====================  ==========================  ====================  =====================  ===============
+Corner   BW fast, transistors (MHz)  BW fast, model (MHz)  BW slow, transistors (kHz)  BW slow, model (kHz)  HD3 transistors (dBc)  HD3 model (dBc)
+=======  ==========================  ====================  ==========================  ====================  =====================  ===============
+tt       4.52                        4.38                  541                         535                   -68.2                  -67.9
+ss_cold  4.18                        4.20                  492                         487                   -71.3                  -70.2
+ss_hot   3.24                        3.40                  398                         391                   -63.8                  -65.8
+ff_cold  6.34                        6.32                  727                         721                   -71.1                  -68.1
+ff_hot   4.72                        4.82                  586                         580                   -52.7                  -52.5
+=======  ==========================  ====================  ==========================  ====================  =====================  ===============
+
+.. end model
+
+HD3 against amplitude
+~~~~~~~~~~~~~~~~~~~~~
+
+From the model at each corner (``make sweeps``), in dBc, against the output
+amplitude in Vppd. The fast range is driven at 500 kHz and the slow range
+at 50 kHz. The model has no clipping, so it does not show the slow range's
+loss of swing at 1.08 V (the output reaches about 1.13 Vppd at ss_cold).
+
+Fast range, 500 kHz:
+
+.. begin hd3_fast
+
+=======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Corner   0.1     0.2    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2
+=======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+tt       -104.1  -92.1  -85.1  -80.1  -76.2  -73.0  -70.4  -68.1  -66.0  -64.2  -62.6  -61.1
+ss_cold  -106.2  -94.2  -87.2  -82.2  -78.3  -75.1  -72.5  -70.2  -68.1  -66.3  -64.7  -63.2
+ss_hot   -101.4  -89.4  -82.4  -77.4  -73.5  -70.3  -67.7  -65.4  -63.3  -61.5  -59.9  -58.4
+ff_cold  -104.5  -92.4  -85.4  -80.4  -76.5  -73.4  -70.7  -68.4  -66.4  -64.6  -62.9  -61.4
+ff_hot   -88.7   -76.6  -69.6  -64.7  -60.8  -57.7  -55.1  -52.8  -50.8  -49.0  -47.5  -46.0
+=======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+.. end hd3_fast
+
+Slow range, 50 kHz:
+
+.. begin hd3_slow
+
+=======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Corner   0.1     0.2    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2
+=======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+tt       -98.7   -86.7  -79.7  -74.7  -70.8  -67.7  -65.0  -62.7  -60.7  -58.9  -57.2  -55.7
+ss_cold  -96.0   -84.0  -77.0  -72.0  -68.1  -65.0  -62.3  -60.0  -58.0  -56.2  -54.6  -53.1
+ss_hot   -94.0   -82.0  -75.0  -70.0  -66.1  -63.0  -60.3  -58.0  -56.0  -54.2  -52.6  -51.2
+ff_cold  -102.1  -90.1  -83.0  -78.0  -74.2  -71.0  -68.3  -66.0  -64.0  -62.2  -60.5  -59.1
+ff_hot   -85.3   -73.3  -66.2  -61.3  -57.5  -54.4  -51.8  -49.5  -47.6  -45.8  -44.3  -42.9
+=======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+.. end hd3_slow
+
+Integrated noise
+~~~~~~~~~~~~~~~~
+
+From the model at each corner (``make sweeps``), differential, in uVrms. The
+fast range is integrated from 10 kHz to 2.5 MHz and the slow range from
+1 kHz to 250 kHz, each up to the least bandwidth that the specification
+allows. The input figure is referred to the source EMF.
+
+.. begin noise
+
+=======  ====================  ===================  ====================  ===================
+Corner   Fast, output (uVrms)  Fast, input (uVrms)  Slow, output (uVrms)  Slow, input (uVrms)
+=======  ====================  ===================  ====================  ===================
+tt       183                   19.1                 76                    7.7
+ss_cold  174                   18.0                 72                    7.2
+ss_hot   220                   22.4                 89                    8.9
+ff_cold  159                   16.5                 65                    6.6
+ff_hot   204                   20.5                 80                    8.2
+=======  ====================  ===================  ====================  ===================
+
+.. end noise
+
+Curves
+------
+
+Gain from the source EMF at the five corners, fast range solid and slow
+range dashed (ac testbench of ``signoff run signoff/coopif.toml``, extracted
+core):
+
+.. image:: coopif_gain.png
+
+Input-referred noise density (noise testbench of the same run, extracted
+core):
+
+.. image:: coopif_noise.png
+
+HD3 against output amplitude, from the model (``make sweeps``); the cross is
+the specification's limit at 0.8 Vppd in the fast range:
+
+.. image:: coopif_hd3.png
+
+The tables and plots are written by ``python tools/datasheet.py
+build/signoff/coopif build/sweeps/sweeps.json build/signoff/coopif_core``
+(``make datasheet``) after ``make sweeps`` and a sign-off run of both
+configurations.
+
+Layout
+------
+
+.. begin area
+
+The drawn core is 107,417 um2.
+
+.. end area
+
+It holds both stages, the CMFB with its replica and the compensation
+capacitors. The bias block and the feedback network are placed beside it and
+are not drawn yet, so their area is not included. The input PMOS pair is
+common-centroid, the NMOS pair and the replica are interleaved, and the
+Miller capacitor arrays are mirrored.
+
+.. image:: coopif_core_layout.png
+
+Application notes
+-----------------
+
+- The inputs must float. coopif sets its own input common mode through the
+  feedback resistors, equal to the output common mode.
+- Start-up from power-down takes at most about 5 us (ss_cold). A change of
+  range needs no wait: the outputs stay within 5 mV (differential) and 30 mV
+  (common mode) of their final values, or settle within 0.1 us.
+- The output offset changes with the range, by up to about 10 mV over
+  mismatch, because part of the input pair is switched off in the slow range.
+- coopif has no logic. Range and power-down go straight into transistor
+  inverters, so no logic testbench, reset test, OpenROAD flow or logic fault
+  applies.

@@ -1,0 +1,299 @@
+"""Tables and plots of doc/datasheet.rst from a sign-off run and the model's sweeps.
+
+usage: python tools/datasheet.py RUN SWEEPS CORE_RUN
+
+RUN is the folder of `signoff run signoff/coopif.toml` (build/signoff/coopif),
+SWEEPS the results of `make sweeps` (build/sweeps/sweeps.json) and CORE_RUN
+the folder of `signoff run signoff/coopif_core.toml`. The tables replace the
+generated blocks of doc/datasheet.rst, and the plots go to doc/.
+"""
+import json
+import math
+import pathlib
+import re
+import statistics
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.raw import read_raw  # noqa: E402
+
+DATASHEET = ROOT / "doc" / "datasheet.rst"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+LOGS = ("run.log", "post.log", "command.log")
+
+# Parameter, bench.figure, unit, limit, digits; the limit is the
+# specification's (or the project's row, marked so), or none
+CHARACTERISTICS = (
+    ("Gain from the EMF, fast range, 200 kHz", "ac.gain_fast_db", "dB", "19.4 to 20.6", 2),
+    ("Gain from the EMF, fast range, 1.75 MHz", "ac.gain_if_fast_db", "dB", "", 2),
+    ("Gain from the EMF, slow range, 20 kHz", "ac.gain_slow_db", "dB", "19.4 to 20.6", 2),
+    ("Gain from the EMF, slow range, 100 kHz", "ac.gain_if_slow_db", "dB", "", 2),
+    ("-3 dB bandwidth, fast range", "ac.bw_fast_mhz", "MHz", "2.5 to 8", 2),
+    ("-3 dB bandwidth, slow range", "ac.bw_slow_khz", "kHz", "250 to 1000", 0),
+    ("Input-referred noise, 1 MHz, fast range", "noise.noise_fast_nv", "nV/rtHz", "16 max", 1),
+    ("Input-referred noise, 100 kHz, slow range", "noise.noise_slow_nv", "nV/rtHz",
+     "40 max (stretch)", 1),
+    ("HD3, 0.8 Vppd output, 500 kHz, fast range", "hd3.hd3_dbc", "dBc", "-45 max", 1),
+    ("Differential phase margin, fast range", "loop.pm_dm_fast_deg", "deg", "55 min", 1),
+    ("Differential phase margin, slow range", "loop.pm_dm_slow_deg", "deg", "55 min", 1),
+    ("Common-mode phase margin, fast range", "loop.pm_cm_fast_deg", "deg", "45 min", 1),
+    ("Common-mode phase margin, slow range", "loop.pm_cm_slow_deg", "deg", "45 min", 1),
+    ("Output common mode, fast range", "op.vocm_fast_v", "V", "0.30 to 0.54 (project)", 3),
+    ("Output common mode, slow range", "op.vocm_slow_v", "V", "0.30 to 0.54 (project)", 3),
+    ("Supply current, fast range, tt only", "current.idd_fast_ua", "uA", "240 max", 0),
+    ("Supply current, slow range, tt only", "current.idd_slow_ua", "uA", "50 max (stretch)", 0),
+    ("Supply current in power-down", "range.idd_pd_ua", "uA", "1 max (project)", 3),
+    ("Start-up from power-down, worst starting state", "startup.settle_us", "us", "20 max", 1),
+    ("Settling after a change to the slow range", "range.settle_to_slow_us", "us",
+     "20 max (project)", 2),
+    ("Settling after a change to the fast range", "range.settle_to_fast_us", "us",
+     "20 max (project)", 2),
+    ("Whole circuit, worst gain error of the ranges", "function.gain_error_db", "dB", "0.6 max",
+     2),
+    ("Model fast-range bandwidth against the transistors", "model.bw_error_pct", "%", "10 max",
+     1),
+)
+
+# Parameter, bench.figure, unit, limit, digits: the mismatch samples at tt
+MISMATCH = (
+    ("Output offset, fast range", "op.offset_fast_mv", "mV", "-50 to 50 (project)", 1),
+    ("Output offset, slow range", "op.offset_slow_mv", "mV", "-50 to 50 (project)", 1),
+    ("HD3, 0.8 Vppd output, 500 kHz, fast range", "hd3.hd3_dbc", "dBc", "-45 max", 1),
+    ("Supply rejection, fast range, 1.75 MHz", "rejection.psrr_fast_db", "dB",
+     "40 min (project)", 1),
+    ("Supply rejection, slow range, 100 kHz", "rejection.psrr_slow_db", "dB",
+     "40 min (project)", 1),
+    ("Common-mode rejection, fast range, 1.75 MHz", "rejection.cmrr_fast_db", "dB",
+     "40 min (project)", 1),
+    ("Common-mode rejection, slow range, 100 kHz", "rejection.cmrr_slow_db", "dB",
+     "40 min (project)", 1),
+)
+
+
+def run_figures(run):
+    """Every figure printed by each bench run: {bench: {run folder name: {name: value}}}."""
+    figures = {}
+    for folder in sorted((run / "spec").glob("*/*")):
+        if not folder.is_dir():
+            continue
+        values = {}
+        for log in LOGS:
+            path = folder / log
+            if path.is_file():
+                for line in path.read_text(errors="replace").splitlines():
+                    match = FIGURE.match(line)
+                    if match:
+                        values[match.group(1).lower()] = float(match.group(2))
+        figures.setdefault(folder.parent.name, {})[folder.name] = values
+    return figures
+
+
+def corner_values(figures, key):
+    bench, name = key.split(".")
+    runs = figures.get(bench, {})
+    return {corner: runs[corner][name] for corner in CORNERS
+            if corner in runs and name in runs[corner]}
+
+
+def sample_values(figures, key):
+    bench, name = key.split(".")
+    runs = figures.get(bench, {})
+    return [values[name] for folder, values in sorted(runs.items())
+            if folder.startswith("tt_sample_") and name in values]
+
+
+def number(value, digits):
+    return f"{value:.{digits}f}" if math.isfinite(value) else "n/a"
+
+
+def rst_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    for row in rows:
+        lines.append("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def characteristics_table(figures):
+    rows = []
+    for label, key, unit, limit, digits in CHARACTERISTICS:
+        values = corner_values(figures, key)
+        if not values:
+            rows.append((label, "not run", "", "", limit or "none", unit))
+            continue
+        typical = values.get("tt")
+        rows.append((label, number(min(values.values()), digits),
+                     number(typical, digits) if typical is not None else "",
+                     number(max(values.values()), digits), limit or "none", unit))
+    return rst_table(("Parameter", "Min", "Typ", "Max", "Limit", "Unit"), rows)
+
+
+def mismatch_table(figures):
+    rows = []
+    for label, key, unit, limit, digits in MISMATCH:
+        values = sample_values(figures, key)
+        if len(values) < 2:
+            rows.append((label, "not run", "", "", "", "", limit, unit))
+            continue
+        rows.append((label, str(len(values)), number(min(values), digits),
+                     number(statistics.fmean(values), digits), number(max(values), digits),
+                     number(statistics.stdev(values), digits), limit, unit))
+    return rst_table(("Parameter", "Samples", "Min", "Mean", "Max", "Sigma", "Limit", "Unit"),
+                     rows)
+
+
+def model_table(figures, sweeps):
+    rows = []
+    for corner in CORNERS:
+        model = figures.get("model", {}).get(corner, {})
+        hd3_model = _hd3_at(sweeps.get(corner, {}), "fast", 0.8)
+        hd3_transistors = figures.get("hd3", {}).get(corner, {}).get("hd3_dbc", math.nan)
+        noise_transistors = figures.get("noise", {}).get(corner, {}).get("noise_fast_nv", math.nan)
+        noise_model = sweeps.get(corner, {}).get("noise", {}).get("fast", {}).get(
+            "input_nv_spot", math.nan)
+        rows.append((
+            corner,
+            number(model.get("transistor_bw_fast_mhz", math.nan), 2),
+            number(model.get("bw_fast_mhz", math.nan), 2),
+            number(model.get("transistor_bw_slow_khz", math.nan), 0),
+            number(model.get("bw_slow_khz", math.nan), 0),
+            number(hd3_transistors, 1), number(hd3_model, 1),
+            number(noise_transistors, 1), number(noise_model, 1)))
+    return rst_table(("Corner", "BW fast (MHz)", "model", "BW slow (kHz)", "model",
+                      "HD3 (dBc)", "model", "Noise 1 MHz (nV/rtHz)", "model"), rows)
+
+
+def hd3_table(sweeps, span):
+    amplitudes = [f"{0.1 * step:.1f}" for step in range(1, 13)]
+    rows = []
+    for corner in CORNERS:
+        result = sweeps.get(corner, {})
+        if "error" in result or "hd3" not in result:
+            rows.append((corner, f"failed: {result.get('error', 'not run')}") + ("",) * 11)
+            continue
+        rows.append((corner,) + tuple(number(hd3, 1) for _, hd3 in result["hd3"][span]))
+    return rst_table(("Corner",) + tuple(amplitudes), rows)
+
+
+def noise_table(sweeps):
+    rows = []
+    for corner in CORNERS:
+        result = sweeps.get(corner, {})
+        if "error" in result or "noise" not in result:
+            rows.append((corner, f"failed: {result.get('error', 'not run')}", "", "", ""))
+            continue
+        fast, slow = result["noise"]["fast"], result["noise"]["slow"]
+        rows.append((corner, number(fast["output_uv"], 0), number(fast["input_uv"], 1),
+                     number(slow["output_uv"], 0), number(slow["input_uv"], 1)))
+    return rst_table(("Corner", "Fast, output (uVrms)", "Fast, input (uVrms)",
+                      "Slow, output (uVrms)", "Slow, input (uVrms)"), rows)
+
+
+def _hd3_at(result, span, vppd):
+    if "hd3" not in result:
+        return math.nan
+    amplitudes, hd3 = zip(*result["hd3"][span])
+    return float(np.interp(vppd, amplitudes, hd3))
+
+
+def plot_gain(run, path):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for index, corner in enumerate(CORNERS):
+        for span, style in (("fast", "-"), ("slow", "--")):
+            raw = run / "spec" / "ac" / corner / f"ac_{span}.raw"
+            plot = read_raw(raw).only("frequency")
+            axes.semilogx(plot.scale.real, 20 * np.log10(np.abs(plot["out"])), style,
+                          color=f"C{index}", label=f"{corner} {span}")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Gain from the EMF (dB)")
+    axes.set_ylim(-10, 25)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_noise(run, path):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for index, corner in enumerate(CORNERS):
+        for span, style in (("fast", "-"), ("slow", "--")):
+            raw = run / "spec" / "noise" / corner / f"noise_{span}.raw"
+            plot = read_raw(raw).only("frequency")
+            axes.loglog(plot.scale.real, np.abs(plot["inoise_spectrum"]) * 1e9, style,
+                        color=f"C{index}", label=f"{corner} {span}")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Input-referred noise (nV/rtHz)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_hd3(sweeps, path):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for index, corner in enumerate(CORNERS):
+        result = sweeps.get(corner, {})
+        if "hd3" not in result:
+            continue
+        for span, style in (("fast", "-"), ("slow", "--")):
+            amplitudes, hd3 = zip(*result["hd3"][span])
+            axes.plot(amplitudes, hd3, style, marker=".", color=f"C{index}",
+                      label=f"{corner} {span}")
+    axes.plot([0.8], [-45], "kx", markersize=8, label="limit, 0.8 Vppd fast")
+    axes.set_xlabel("Output amplitude (Vppd)")
+    axes.set_ylabel("HD3 (dBc)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def replace_block(text, name, body):
+    pattern = re.compile(rf"(\.\. begin {name}\n)(.*?)(\n\.\. end {name})", re.S)
+    if not pattern.search(text):
+        raise SystemExit(f"{DATASHEET}: no generated block '{name}'")
+    return pattern.sub(lambda match: match.group(1) + "\n" + body + "\n" + match.group(3), text)
+
+
+def main(run, sweeps_file, core_run):
+    run, core_run = pathlib.Path(run), pathlib.Path(core_run)
+    figures = run_figures(run)
+    sweeps = json.loads(pathlib.Path(sweeps_file).read_text())
+    core = json.loads((core_run / "report.json").read_text())
+    area = core["figures"]["coopif_core.area_um2"]
+
+    text = DATASHEET.read_text()
+    for name, body in (
+            ("characteristics", characteristics_table(figures)),
+            ("mismatch", mismatch_table(figures)),
+            ("model", model_table(figures, sweeps)),
+            ("hd3_fast", hd3_table(sweeps, "fast")),
+            ("hd3_slow", hd3_table(sweeps, "slow")),
+            ("noise", noise_table(sweeps)),
+            ("area", f"The drawn core is {area:,.0f} um2.")):
+        text = replace_block(text, name, body)
+    DATASHEET.write_text(text)
+
+    plot_gain(run, ROOT / "doc" / "coopif_gain.png")
+    plot_noise(run, ROOT / "doc" / "coopif_noise.png")
+    plot_hd3(sweeps, ROOT / "doc" / "coopif_hd3.png")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        sys.exit(__doc__.strip())
+    main(*sys.argv[1:])
