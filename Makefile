@@ -38,8 +38,8 @@ build/model/coopif.osdi: model/coopif.va
 # The model's sweeps at the five corners, too long for CI; a corner that fails
 # is written into the results and ends the target with an error
 sweeps: model $(VENV)/bin/python
-	signoff sim signoff/coopif.toml model --corner $(CORNERS) --samples 0 --out build/sweeps
-	python -m measure sweeps build/sweeps/spec/model build/sweeps/sweeps.json
+	signoff sim signoff/coopif.toml model --corner $(CORNERS) --samples 0 --out build/sweeps/runs
+	python -m measure sweeps build/sweeps/runs/spec/model build/sweeps/sweeps.json
 
 # Tables and plots of doc/datasheet.rst, after make sweeps and make signoff
 datasheet: $(VENV)/bin/python

@@ -14,13 +14,13 @@ Design
 
 The amplifier is an inverting feedback stage around a two-stage, fully
 differential core. The gain is set by rppd resistors (2.9 kohm in, 34.8 kohm
-back) with the 500 ohm source of the mixer. A MIM capacitor across each
-feedback resistor limits the fast band. In the slow range a 56 um square MIM
-capacitor is switched in parallel on the amplifier-input side, which lowers
-the band edge to about 500 kHz, and part of the input pair and of its tail
-current are switched off. Hold switches short these capacitors in the fast
-range, so they carry their slow-range voltage and a change of range does not
-kick the amplifier.
+back) with the 500 ohm source of the mixer. A 0.15 pF MIM capacitor across
+each feedback resistor limits the fast band. In the slow range a 3.2 pF MIM
+capacitor is switched across each feedback resistor by an NMOS on the
+amplifier-input side, which lowers the band edge to about 500 kHz, and nine
+tenths of each input NMOS and of the tail current are switched off. Hold
+switches short these capacitors in the fast range, so they carry their
+slow-range voltage and a change of range does not kick the amplifier.
 
 The core's output stage is a class-AB common-source pair with cross-coupled
 Miller compensation. A continuous-time CMFB senses the outputs through
@@ -94,33 +94,33 @@ mismatch table that follows gives their real spread.
 
 .. begin characteristics
 
-==================================================  =======  =====  =====  ======================  =======
-Parameter                                           Min      Typ    Max    Limit                   Unit
-==================================================  =======  =====  =====  ======================  =======
-Gain from the EMF, fast range, 200 kHz              19.82    20.03  20.18  19.4 to 20.6            dB
-Gain from the EMF, fast range, 1.75 MHz             not run                none                    dB
-Gain from the EMF, slow range, 20 kHz               19.69    19.93  20.06  19.4 to 20.6            dB
-Gain from the EMF, slow range, 100 kHz              not run                none                    dB
--3 dB bandwidth, fast range                         3.24     4.52   6.34   2.5 to 8                MHz
--3 dB bandwidth, slow range                         398      541    727    250 to 1000             kHz
-Input-referred noise, 1 MHz, fast range             10.2     11.9   13.9   16 max                  nV/rtHz
-Input-referred noise, 100 kHz, slow range           19.3     23.3   28.4   40 max (stretch)        nV/rtHz
-HD3, 0.8 Vppd output, 500 kHz, fast range           -71.3    -68.2  -52.7  -45 max                 dBc
-Differential phase margin, fast range               78.7     86.7   94.6   55 min                  deg
-Differential phase margin, slow range               104.8    107.2  110.6  55 min                  deg
-Common-mode phase margin, fast range                62.3     75.3   77.5   45 min                  deg
-Common-mode phase margin, slow range                85.3     87.4   89.7   45 min                  deg
-Output common mode, fast range                      0.330    0.379  0.425  0.30 to 0.54 (project)  V
-Output common mode, slow range                      0.333    0.378  0.423  0.30 to 0.54 (project)  V
-Supply current, fast range, tt only                 198      198    198    240 max                 uA
-Supply current, slow range, tt only                 104      104    104    50 max (stretch)        uA
-Supply current in power-down                        0.000    0.007  0.262  1 max (project)         uA
-Start-up from power-down, worst starting state      1.0      2.5    5.1    20 max                  us
-Settling after a change to the slow range           0.00     0.00   0.00   20 max (project)        us
-Settling after a change to the fast range           0.03     0.04   0.08   20 max (project)        us
-Whole circuit, worst gain error of the ranges       0.08     0.08   0.33   0.6 max                 dB
-Model fast-range bandwidth against the transistors  0.5      3.0    4.8    10 max                  %
-==================================================  =======  =====  =====  ======================  =======
+==================================================  =====  =====  =====  ======================  =======
+Parameter                                           Min    Typ    Max    Limit                   Unit
+==================================================  =====  =====  =====  ======================  =======
+Gain from the EMF, fast range, 200 kHz              19.82  20.03  20.18  19.4 to 20.6            dB
+Gain from the EMF, fast range, 1.75 MHz             20.22  20.40  20.41  none                    dB
+Gain from the EMF, slow range, 20 kHz               19.69  19.93  20.06  19.4 to 20.6            dB
+Gain from the EMF, slow range, 100 kHz              19.33  19.58  19.76  none                    dB
+-3 dB bandwidth, fast range                         3.24   4.52   6.34   2.5 to 8                MHz
+-3 dB bandwidth, slow range                         398    541    727    250 to 1000             kHz
+Input-referred noise, 1 MHz, fast range             10.2   11.9   13.9   16 max                  nV/rtHz
+Input-referred noise, 100 kHz, slow range           19.3   23.3   28.4   40 max (stretch)        nV/rtHz
+HD3, 0.8 Vppd output, 500 kHz, fast range           -71.3  -68.2  -52.7  -45 max                 dBc
+Differential phase margin, fast range               78.7   86.7   94.6   55 min                  deg
+Differential phase margin, slow range               104.8  107.2  110.6  55 min                  deg
+Common-mode phase margin, fast range                62.3   75.3   77.5   45 min                  deg
+Common-mode phase margin, slow range                85.3   87.4   89.7   45 min                  deg
+Output common mode, fast range                      0.330  0.379  0.425  0.30 to 0.54 (project)  V
+Output common mode, slow range                      0.333  0.378  0.423  0.30 to 0.54 (project)  V
+Supply current, fast range, tt only                 198    198    198    240 max                 uA
+Supply current, slow range, tt only                 104    104    104    50 max (stretch)        uA
+Supply current in power-down                        0.000  0.007  0.262  1 max (project)         uA
+Start-up from power-down, worst starting state      1.0    2.5    5.1    20 max                  us
+Settling after a change to the slow range           0.00   0.00   0.00   20 max (project)        us
+Settling after a change to the fast range           0.03   0.04   0.08   20 max (project)        us
+Whole circuit, worst gain error of the ranges       0.08   0.08   0.33   0.6 max                 dB
+Model fast-range bandwidth against the transistors  0.5    3.0    4.8    10 max                  %
+==================================================  =====  =====  =====  ======================  =======
 
 .. end characteristics
 
@@ -139,8 +139,8 @@ same run (``signoff run signoff/coopif.toml``, extracted core).
 ===========================================  =======  =====  =====  =====  =====  ===================  ====
 Parameter                                    Samples  Min    Mean   Max    Sigma  Limit                Unit
 ===========================================  =======  =====  =====  =====  =====  ===================  ====
-Output offset, fast range                    not run                              -50 to 50 (project)  mV
-Output offset, slow range                    not run                              -50 to 50 (project)  mV
+Output offset, fast range                    16       -5.1   -0.7   4.1    2.2    -50 to 50 (project)  mV
+Output offset, slow range                    16       -11.3  -0.2   13.1   7.1    -50 to 50 (project)  mV
 HD3, 0.8 Vppd output, 500 kHz, fast range    16       -69.3  -67.5  -65.9  1.0    -45 max              dBc
 Supply rejection, fast range, 1.75 MHz       16       59.1   69.6   88.5   7.2    40 min (project)     dB
 Supply rejection, slow range, 100 kHz        16       60.8   69.4   77.4   5.1    40 min (project)     dB
@@ -196,15 +196,15 @@ sweeps``.
 
 .. begin model
 
-=======  ==========================  ====================  ==========================  ====================  =====================  ===============
-Corner   BW fast, transistors (MHz)  BW fast, model (MHz)  BW slow, transistors (kHz)  BW slow, model (kHz)  HD3 transistors (dBc)  HD3 model (dBc)
-=======  ==========================  ====================  ==========================  ====================  =====================  ===============
-tt       4.52                        4.38                  541                         535                   -68.2                  -67.9
-ss_cold  4.18                        4.20                  492                         487                   -71.3                  -70.2
-ss_hot   3.24                        3.40                  398                         391                   -63.8                  -65.8
-ff_cold  6.34                        6.32                  727                         721                   -71.1                  -68.1
-ff_hot   4.72                        4.82                  586                         580                   -52.7                  -52.5
-=======  ==========================  ====================  ==========================  ====================  =====================  ===============
+=======  =============  =====  =============  =====  =========  =====  =====================  =====
+Corner   BW fast (MHz)  model  BW slow (kHz)  model  HD3 (dBc)  model  Noise 1 MHz (nV/rtHz)  model
+=======  =============  =====  =============  =====  =========  =====  =====================  =====
+tt       4.52           4.38   541            535    -68.2      -67.9  11.9                   11.9
+ss_cold  4.18           4.20   492            487    -71.3      -70.2  11.2                   11.2
+ss_hot   3.24           3.40   398            391    -63.8      -65.8  13.9                   13.9
+ff_cold  6.34           6.32   727            721    -71.1      -68.1  10.2                   10.2
+ff_hot   4.72           4.82   586            580    -52.7      -52.5  12.7                   12.7
+=======  =============  =====  =============  =====  =========  =====  =====================  =====
 
 .. end model
 
@@ -213,8 +213,10 @@ HD3 against amplitude
 
 From the model at each corner (``make sweeps``), in dBc, against the output
 amplitude in Vppd. The fast range is driven at 500 kHz and the slow range
-at 50 kHz. The model has no clipping, so it does not show the slow range's
-loss of swing at 1.08 V (the output reaches about 1.13 Vppd at ss_cold).
+at 50 kHz. The model has no clipping. In the slow range at ss_cold the
+transistors' output stops at about 1.13 Vppd (the DC swing sweep of the model
+testbench), so the model's last point there is beyond what the circuit can
+give.
 
 Fast range, 500 kHz:
 
@@ -247,6 +249,11 @@ ff_hot   -85.3   -73.3  -66.2  -61.3  -57.5  -54.4  -51.8  -49.5  -47.6  -45.8  
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 .. end hd3_slow
+
+All five corners ran. At ff_hot the model's HD3 rises above -45 dBc beyond
+about 1.0 Vppd in the slow range and at 1.2 Vppd in the fast range. The
+specification sets HD3 only at 0.8 Vppd in the fast range, where the worst
+corner (ff_hot) gives -52.8 dBc in the model and -52.7 dBc on the transistors.
 
 Integrated noise
 ~~~~~~~~~~~~~~~~
@@ -319,8 +326,10 @@ Application notes
 - Start-up from power-down takes at most about 5 us (ss_cold). A change of
   range needs no wait: the outputs stay within 5 mV (differential) and 30 mV
   (common mode) of their final values, or settle within 0.1 us.
-- The output offset changes with the range, by up to about 10 mV over
-  mismatch, because part of the input pair is switched off in the slow range.
+- The output offset changes with the range, by -10 to +14 mV over the 16
+  mismatch samples at tt, because nine tenths of each input NMOS are switched
+  off in the slow range. A receiver that removes the offset should do so
+  again after a change of range.
 - coopif has no logic. Range and power-down go straight into transistor
   inverters, so no logic testbench, reset test, OpenROAD flow or logic fault
   applies.

@@ -244,6 +244,67 @@ estimated loads that the schematic carried. The bias block and the feedback
 network keep estimated loads on the nets to the core's pins, sized from the
 pin positions at about 0.1 fF/um.
 
+Hold switches on the slow-range capacitors
+------------------------------------------
+
+In the fast range the inner plate of each slow-range capacitor used to float
+behind its open switch, at whatever level leakage gave it. A small NMOS
+(1/0.5 um, gate on fast_h) now shorts each capacitor in the fast range. Both
+plates then sit at the output's level, which is the voltage the capacitor
+carries in the slow range as well, because the input common mode equals the
+output common mode and the differential DC is only the offset. A change of
+range therefore moves no charge onto the amplifier's inputs. The range
+testbench shows differential kicks under 3 mV at every corner (``signoff run
+signoff/coopif.toml``, extracted core). The switches cost a few fF on each
+output and add nothing in the slow range, where they are off.
+
+The planted range-switch fault swaps fast_h and fast_l on these switches and
+on the series switches, so the fast range runs with the slow capacitors in
+(0.93 MHz bandwidth at tt) and the slow range without them (1.05 MHz).
+
+The model
+---------
+
+The Verilog-A model takes every parameter from block runs at the corner it
+serves (the model testbench, ``python3 -m measure model``). The core is run
+inside the real loop with a zero-volt source in series with each core input,
+so the ratio of the differential output to the voltage across the core's
+inputs is the core's gain with its real loads, and the current in those
+sources is its input admittance.
+
+Design failures in the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt below is the model's fast-range bandwidth against the
+transistors, from ``signoff sim signoff/coopif.toml model`` on the extracted
+core.
+
+- A two-pole fit over the whole sweep (1 kHz to 20 MHz) put the model 15.6%
+  high at tt. The fast-range gain is no two-pole response. Its phase dips to
+  -102 deg near 2 MHz and climbs back to -70 deg at 10 MHz, a pole and zero
+  pair of the compensation network (Cc with Rz, Cx with Rx).
+- A fit over a band about the loop's crossover, with the core's input
+  capacitance added as a plain capacitor, was 31.8% high at tt, and 18.6%
+  with a series R and C, which also carries the input's conductance. The
+  core's inputs load each side with about 2 pF (the input pairs' Cgs and
+  Miller capacitance), which peaks the closed loop by 0.4 dB near 1.7 MHz, so
+  the band edge depends on the gain's phase well below the crossover. With the
+  measured gain in place of the fit, the series R and C fitted at the
+  crossover reproduced the transistor bandwidth within 1%.
+- Two poles fitted with each frequency weighted by 1/|1 + T|, the closed
+  loop's sensitivity to the open-loop gain, met at four corners but was 13.4%
+  high at ss_cold, and moved by up to 20% with the top of the fit band.
+- Two poles and a zero with the same weight, up to three times the crossover,
+  and the best of a fixed grid of starting points: 0.5 to 4.8% at the five
+  corners, with the slow range within 3.5%. The zero is the compensation's.
+
+The cubic term was first placed at the output, after the poles, and gave HD3
+11 to 19 dB worse than the transistors at 500 kHz, because there it is
+suppressed only by the loop gain at the tone. The DC swing sweep measures the
+extra core input that the swing needs, and used that way (a cubic term of
+the output added at the core's input) the model is within 3 dB of the hd3
+testbench at every corner.
+
 Currents
 --------
 

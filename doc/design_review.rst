@@ -68,9 +68,11 @@ the run that covers it and where it stands now.
    * - R7
      - Range-switch channel charge kicked the floating input common mode.
      - serious
-     - Switch channels of 1 um.
-     - function (range changes in both directions)
-     - met at every corner on the schematic
+     - Switch channels of 1 um. Hold switches short the slow-range
+       capacitors in the fast range, so they keep their slow-range voltage.
+     - function (range changes in both directions), range_settle_to_slow and
+       range_settle_to_fast (kicks under 3 mV)
+     - met at every corner on the extracted core
    * - C1
      - With the common mode above the replica level, the tail runs out of
        headroom and the second CMFB path (into o1) had to lift o1 against the

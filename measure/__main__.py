@@ -56,7 +56,7 @@ def _parser():
 
 def _sweeps(args):
     try:
-        results = sweeps.run(pathlib.Path.cwd(), pathlib.Path(args.runs))
+        results = sweeps.run(pathlib.Path.cwd(), pathlib.Path(args.runs).resolve())
     except (RawFileError, MeasureError) as error:
         print(f"measure sweeps: {error}", file=sys.stderr)
         return 1

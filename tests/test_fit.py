@@ -115,3 +115,12 @@ def test_command_needs_signoff(tmp_path, monkeypatch):
     result = run_measure("model", "--dir", tmp_path)
     assert result.returncode == 1
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+def test_integrated_white_noise():
+    from measure.sweeps import integrated
+    density = np.full_like(FREQ, 10e-9)
+    assert integrated(FREQ, density, (1e4, 1e6)) == pytest.approx(10e-9 * math.sqrt(0.99e6),
+                                                                   rel=1e-4)
+    with pytest.raises(MeasureError):
+        integrated(FREQ, density, (1e2, 1e6))

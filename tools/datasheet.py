@@ -207,36 +207,37 @@ def _hd3_at(result, span, vppd):
     return float(np.interp(vppd, amplitudes, hd3))
 
 
-def plot_gain(run, path):
+def plot_corners(run, bench, vector, ylabel, path, to_value, log_y=False):
+    """One curve a corner and range from the raw files of a bench's runs."""
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    draw = axes.loglog if log_y else axes.semilogx
     for index, corner in enumerate(CORNERS):
         for span, style in (("fast", "-"), ("slow", "--")):
-            raw = run / "spec" / "ac" / corner / f"ac_{span}.raw"
+            raw = run / "spec" / bench / corner / f"{bench}_{span}.raw"
             plot = read_raw(raw).only("frequency")
-            axes.semilogx(plot.scale.real, 20 * np.log10(np.abs(plot["out"])), style,
-                          color=f"C{index}", label=f"{corner} {span}")
+            draw(plot.scale.real, to_value(plot[vector]), style, color=f"C{index}",
+                 label=f"{corner} {span}")
     axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Gain from the EMF (dB)")
-    axes.set_ylim(-10, 25)
+    axes.set_ylabel(ylabel)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=6, ncol=2)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    return figure, axes
+
+
+def plot_gain(run, path):
+    figure, axes = plot_corners(run, "ac", "out", "Gain from the EMF (dB)", path,
+                                lambda gain: 20 * np.log10(np.abs(gain)))
+    axes.set_ylim(-10, 25)
+    save(figure, path)
 
 
 def plot_noise(run, path):
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for index, corner in enumerate(CORNERS):
-        for span, style in (("fast", "-"), ("slow", "--")):
-            raw = run / "spec" / "noise" / corner / f"noise_{span}.raw"
-            plot = read_raw(raw).only("frequency")
-            axes.loglog(plot.scale.real, np.abs(plot["inoise_spectrum"]) * 1e9, style,
-                        color=f"C{index}", label=f"{corner} {span}")
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Input-referred noise (nV/rtHz)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=6, ncol=2)
+    figure, _ = plot_corners(run, "noise", "inoise_spectrum", "Input-referred noise (nV/rtHz)",
+                             path, lambda density: np.abs(density) * 1e9, log_y=True)
+    save(figure, path)
+
+
+def save(figure, path):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -257,9 +258,7 @@ def plot_hd3(sweeps, path):
     axes.set_ylabel("HD3 (dBc)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=6, ncol=2)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    save(figure, path)
 
 
 def replace_block(text, name, body):

@@ -26,8 +26,10 @@ The figures are from `signoff run signoff/coopif.toml`, the worst over the
 five corners unless a corner is named. They are simulated on the extracted
 core (the drawn layout with its capacitance, from Magic) inside the schematic
 bias block and feedback network (kit rppd, rhigh and cap_cmim, junction
-areas and estimated wire loads). The model is not built yet, so no figure
-comes from it.
+areas and estimated wire loads). The model row compares the Verilog-A model
+with those transistors at each corner. The datasheet, `doc/datasheet.rst`,
+gives the full table with typical values, the figures over mismatch, and the
+model's sweeps.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -47,24 +49,53 @@ comes from it.
 | Supply current, slow, tt (stretch) | 50 uA | 104 uA, missed | tt |
 | Whole circuit, worst gain error | 0.6 dB | 0.33 dB | ff_hot |
 | Start-up, worst case | 20 us | 5.1 us | ss_cold |
-| Model bandwidth against transistors | 10 % | not built | |
+| Model bandwidth against transistors | 10 % | 4.8 % | ss_hot |
 
 The project adds rows of its own. In `signoff/coopif.toml`, on the extracted
 core: the output common mode in its 0.30 to 0.54 V window (over 16 samples
 at ss_cold and ff_hot as well), the common-mode loop gain and sign seen by the
-loop probe (over 16 samples at ff_hot as well), and each start-up case in
-each range. In `signoff/coopif_schematic.toml`, on the schematic because they
+loop probe (over 16 samples at ff_hot as well), each start-up case in each
+range, settling after a change of range (20 us), the power-down current
+(1 uA), and over 16 samples at tt the output offset (50 mV) and the supply and
+common-mode rejection at each range's IF (40 dB). The model's own fast and
+slow bandwidths are held to the specification's windows. In `signoff/coopif_schematic.toml`, on the schematic because they
 read devices by name: the saturation of the stack devices in both ranges and
 the recovery sinks idle at the operating point (over 16 samples at ff_hot as
 well). All of them are met at every corner.
 
 `signoff run signoff/coopif_core.toml` holds the drawn core alone: zero
 errors in the kit's KLayout DRC, an LVS match, and the noise row on the
-extracted core at every corner (13.9 nV/rtHz worst, ss_hot). Two planted
-faults are caught, one in each configuration (`tests/faults/`).
+extracted core at every corner (13.9 nV/rtHz worst, ss_hot).
+
+Three planted faults are caught, each a patch in `tests/faults/` applied to a
+copy: the CMFB error pair with swapped inputs (the output common-mode row
+fails), the range switches on the wrong polarity (two entries: the fast
+bandwidth fails on the transistors, and the model's own fast bandwidth fails
+too, because the model takes its feedback values from the same network), and
+one finger of the input pair drawn to the wrong side (LVS fails).
 
 The pending list (`signoff/pending`) holds every row and part not met or not
 built yet, and CI prints it.
+
+## Model
+
+`model/coopif.va` is a Verilog-A model of the amplifier, with the range and
+power-down pins read as voltages. It contains the core's DC gain, two poles
+and a zero, its input admittance, a cubic term, white and flicker input
+noise, the feedback network's resistors and its capacitance in each range.
+`make model` compiles it with OpenVAF into `build/model/coopif.osdi`. Its
+parameters are fitted at each corner by the model testbench (`python3 -m
+measure model`), from runs of the core with its real loads and of the
+feedback network alone, and the testbench then compares the model's
+bandwidth with the transistors'. `make sweeps` runs the model's HD3 against
+amplitude and its integrated noise at the five corners.
+
+## Logic
+
+coopif has no logic. The range and power-down pins drive transistor-level
+inverters in the bias block, so the verification's logic parts (a
+self-checking testbench, a reset test in Icarus, the OpenROAD flow and a
+logic fault) do not apply.
 
 ## Layout
 
@@ -86,7 +117,9 @@ make check    # the layout, then the tests: pytest, then signoff run on each con
 
 `make headroom` writes the five-corner operating-point table into
 `doc/design_notes.rst`, and `make picture` renders the layout into
-`doc/coopif_core_layout.png`. CI runs `.ci/run`, which installs what it uses
+`doc/coopif_core_layout.png`. `make sweeps` runs the model's sweeps (too long
+for CI), and `make datasheet` then writes the datasheet's tables and plots
+from `build/sweeps` and from the last `make signoff`. CI runs `.ci/run`, which installs what it uses
 and then runs `make check`.
 
 ## Tools
@@ -100,6 +133,9 @@ and then runs `make check`.
 - KLayout's Python module, for the kit's PCells and the layout picture. The
   layout script runs it as `$PYTHON_EXE` (default `python3`).
 - KLayout, Magic and Netgen, which signoff runs for DRC, extraction and LVS.
+- OpenVAF, which compiles the Verilog-A model.
+- matplotlib, for the datasheet's plots only. `make datasheet` installs it
+  from `requirements-doc.txt`.
 
 ## Layout of the repository
 
@@ -107,12 +143,13 @@ and then runs `make check`.
 |---|---|
 | `netlists/` | one SPICE subcircuit a file, named as its cell, and the top level `coopif.spice` |
 | `layout/` | the core's layout script, its group modules and the PCell generator |
-| `benches/` | ngspice testbenches, one for each group of rows, and the shared starting node values |
-| `measure/` | Python that turns the testbenches' raw files into figures |
+| `benches/` | ngspice testbenches, one for each group of rows, the shared starting node values, and in `benches/model/` the model testbench's decks |
+| `measure/` | Python that turns the testbenches' raw files into figures, fits the model and runs its sweeps |
+| `model/` | the Verilog-A model |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of `measure/`, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `tools/` | the operating-point table and the layout picture |
-| `doc/` | design review and design notes |
+| `tools/` | the operating-point table, the layout picture and the datasheet's tables and plots |
+| `doc/` | datasheet, design review and design notes |
 
 ## Pins
 
