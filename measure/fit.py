@@ -7,7 +7,7 @@ import numpy as np
 from .figures import MeasureError
 
 
-def fit_two_pole(freq, gain, weight, f_max):
+def fit_open_loop(freq, gain, weight, f_max):
     """Open-loop gain, two poles and a zero from a complex response: (a0, f1, f2, fz).
 
     a0 is the gain at the lowest frequency, a decade or more below the first
@@ -57,7 +57,7 @@ def fit_two_pole(freq, gain, weight, f_max):
     return float(a0), float(f1), float(f2), float(fz)
 
 
-def two_pole(freq, a0, f1, f2, fz=math.inf):
+def open_loop(freq, a0, f1, f2, fz=math.inf):
     freq = np.asarray(freq, dtype=float)
     return a0 * (1 + 1j * freq / fz) / ((1 + 1j * freq / f1) * (1 + 1j * freq / f2))
 

@@ -12,7 +12,7 @@ import numpy as np
 from .benches import FAST_TONE_HZ, SLOW_TONE_HZ
 from .figures import MeasureError, bandwidth
 from .fit import (core_noise, fit_series_rc, fit_cubic, fit_network, fit_noise,
-                  fit_two_pole, loop_crossover)
+                  fit_open_loop, loop_crossover)
 from .raw import read_raw
 
 RANGES = ("fast", "slow")
@@ -76,7 +76,7 @@ def fit_parameters(folder):
 
         feedback_admittance = 1 / rf + 2j * math.pi * freq * capacitance
         loop_gain = gain * feedback_admittance / (1 / rin + feedback_admittance + input_admittance)
-        a0, f1, f2, fz = fit_two_pole(freq, gain, 1 / np.abs(1 + loop_gain),
+        a0, f1, f2, fz = fit_open_loop(freq, gain, 1 / np.abs(1 + loop_gain),
                                       GAIN_FIT_TOP * crossover)
         parameters.update({f"a0_{span}": a0, f"f1_{span}": f1, f"f2_{span}": f2, f"fz_{span}": fz})
 

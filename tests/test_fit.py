@@ -5,8 +5,8 @@ import pytest
 
 from conftest import run_measure
 from measure.figures import MeasureError
-from measure.fit import (fit_cubic, fit_network, fit_noise, fit_series_rc, fit_two_pole,
-                         loop_crossover, two_pole)
+from measure.fit import (fit_cubic, fit_network, fit_noise, fit_series_rc, fit_open_loop,
+                         loop_crossover, open_loop)
 from measure.model import fit_parameters
 from measure.raw import RawFileError
 
@@ -15,8 +15,8 @@ FREQ = np.logspace(3, 8, 201)
 
 @pytest.mark.parametrize("a0, f1, f2", [(2000, 30e3, 40e6), (400, 150e3, 8e6)])
 def test_two_pole_fitted_back(a0, f1, f2):
-    gain = two_pole(FREQ, a0, f1, f2)
-    fitted = fit_two_pole(FREQ, gain, np.ones_like(FREQ), 20e6)
+    gain = open_loop(FREQ, a0, f1, f2)
+    fitted = fit_open_loop(FREQ, gain, np.ones_like(FREQ), 20e6)
     assert fitted[0] == pytest.approx(a0, rel=1e-3)
     assert fitted[1] == pytest.approx(f1, rel=1e-3)
     assert fitted[2] == pytest.approx(f2, rel=1e-3)
@@ -24,28 +24,28 @@ def test_two_pole_fitted_back(a0, f1, f2):
 
 
 def test_two_pole_and_zero_fitted_back():
-    gain = two_pole(FREQ, 400, 130e3, 1.5e6, 3e6)
-    _, f1, f2, fz = fit_two_pole(FREQ, gain, np.ones_like(FREQ), 20e6)
+    gain = open_loop(FREQ, 400, 130e3, 1.5e6, 3e6)
+    _, f1, f2, fz = fit_open_loop(FREQ, gain, np.ones_like(FREQ), 20e6)
     assert (f1, f2, fz) == pytest.approx((130e3, 1.5e6, 3e6), rel=1e-3)
 
 
 def test_first_pole_near_sweep_start_fails():
-    gain = two_pole(FREQ, 2000, 3e3, 40e6)
+    gain = open_loop(FREQ, 2000, 3e3, 40e6)
     with pytest.raises(MeasureError):
-        fit_two_pole(FREQ, gain, np.ones_like(FREQ), 20e6)
+        fit_open_loop(FREQ, gain, np.ones_like(FREQ), 20e6)
 
 
 def test_weight_limits_the_fit():
     # A third pole above the weighted band leaves the two poles in place
-    gain = two_pole(FREQ, 1000, 30e3, 5e6) / (1 + 1j * FREQ / 60e6)
+    gain = open_loop(FREQ, 1000, 30e3, 5e6) / (1 + 1j * FREQ / 60e6)
     weight = np.where(FREQ < 3e6, 1.0, 1e-6)
-    _, f1, f2, _ = fit_two_pole(FREQ, gain, weight, 20e6)
+    _, f1, f2, _ = fit_open_loop(FREQ, gain, weight, 20e6)
     assert f1 == pytest.approx(30e3, rel=0.01)
     assert f2 == pytest.approx(5e6, rel=0.1)
 
 
 def test_loop_crossover_of_single_pole():
-    gain = two_pole(FREQ, 1000, 10e3, 1e12)
+    gain = open_loop(FREQ, 1000, 10e3, 1e12)
     assert loop_crossover(FREQ, gain, 0.1) == pytest.approx(1e6, rel=0.01)
 
 
@@ -76,7 +76,7 @@ def test_known_network_and_series_rc():
 
 @pytest.mark.parametrize("damage", ["nan", "short", "negative"])
 def test_garbled_sweeps_fail(damage):
-    gain = two_pole(FREQ, 400, 150e3, 8e6)
+    gain = open_loop(FREQ, 400, 150e3, 8e6)
     output = np.linspace(-0.6, 0.6, 41)
     core = output / 400
     if damage == "nan":
@@ -87,7 +87,7 @@ def test_garbled_sweeps_fail(damage):
     else:
         gain, core = -gain, -core
     with pytest.raises(MeasureError):
-        fit_two_pole(FREQ[:len(gain)], gain, np.ones(len(gain)), 20e6)
+        fit_open_loop(FREQ[:len(gain)], gain, np.ones(len(gain)), 20e6)
     with pytest.raises(MeasureError):
         fit_cubic(output, core, 0.5)
 
