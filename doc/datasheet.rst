@@ -15,7 +15,7 @@ Design
 The amplifier is an inverting feedback stage around a two-stage, fully
 differential core. The gain is set by rppd resistors (2.9 kohm in, 34.8 kohm
 back) with the 500 ohm source of the mixer. A 0.15 pF MIM capacitor across
-each feedback resistor limits the fast band. In the slow range a 3.2 pF MIM
+each feedback resistor limits the fast band. In the slow range a 4.7 pF MIM
 capacitor is switched across each feedback resistor by an NMOS on the
 amplifier-input side, which lowers the band edge to about 500 kHz, and nine
 tenths of each input NMOS and of the tail current are switched off. Hold
@@ -88,9 +88,10 @@ Every figure comes from ``signoff run signoff/coopif.toml``, whose testbenches
 simulate the drawn core as extracted by Magic (with its wiring capacitance)
 inside the schematic bias block and feedback network. The model row compares
 the Verilog-A model with those transistors at each corner. A limit is the
-specification's, or the project's own where it says so. Rejection figures
-from the nominal corners depend only on the layout's small asymmetry. The
-mismatch table that follows gives their real spread.
+specification's, or the project's own where it says so. Supply and
+common-mode rejection are given over mismatch only, in the next table,
+because on the nominal circuit they depend only on the layout's small
+asymmetry.
 
 .. begin characteristics
 
@@ -183,10 +184,57 @@ noise (the noise of the core and bias devices, referred to the core's input)
 and a DC sweep of the output swing gives the cubic term. The feedback network
 alone gives its admittances in each range. The poles and the zero are fitted
 with each frequency weighted by the closed loop's sensitivity to the gain
-there, up to three times the loop's crossover. The testbench then runs the
+there, up to three times the loop's crossover. A pole or zero that the
+response does not need is put far above the band (f2_fast at tt, for
+example). The testbench then runs the
 model in the AC testbench of the transistors. The fitted parameters are
 written to ``model_parameters.json`` and ``model_card.spice`` in each corner's
 run folder.
+
+The model is placed as an N device after its library is loaded, with the
+card of the wanted corner. The card of the typical corner, from the same
+run, is:
+
+.. begin model_card
+
+::
+
+    .model coopif_model coopif
+    + a0_fast=408.242
+    + a0_slow=411.806
+    + c3_fast=0.000962448
+    + c3_slow=0.00178067
+    + cf_fast=1.40911e-13
+    + cf_slow=4.85384e-12
+    + cin_fast=2.06599e-12
+    + cin_slow=1.06443e-12
+    + f1_fast=133936
+    + f1_slow=23398.2
+    + f2_fast=1.18594e+11
+    + f2_slow=1.34286e+06
+    + fz_fast=4.59709e+07
+    + fz_slow=5.00675e+06
+    + idd_fast=0.000198054
+    + idd_slow=0.000103747
+    + kf_fast=3.68217e-12
+    + kf_slow=1.10378e-11
+    + rcin_fast=5821.78
+    + rcin_slow=71147.7
+    + rf=34690.4
+    + rin=2890.87
+    + sw_fast=2.47537e-17
+    + sw_slow=2.62968e-16
+    + vocm_fast=0.378797
+    + vocm_slow=0.378361
+
+.. end model_card
+
+::
+
+    .control
+    pre_osdi build/model/coopif.osdi
+    .endc
+    Namp vdd vss inp inn outp outn fast pd coopif_model
 
 The table compares the model with the transistors (extracted core) at each
 corner: the bandwidths from the model testbench, HD3 at 0.8 Vppd and 500 kHz

@@ -27,7 +27,7 @@ below.
 
 The slow range does three things. It opens nine tenths of each NMOS pair
 (a switch in the source of nine fingers), it parks nine tenths of the tail at
-vdd, and it adds 3.2 pF of band-limit capacitance through a 1 um NMOS switch on
+vdd, and it adds 4.7 pF of band-limit capacitance through a 1 um NMOS switch on
 the amplifier-input side. The pair keeps its current density, so Vocm is the
 same in both ranges, and the CMFB currents are not scaled, so its poles stay
 where they are.

@@ -39,8 +39,9 @@ the run that covers it and where it stands now.
      - The band edge ignored the loop's own time constant, so bw_fast fell to
        2.1 MHz and bw_slow to 200 kHz at ss_hot.
      - blocking
-     - Both time constants sized together. Cf is 0.15 pF in the fast range
-       and 3.35 pF in the slow range, with 35 kohm of Rf.
+     - Both time constants sized together. Cf is 0.15 pF in the fast range,
+       with 35 kohm of Rf, and 4.7 pF more is switched in for the slow range
+       (3.2 pF before the repair of R8).
      - bw_fast, bw_slow
      - met at every corner on the schematic
    * - R4

@@ -174,6 +174,13 @@ def model_table(figures, sweeps):
                       "HD3 (dBc)", "model", "Noise 1 MHz (nV/rtHz)", "model"), rows)
 
 
+def model_card(run):
+    """The typical corner's model card as a literal block, one parameter a line."""
+    card = (run / "spec" / "model" / "tt" / "model_card.spice").read_text().split()
+    lines = [" ".join(card[:3])] + [f"+ {parameter}" for parameter in card[3:]]
+    return "::\n\n" + "\n".join(f"    {line}" for line in lines)
+
+
 def hd3_table(sweeps, span):
     amplitudes = [f"{0.1 * step:.1f}" for step in range(1, 13)]
     rows = []
@@ -283,6 +290,7 @@ def main(run, sweeps_file, core_run):
             ("hd3_fast", hd3_table(sweeps, "fast")),
             ("hd3_slow", hd3_table(sweeps, "slow")),
             ("noise", noise_table(sweeps)),
+            ("model_card", model_card(run)),
             ("area", f"The drawn core is {area:,.0f} um2.")):
         text = replace_block(text, name, body)
     DATASHEET.write_text(text)
