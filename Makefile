@@ -1,7 +1,7 @@
 # coopif: characterisation, checks and design tables
 
 CONFIGS := signoff/coopif.toml signoff/coopif_schematic.toml signoff/coopif_core.toml
-BENCHES := ac noise loop current hd3 function startup rejection range
+BENCHES := ac noise loop current hd3 function startup rejection range model
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -15,8 +15,8 @@ $(VENV)/bin/python: requirements.txt
 	$(VENV)/bin/python -m pip install -q -r requirements.txt
 	touch $@
 
-# Every testbench at the typical corner, on the schematic, with its results table
-characterise: $(VENV)/bin/python
+# Every testbench at the typical corner, on the extracted core, with its results table
+characterise: layout model $(VENV)/bin/python
 	signoff sim signoff/coopif.toml $(BENCHES) --corner tt --samples 0 --out build/characterise
 	@cat build/characterise/spec/table.md
 
