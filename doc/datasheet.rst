@@ -362,7 +362,8 @@ It holds both stages, the CMFB with its replica and the compensation
 capacitors. The bias block and the feedback network are placed beside it and
 are not drawn yet, so their area is not included. The input PMOS pair is
 common-centroid, the NMOS pair and the replica are interleaved, and the
-Miller capacitor arrays are mirrored.
+Miller capacitor arrays are mirrored. The picture is rendered from
+``build/layout/coopif_core.gds`` by ``make picture`` (``tools/render_layout.py``).
 
 .. image:: coopif_core_layout.png
 
