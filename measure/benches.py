@@ -56,28 +56,28 @@ def only_plot(raw, scale):
     return read_raw(raw).only(scale)
 
 
-def ac(folder):
-    fast = only_plot(folder / "ac_fast.raw", "frequency")
-    slow = only_plot(folder / "ac_slow.raw", "frequency")
+def ac(folder, prefix=""):
+    fast = only_plot(folder / f"{prefix}ac_fast.raw", "frequency")
+    slow = only_plot(folder / f"{prefix}ac_slow.raw", "frequency")
     return [
         ("bw_fast_mhz", bandwidth(fast.scale.real, fast["out"], FAST_TONE_HZ) * 1e-6),
         ("bw_slow_khz", bandwidth(slow.scale.real, slow["out"], SLOW_TONE_HZ) * 1e-3),
     ]
 
 
-def spot_noise(raw, frequency):
-    plot = only_plot(raw, "frequency")
+def spot_noise(plot, frequency):
+    """Input-referred noise density of a noise plot at one frequency (log-log interpolation)."""
     freq = plot.scale.real
     density = np.abs(plot["inoise_spectrum"])
     if not freq[0] <= frequency <= freq[-1]:
-        raise MeasureError(f"{raw}: {frequency:g} Hz lies outside the sweep")
+        raise MeasureError(f"{plot.source}: {frequency:g} Hz lies outside the sweep")
     return 10 ** np.interp(math.log10(frequency), np.log10(freq), np.log10(density))
 
 
 def noise(folder):
     return [
-        ("noise_fast_nv", spot_noise(folder / "noise_fast.raw", 1e6) * 1e9),
-        ("noise_slow_nv", spot_noise(folder / "noise_slow.raw", 1e5) * 1e9),
+        ("noise_fast_nv", spot_noise(only_plot(folder / "noise_fast.raw", "frequency"), 1e6) * 1e9),
+        ("noise_slow_nv", spot_noise(only_plot(folder / "noise_slow.raw", "frequency"), 1e5) * 1e9),
     ]
 
 

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from .figures import MeasureError
+from .figures import MeasureError, _sweep
 
 
 def fit_open_loop(freq, gain, weight, f_max):
@@ -218,14 +218,9 @@ def _rise_through(freq, values, level):
 
 
 def _complex_sweep(freq, response):
-    freq = np.real(np.asarray(freq)).astype(float)
-    response = np.asarray(response, dtype=complex)
-    if freq.ndim != 1 or freq.shape != response.shape or len(freq) < 2:
-        raise MeasureError("a sweep needs matching frequency and response vectors")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(response))):
+    freq, response = _sweep(np.real(np.asarray(freq)), np.asarray(response, dtype=complex))
+    if not np.all(np.isfinite(response)):
         raise MeasureError("a sweep holds values that are not finite")
-    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
-        raise MeasureError("a sweep's frequencies do not rise from above zero")
     return freq, response
 
 

@@ -9,8 +9,8 @@ import subprocess
 
 import numpy as np
 
-from .benches import FAST_TONE_HZ, SLOW_TONE_HZ
-from .figures import MeasureError, bandwidth
+from . import benches
+from .figures import MeasureError
 from .fit import (core_noise, fit_series_rc, fit_cubic, fit_network, fit_noise,
                   fit_open_loop, loop_crossover)
 from .raw import read_raw
@@ -25,7 +25,6 @@ DECKS = "benches/model"
 GAIN_FIT_TOP = 3.0
 NOISE_BAND_HZ = {"fast": (1e3, 3e6), "slow": (1e3, 1e6)}
 NETWORK_BAND_HZ = {"fast": (1e6, 10e6), "slow": (100e3, 1e6)}
-REFERENCE_HZ = {"fast": FAST_TONE_HZ, "slow": SLOW_TONE_HZ}
 
 # The cubic term is fitted over this differential output swing (V peak)
 SWING_FIT_V = 0.5
@@ -109,14 +108,6 @@ def model_card(parameters):
     return f".model coopif_model coopif {values}\n"
 
 
-def closed_loop_bandwidths(folder, prefix):
-    bandwidths = {}
-    for span in RANGES:
-        plot = read_raw(folder / f"{prefix}ac_{span}.raw").only("frequency")
-        bandwidths[span] = bandwidth(plot.scale.real, plot["out"], REFERENCE_HZ[span])
-    return bandwidths
-
-
 def characterise(root, folder, header, netlist):
     """Block runs, fit and model run at one corner; the figures as (name, value)."""
     osdi = root / OSDI
@@ -134,17 +125,17 @@ def characterise(root, folder, header, netlist):
     run_deck(root / DECKS / "behaviour.sp", folder,
              dict(values, OSDI=str(osdi), MODEL_CARD=str(card)))
 
-    transistors = closed_loop_bandwidths(folder, "")
-    model = closed_loop_bandwidths(folder, "model_")
-    error = 100 * abs(model["fast"] - transistors["fast"]) / transistors["fast"]
+    # The transistors' closed loop from core.sp, the model's from behaviour.sp
+    transistors = dict(benches.ac(folder))
+    model = dict(benches.ac(folder, "model_"))
+    fast, slow = "bw_fast_mhz", "bw_slow_khz"
     return [
-        ("bw_error_pct", error),
-        ("bw_fast_mhz", model["fast"] * 1e-6),
-        ("bw_slow_khz", model["slow"] * 1e-3),
-        ("transistor_bw_fast_mhz", transistors["fast"] * 1e-6),
-        ("transistor_bw_slow_khz", transistors["slow"] * 1e-3),
-        ("bw_slow_error_pct",
-         100 * abs(model["slow"] - transistors["slow"]) / transistors["slow"]),
+        ("bw_error_pct", 100 * abs(model[fast] - transistors[fast]) / transistors[fast]),
+        (fast, model[fast]),
+        (slow, model[slow]),
+        ("transistor_bw_fast_mhz", transistors[fast]),
+        ("transistor_bw_slow_khz", transistors[slow]),
+        ("bw_slow_error_pct", 100 * abs(model[slow] - transistors[slow]) / transistors[slow]),
         ("a0_fast_db", 20 * math.log10(parameters["a0_fast"])),
         ("f1_fast_khz", parameters["f1_fast"] * 1e-3),
         ("f2_fast_mhz", parameters["f2_fast"] * 1e-6),

@@ -6,6 +6,7 @@ import pathlib
 
 import numpy as np
 
+from .benches import spot_noise
 from .figures import MeasureError, hd3_dbc, tone_amplitude
 from .model import DECKS, OSDI, run_deck
 from .raw import RawFileError, read_raw
@@ -66,9 +67,7 @@ def corner_sweeps(root, folder):
         results["noise"][span] = {
             "output_uv": integrated(noise.scale, noise["onoise_spectrum"], band) * 1e6,
             "input_uv": integrated(noise.scale, noise["inoise_spectrum"], band) * 1e6,
-            "input_nv_spot": float(np.interp(
-                math.log(SPOT_NOISE_HZ[span]), np.log(noise.scale.real),
-                np.abs(noise["inoise_spectrum"]))) * 1e9,
+            "input_nv_spot": float(spot_noise(noise, SPOT_NOISE_HZ[span])) * 1e9,
         }
     return results
 
