@@ -239,20 +239,20 @@ run, is:
 The table compares the model with the transistors (extracted core) at each
 corner: the bandwidths from the model testbench, HD3 at 0.8 Vppd and 500 kHz
 in the fast range from the hd3 testbench and ``make sweeps``, and the
-fast-range input-referred noise at 1 MHz from the noise testbench and ``make
-sweeps``.
+input-referred noise (1 MHz fast, 100 kHz slow) from the noise testbench and
+``make sweeps``.
 
 .. begin model
 
-=======  =============  =====  =============  =====  =========  =====  =====================  =====
-Corner   BW fast (MHz)  model  BW slow (kHz)  model  HD3 (dBc)  model  Noise 1 MHz (nV/rtHz)  model
-=======  =============  =====  =============  =====  =========  =====  =====================  =====
-tt       4.52           4.38   541            535    -68.2      -67.9  11.9                   11.9
-ss_cold  4.18           4.20   492            487    -71.3      -70.2  11.2                   11.2
-ss_hot   3.24           3.40   398            391    -63.8      -65.8  13.9                   13.9
-ff_cold  6.34           6.32   727            721    -71.1      -68.1  10.2                   10.2
-ff_hot   4.72           4.82   586            580    -52.7      -52.5  12.7                   12.7
-=======  =============  =====  =============  =====  =========  =====  =====================  =====
+=======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
+Corner   BW fast (MHz)  model  BW slow (kHz)  model  HD3 (dBc)  model  Noise fast (nV/rtHz)  model  Noise slow (nV/rtHz)  model
+=======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
+tt       4.52           4.38   541            535    -68.2      -67.9  11.9                  11.9   23.3                  23.6
+ss_cold  4.18           4.20   492            487    -71.3      -70.2  11.2                  11.2   21.3                  21.5
+ss_hot   3.24           3.40   398            391    -63.8      -65.8  13.9                  13.9   28.4                  28.8
+ff_cold  6.34           6.32   727            721    -71.1      -68.1  10.2                  10.2   19.3                  19.6
+ff_hot   4.72           4.82   586            580    -52.7      -52.5  12.7                  12.7   25.3                  25.9
+=======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
 
 .. end model
 
@@ -316,11 +316,11 @@ allows. The input figure is referred to the source EMF.
 =======  ====================  ===================  ====================  ===================
 Corner   Fast, output (uVrms)  Fast, input (uVrms)  Slow, output (uVrms)  Slow, input (uVrms)
 =======  ====================  ===================  ====================  ===================
-tt       183                   19.1                 76                    7.7
-ss_cold  174                   18.0                 72                    7.2
-ss_hot   220                   22.4                 89                    8.9
-ff_cold  159                   16.5                 65                    6.6
-ff_hot   204                   20.5                 80                    8.2
+tt       183                   19.1                 130                   13.4
+ss_cold  174                   18.0                 121                   12.3
+ss_hot   220                   22.4                 155                   16.1
+ff_cold  159                   16.5                 109                   11.2
+ff_hot   204                   20.5                 137                   14.5
 =======  ====================  ===================  ====================  ===================
 
 .. end noise

@@ -298,6 +298,12 @@ core.
   and the best of a fixed grid of starting points: 0.5 to 4.8% at the five
   corners, with the slow range within 3.5%. The zero is the compensation's.
 
+The model testbench first ran both ranges' noise in one loop and wrote the
+plot noise1 each time, so the slow range's file held the fast range's
+spectrum (13.5 against 23.3 nV/rtHz at 100 kHz, tt). Each noise run adds two
+plots, so the slow range's spectrum is now taken from noise3, and the model
+gives 23.6 nV/rtHz there.
+
 The cubic term was first placed at the output, after the poles, and gave HD3
 11 to 19 dB worse than the transistors at 500 kHz, because there it is
 suppressed only by the loop gain at the tone. The DC swing sweep measures the

@@ -159,9 +159,9 @@ def model_table(figures, sweeps):
         model = figures.get("model", {}).get(corner, {})
         hd3_model = _hd3_at(sweeps.get(corner, {}), "fast", 0.8)
         hd3_transistors = figures.get("hd3", {}).get(corner, {}).get("hd3_dbc", math.nan)
-        noise_transistors = figures.get("noise", {}).get(corner, {}).get("noise_fast_nv", math.nan)
-        noise_model = sweeps.get(corner, {}).get("noise", {}).get("fast", {}).get(
-            "input_nv_spot", math.nan)
+        noise = figures.get("noise", {}).get(corner, {})
+        spot = {span: sweeps.get(corner, {}).get("noise", {}).get(span, {}).get(
+            "input_nv_spot", math.nan) for span in ("fast", "slow")}
         rows.append((
             corner,
             number(model.get("transistor_bw_fast_mhz", math.nan), 2),
@@ -169,9 +169,11 @@ def model_table(figures, sweeps):
             number(model.get("transistor_bw_slow_khz", math.nan), 0),
             number(model.get("bw_slow_khz", math.nan), 0),
             number(hd3_transistors, 1), number(hd3_model, 1),
-            number(noise_transistors, 1), number(noise_model, 1)))
+            number(noise.get("noise_fast_nv", math.nan), 1), number(spot["fast"], 1),
+            number(noise.get("noise_slow_nv", math.nan), 1), number(spot["slow"], 1)))
     return rst_table(("Corner", "BW fast (MHz)", "model", "BW slow (kHz)", "model",
-                      "HD3 (dBc)", "model", "Noise 1 MHz (nV/rtHz)", "model"), rows)
+                      "HD3 (dBc)", "model", "Noise fast (nV/rtHz)", "model",
+                      "Noise slow (nV/rtHz)", "model"), rows)
 
 
 def model_card(run):

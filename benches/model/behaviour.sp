@@ -27,19 +27,22 @@ Rl_n outn 0 50k
 Ndut vdd 0 inp inn outp outn fast pd coopif_model
 
 .control
-set ranges = ( fast slow )
-foreach range $ranges
-  ac dec 40 1k 200Meg
-  let out = v(outp) - v(outn)
-  write model_ac_{$range}.raw out
+* Each noise run adds two plots, so the slow range's spectrum is noise3.
+ac dec 40 1k 200Meg
+let out = v(outp) - v(outn)
+write model_ac_fast.raw out
+noise v(outp,outn) vemf dec 20 1k 20Meg
+setplot noise1
+write model_noise_fast.raw inoise_spectrum onoise_spectrum
+setplot const
 
-  noise v(outp,outn) vemf dec 20 1k 20Meg
-  setplot noise1
-  write model_noise_{$range}.raw inoise_spectrum onoise_spectrum
-  setplot const
-
-  alterparam fastsel=0
-  reset
-end
+alterparam fastsel=0
+reset
+ac dec 40 1k 200Meg
+let out = v(outp) - v(outn)
+write model_ac_slow.raw out
+noise v(outp,outn) vemf dec 20 1k 20Meg
+setplot noise3
+write model_noise_slow.raw inoise_spectrum onoise_spectrum
 .endc
 .end
