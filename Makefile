@@ -3,10 +3,13 @@
 CONFIGS := signoff/coopif.toml signoff/coopif_schematic.toml signoff/coopif_core.toml
 BENCHES := ac noise loop current hd3 function startup rejection range model
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+CROSSINGS := ss_cold_hv,ss_cold_bcs,ss_hot_bcs,ff_hot_lv,ff_hot_lv_wcs,ff_cold_lv,ff_cold_wcs,sf_cold_lv,fs_cold_lv,sf_hot_hv,fs_hot_hv,sf_hot_lv,fs_hot_lv
+# rejection is left out: its rows are mismatch rows at tt
+CROSSED_BENCHES := op ac noise loop current hd3 function startup range model
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all characterise check test layout model picture signoff headroom sweeps datasheet clean
+.PHONY: all characterise check test layout model picture signoff headroom sweeps crossed datasheet clean
 
 all: characterise
 
@@ -40,6 +43,19 @@ build/model/coopif.osdi: model/coopif.va
 sweeps: model $(VENV)/bin/python
 	signoff sim signoff/coopif.toml model --corner $(CORNERS) --samples 0 --out build/sweeps/runs
 	python -m measure sweeps build/sweeps/runs/spec/model build/sweeps/sweeps.json
+
+# Every testbench at the crossings of the supply, temperature and process
+# ranges that the locked corners leave out, with the locked corners beside
+# them, and the common-mode loop over mismatch at its weakest crossing. Too
+# long for CI; the table goes into the design notes, misses included, and a
+# miss ends the target with an error.
+crossed: layout model $(VENV)/bin/python
+	signoff sim signoff/coopif.toml $(CROSSED_BENCHES) --corner $(CORNERS) --samples 0 --out build/crossed/locked
+	signoff sim crossed/coopif.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossed/crossings
+	signoff sim signoff/coopif_schematic.toml headroom --corner $(CORNERS) --samples 0 --out build/crossed/headroom_locked
+	signoff sim crossed/coopif_schematic.toml headroom --corner $(CROSSINGS) --samples 0 --out build/crossed/headroom_crossings
+	signoff sim crossed/coopif.toml loop --corner ss_cold_bcs --samples 16 --out build/crossed/loop_mismatch
+	python tools/crossed.py build/crossed doc/design_notes.rst
 
 # Tables and plots of doc/datasheet.rst, after make sweeps and make signoff
 datasheet: $(VENV)/bin/python

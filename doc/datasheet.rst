@@ -79,6 +79,13 @@ The characteristics below are simulated at five corners: typical (tt, 1.2 V,
 27 C) and slow and fast silicon at each end of supply and temperature
 (ss_cold and ss_hot at 1.08 V, -20 and 85 C, high-R, high-C passives;
 ff_cold and ff_hot at 1.32 V, -20 and 85 C, low-R, low-C passives).
+Every testbench except rejection has also been run once at thirteen
+crossings of these ranges (``make crossed``: ss at 1.32 V, ff at 1.08 V, each
+process against the opposite passive corner, and sf and fs), and every
+limit holds there. The least margin found is the common-mode phase margin
+in the fast range at ss with low-R, low-C passives, 1.08 V and -20 C, which is
+52.7 deg, and 48.3 deg in the worst of 16 mismatch samples. The table is
+in the design notes, under Crossed corners.
 
 Electrical characteristics
 --------------------------

@@ -311,6 +311,330 @@ extra core input that the swing needs, and used that way (a cubic term of
 the output added at the core's input) the model is within 3 dB of the hd3
 testbench at every corner.
 
+Crossed corners
+---------------
+
+The five locked corners pair slow transistors with the low supply and
+high-R, high-C passives, and fast transistors with the high supply and low-R,
+low-C passives. ``make crossed`` runs every testbench except rejection (whose
+rows are mismatch rows at tt) at thirteen crossings that the locked corners
+leave out, listed in ``crossed/corners.toml``:
+
+- ss at 1.32 V and -20 C (ss_cold_hv)
+- ss with low-R, low-C passives at -20 and 85 C (ss_cold_bcs, ss_hot_bcs)
+- ff at 1.08 V, hot with either passive corner and cold (ff_hot_lv,
+  ff_hot_lv_wcs, ff_cold_lv)
+- ff at -20 C with high-R, high-C passives (ff_cold_wcs)
+- sf and fs cold at 1.08 V, and hot at 1.08 and 1.32 V
+
+The amplifier testbenches run on the extracted core inside the schematic bias
+block and feedback network (``signoff sim crossed/coopif.toml``), and the
+headroom testbench on the schematic (``signoff sim
+crossed/coopif_schematic.toml headroom``), with no mismatch. The same
+commands run the locked corners beside them, and the common-mode loop is run
+again over 16 mismatch samples at its weakest crossing. The run takes about
+12 minutes on eight cores, too long for CI, so its table is kept here.
+
+No row that binds at every corner is missed at a crossing, and no block
+stops working. The table below gives every row, and these are the margins
+that shrink most against the locked corners:
+
+- The fast range's common-mode phase margin is 52.7 deg at ss_cold_bcs
+  (62.3 deg at ff_hot), and 48.3 deg in the worst of 16 mismatch samples
+  there (mean 51.1 deg, sigma 1.7 deg). Each Miller group's zero (4.5 kohm of
+  rppd with its MIM units) sits near the crossover and supplies much of the
+  phase. Low-R, low-C passives move it about 20% higher while the slow
+  transistors hold the crossover, so less lead arrives. The differential
+  margin falls the same way (73.5 deg at ss_hot_bcs, 84.2 deg at ss_hot). We
+  leave the zero where it is. With both zero resistors drawn 20 um long
+  instead of 17 um in a copy of the output stage (loop testbench, ``signoff
+  sim crossed/coopif.toml loop --schematic``), ss_cold_bcs gains 5.5 deg
+  (56.3 against 50.7 deg on the schematic), but the common-mode crossover at
+  ff_cold_wcs moves from 22 to 30 MHz and its margin falls from 63.2 to
+  45.4 deg.
+- HD3 at 0.8 Vppd and 500 kHz is -50.6 dBc at ff_hot_lv_wcs (-52.7 dBc at
+  ff_hot). High-R, high-C passives take the fast bandwidth from 4.59 to
+  3.64 MHz against ff_hot_lv, and with it about 2 dB of loop gain at the
+  tone.
+- The model's fast bandwidth is 6.6% from the transistors' at ss_cold_hv
+  (4.8% at ss_hot).
+- The input NMOS keeps 50 mV above vdss in the slow range at ff_hot_lv_wcs
+  (56 mV at ff_hot).
+
+.. crossed-corner table, written by make crossed
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Locked corners, worst
+     - Crossings, worst
+     - At the crossings
+   * - Gain from the source EMF, fast range, 200 kHz
+     - at least 19.4, at most 20.6 dB
+     - 20.179 (ss_cold)
+     - 19.81 (ff_hot_lv)
+     - met
+   * - Gain from the source EMF, slow range, 20 kHz
+     - at least 19.4, at most 20.6 dB
+     - 19.688 (ff_hot)
+     - 19.659 (ff_hot_lv)
+     - met
+   * - Fast-range -3 dB bandwidth
+     - at least 2.5, at most 8 MHz
+     - 3.2433 (ss_hot)
+     - 3.5389 (ss_cold_hv)
+     - met
+   * - Slow-range -3 dB bandwidth
+     - at least 250, at most 1000 kHz
+     - 397.99 (ss_hot)
+     - 452.1 (sf_hot_lv)
+     - met
+   * - Input-referred noise at 1 MHz, fast range
+     - at most 16 nV/rtHz
+     - 13.871 (ss_hot)
+     - 13.637 (ff_hot_lv_wcs)
+     - met
+   * - Input-referred noise at 100 kHz, slow range
+     - at most 40 nV/rtHz
+     - 28.408 (ss_hot)
+     - 28.084 (ss_hot_bcs)
+     - met (stretch)
+   * - Differential loop phase margin, fast range
+     - at least 55 deg
+     - 78.652 (ff_hot)
+     - 73.485 (ss_hot_bcs)
+     - met
+   * - Differential loop phase margin, slow range
+     - at least 55 deg
+     - 104.84 (ff_hot)
+     - 102.92 (ss_hot_bcs)
+     - met
+   * - Common-mode loop phase margin, fast range
+     - at least 45 deg
+     - 62.336 (ff_hot)
+     - 52.663 (ss_cold_bcs)
+     - met
+   * - Common-mode loop phase margin, slow range
+     - at least 45 deg
+     - 85.335 (ff_hot)
+     - 86.036 (ff_hot_lv)
+     - met
+   * - HD3 at 0.8 Vppd output, 500 kHz, fast range
+     - at most -45 dBc
+     - -52.689 (ff_hot)
+     - -50.607 (ff_hot_lv_wcs)
+     - met
+   * - Supply current, fast range
+     - at most 240 uA
+     - 218.77 (ff_hot)
+     - 214.29 (ff_cold_wcs)
+     - binds at tt only
+   * - Supply current, slow range
+     - at most 50 uA
+     - 114.79 (ff_hot)
+     - 112.75 (ff_cold_wcs)
+     - binds at tt only
+   * - Whole-circuit transient, worst gain error of the two ranges, typical corner
+     - at most 0.6 dB
+     - 0.32842 (ff_hot)
+     - 0.36224 (ff_hot_lv)
+     - binds at tt only
+   * - Whole-circuit transient, worst gain error of the two ranges
+     - at most 0.6 dB
+     - 0.32842 (ff_hot)
+     - 0.36224 (ff_hot_lv)
+     - met
+   * - Outputs settled after power-down is released, worst of the starting states
+     - at most 20 us
+     - 5.1084 (ss_cold)
+     - 5.1357 (ss_cold_hv)
+     - met
+   * - Model fast-range bandwidth against the transistors
+     - at most 10 %
+     - 4.7801 (ss_hot)
+     - 6.6273 (ss_cold_hv)
+     - met
+   * - Low-frequency common-mode loop gain, fast range
+     - at least 20 dB
+     - 51.632 (ss_hot)
+     - 51.633 (ss_hot_bcs)
+     - met
+   * - Low-frequency common-mode loop gain, slow range
+     - at least 20 dB
+     - 50.109 (ss_hot)
+     - 49.374 (ff_hot_lv_wcs)
+     - met
+   * - Low-frequency common-mode loop phase, fast range (0 for negative feedback)
+     - at least -30, at most 30 deg
+     - -0.035765 (ss_cold)
+     - -0.038209 (ss_cold_hv)
+     - met
+   * - Low-frequency common-mode loop phase, slow range (0 for negative feedback)
+     - at least -30, at most 30 deg
+     - -0.34641 (ss_cold)
+     - -0.37227 (ss_cold_hv)
+     - met
+   * - Output common mode, fast range
+     - at least 0.3, at most 0.54 V
+     - 0.33045 (ff_hot)
+     - 0.33088 (ff_hot_lv_wcs)
+     - met
+   * - Output common mode, slow range
+     - at least 0.3, at most 0.54 V
+     - 0.33305 (ff_hot)
+     - 0.33339 (ff_hot_lv)
+     - met
+   * - Settling after release, outputs held low, fast range
+     - at most 20 us
+     - 4.3093 (ss_cold)
+     - 4.1808 (ss_cold_hv)
+     - met
+   * - Settling after release, outputs held high, fast range
+     - at most 20 us
+     - 3.9097 (ss_cold)
+     - 3.8704 (ss_cold_hv)
+     - met
+   * - Settling after release, supply ramp, fast range
+     - at most 20 us
+     - 5.1084 (ss_cold)
+     - 5.1357 (ss_cold_hv)
+     - met
+   * - Settling after release, outputs held low, slow range
+     - at most 20 us
+     - 0.8626 (ss_cold)
+     - 0.79842 (ss_cold_hv)
+     - met
+   * - Settling after release, outputs held high, slow range
+     - at most 20 us
+     - 0.76287 (ss_hot)
+     - 0.7044 (sf_hot_hv)
+     - met
+   * - Settling after release, supply ramp, slow range
+     - at most 20 us
+     - 0 (tt)
+     - 1.767 (ss_cold_bcs)
+     - met
+   * - Model fast-range -3 dB bandwidth
+     - at least 2.5, at most 8 MHz
+     - 3.3984 (ss_hot)
+     - 3.5684 (ff_hot_lv_wcs)
+     - met
+   * - Model slow-range -3 dB bandwidth
+     - at least 250, at most 1000 kHz
+     - 390.56 (ss_hot)
+     - 445.12 (sf_hot_lv)
+     - met
+   * - Outputs settled after the change to the slow range
+     - at most 20 us
+     - 0.0041602 (ff_hot)
+     - 0.0044722 (fs_hot_hv)
+     - met
+   * - Outputs settled after the change to the fast range
+     - at most 20 us
+     - 0.082821 (ss_cold)
+     - 0.10676 (ss_cold_bcs)
+     - met
+   * - Supply current in power-down, reference current excluded
+     - at most 1 uA
+     - 0.26221 (ff_hot)
+     - 0.23417 (ff_hot_lv_wcs)
+     - met
+   * - Vds above vdss of the tail, fast range
+     - at least 0 V
+     - 0.10436 (ss_cold)
+     - 0.10436 (ss_cold_bcs)
+     - met
+   * - Vds above vdss of the input PMOS, fast range
+     - at least 0 V
+     - 0.25545 (ff_hot)
+     - 0.22933 (sf_hot_lv)
+     - met
+   * - Vds above vdss of the input NMOS, fast range
+     - at least 0 V
+     - 0.092308 (ff_hot)
+     - 0.086066 (ff_hot_lv_wcs)
+     - met
+   * - Vds above vdss of the tail, slow range
+     - at least 0 V
+     - 0.16175 (ss_cold)
+     - 0.16175 (ss_cold_bcs)
+     - met
+   * - Vds above vdss of the input PMOS, slow range
+     - at least 0 V
+     - 0.2223 (ff_hot)
+     - 0.18797 (sf_hot_lv)
+     - met
+   * - Vds above vdss of the input NMOS, slow range
+     - at least 0 V
+     - 0.05612 (ff_hot)
+     - 0.050231 (ff_hot_lv_wcs)
+     - met
+   * - Current in the high-state recovery sink at the operating point, fast range
+     - at most 1 uA
+     - 0.52416 (ff_hot)
+     - 0.5497 (ff_hot_lv_wcs)
+     - met
+   * - Current in the low-state recovery sink at the operating point, fast range
+     - at most 1 uA
+     - 0.39663 (ff_hot)
+     - 0.35417 (ff_hot_lv)
+     - met
+   * - Current in the high-state recovery sink at the operating point, slow range
+     - at most 1 uA
+     - 0.54009 (ff_hot)
+     - 0.56728 (ff_hot_lv_wcs)
+     - met
+   * - Current in the low-state recovery sink at the operating point, slow range
+     - at most 1 uA
+     - 0.36534 (ff_hot)
+     - 0.32843 (ff_hot_lv)
+     - met
+
+Over 16 mismatch samples at ss_cold_bcs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Least to greatest
+     - Status
+   * - Low-frequency common-mode loop gain, fast range, every mismatch sample
+     - at least 20 dB
+     - 49.921 (ss_cold_bcs sample 16)
+     - 49.921 to 55.015
+     - met
+   * - Low-frequency common-mode loop phase, fast range, every mismatch sample
+     - at least -30, at most 30 deg
+     - -0.034691 (ss_cold_bcs sample 7)
+     - -0.034691 to -0.0291
+     - met
+   * - Common-mode loop phase margin, fast range, every mismatch sample
+     - at least 45 deg
+     - 48.268 (ss_cold_bcs sample 9)
+     - 48.268 to 53.833
+     - met
+   * - Low-frequency common-mode loop gain, slow range, every mismatch sample
+     - at least 20 dB
+     - 49.332 (ss_cold_bcs sample 16)
+     - 49.332 to 54.181
+     - met
+   * - Low-frequency common-mode loop phase, slow range, every mismatch sample
+     - at least -30, at most 30 deg
+     - -0.31936 (ss_cold_bcs sample 7)
+     - -0.31936 to -0.25516
+     - met
+   * - Common-mode loop phase margin, slow range, every mismatch sample
+     - at least 45 deg
+     - 86.052 (ss_cold_bcs sample 14)
+     - 86.052 to 88.822
+     - met
+
+.. end of crossed-corner table
+
 Currents
 --------
 

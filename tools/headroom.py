@@ -4,6 +4,8 @@ import pathlib
 import re
 import sys
 
+from notes import list_table, replace_block
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 RANGES = ("fast", "slow")
 QUANTITIES = (
@@ -57,22 +59,11 @@ def table(folder):
                 cells.append(f"{values[corner][name]:.3f}")
         rows.append(cells)
 
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [header] + rows:
-        lines.append("   * - " + cells[0])
-        lines.extend(f"     - {cell}" for cell in cells[1:])
-    return lines
+    return list_table(header, rows)
 
 
 def main(folder, notes):
-    notes = pathlib.Path(notes)
-    text = notes.read_text()
-    if START not in text or END not in text:
-        sys.exit(f"headroom: {notes} has no headroom table markers")
-    head, rest = text.split(START, 1)
-    _, tail = rest.split(END, 1)
-    block = [START, ""] + table(pathlib.Path(folder)) + ["", END]
-    notes.write_text(head + "\n".join(block) + tail)
+    replace_block(notes, START, END, table(pathlib.Path(folder)), "headroom")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,122 @@
+"""Writes the crossed-corner table of make crossed into the design notes."""
+
+import pathlib
+import re
+import sys
+import tomllib
+
+from notes import list_table, replace_block
+
+START = ".. crossed-corner table, written by make crossed"
+END = ".. end of crossed-corner table"
+# locked corners, then crossings
+RUNS = (("locked", "crossings"), ("headroom_locked", "headroom_crossings"))
+MISMATCH = "loop_mismatch"
+CONFIGS = ("signoff/coopif.toml", "signoff/coopif_schematic.toml")
+COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
+CELL = re.compile(r"^\|(.*)\|\s*$")
+STATUS = re.compile(r"^(met|missed)\b.*?( \(stretch\))?$")
+
+
+def rows_of(config, root, seen=None):
+    """The [[spec]] entries of a configuration and everything it includes."""
+    seen = set() if seen is None else seen
+    path = root / config
+    if path in seen:
+        return []
+    seen.add(path)
+    data = tomllib.loads(path.read_text())
+    includes = data.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    rows = []
+    for include in includes:
+        rows += rows_of(include, root, seen)
+    return rows + data.get("spec", [])
+
+
+def named_corners(root):
+    """Rows that bind only at named corners, by the title that the tables print."""
+    bound = {}
+    for config in CONFIGS:
+        for row in rows_of(config, root):
+            if "corners" in row:
+                bound[row.get("about", row["name"])] = row["corners"]
+    return bound
+
+
+def table(run):
+    path = run / "spec" / "table.md"
+    if not path.is_file():
+        sys.exit(f"crossed: {path} is missing; did the run finish?")
+    lines = path.read_text().splitlines()
+    header = [cell.strip() for cell in CELL.match(lines[0]).group(1).split("|")]
+    if tuple(header) != COLUMNS:
+        sys.exit(f"crossed: {path} has the columns {header}, not {list(COLUMNS)}")
+    rows = {}
+    for line in lines[2:]:
+        match = CELL.match(line)
+        if not match:
+            sys.exit(f"crossed: unparsed line in {path}: {line!r}")
+        values = [cell.strip() for cell in match.group(1).split("|")]
+        if len(values) != len(COLUMNS):
+            sys.exit(f"crossed: {len(values)} cells, not {len(COLUMNS)}, in {path}: {line!r}")
+        cells = dict(zip(COLUMNS, values))
+        if not STATUS.match(cells["Status"]):
+            sys.exit(f"crossed: unread status in {path}: {cells['Status']!r}")
+        rows[cells["Row"]] = cells
+    if not rows:
+        sys.exit(f"crossed: {path} holds no rows")
+    return rows
+
+
+def status(cells, bound):
+    if cells["Row"] in bound:
+        return f"binds at {', '.join(bound[cells['Row']])} only"
+    match = STATUS.match(cells["Status"])
+    return match.group(1) + (" (stretch)" if match.group(2) else "")
+
+
+def write(folder, notes, root):
+    bound = named_corners(root)
+    body, misses = [], []
+    for locked_run, crossed_run in RUNS:
+        locked, crossed = table(folder / locked_run), table(folder / crossed_run)
+        for title, cells in crossed.items():
+            if title not in locked:
+                sys.exit(f"crossed: {title!r} ran at the crossings but not at the locked corners")
+            before = locked[title]
+            verdict = status(cells, bound)
+            if verdict == "missed":
+                misses.append(f"{title}: {cells['Worst']} {cells['Unit']} at {cells['Where']}")
+            body.append([title, f"{cells['Limit']} {cells['Unit']}",
+                         f"{before['Worst']} ({before['Where']})",
+                         f"{cells['Worst']} ({cells['Where']})", verdict])
+    mismatch = []
+    for title, cells in table(folder / MISMATCH).items():
+        if not re.search(r" sample \d+$", cells["Where"]):
+            continue
+        verdict = STATUS.match(cells["Status"]).group(1)
+        if verdict == "missed":
+            misses.append(f"{title}: {cells['Worst']} {cells['Unit']} at {cells['Where']}")
+        mismatch.append([title, f"{cells['Limit']} {cells['Unit']}",
+                         f"{cells['Worst']} ({cells['Where']})",
+                         f"{cells['Least']} to {cells['Greatest']}", verdict])
+    if not mismatch:
+        sys.exit(f"crossed: {folder / MISMATCH} holds no mismatch samples")
+
+    block = list_table(["Row", "Limit", "Locked corners, worst", "Crossings, worst",
+                        "At the crossings"], body)
+    block += ["", "Over 16 mismatch samples at ss_cold_bcs:", ""]
+    block += list_table(["Row", "Limit", "Worst", "Least to greatest", "Status"], mismatch)
+    replace_block(notes, START, END, block, "crossed")
+
+    # the table is written first, so a miss is on record
+    if misses:
+        sys.exit("crossed: missed at a crossing:\n  " + "\n  ".join(misses))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: crossed.py RUN_FOLDER NOTES")
+    write(pathlib.Path(sys.argv[1]), sys.argv[2], pathlib.Path.cwd())

@@ -118,8 +118,12 @@ make check    # the layout, then the tests: pytest, then signoff run on each con
 `make headroom` writes the five-corner operating-point table into
 `doc/design_notes.rst`, and `make picture` renders the layout into
 `doc/coopif_core_layout.png`. `make sweeps` runs the model's sweeps (too long
-for CI), and `make datasheet` then writes the datasheet's tables and plots
-from `build/sweeps` and from the last `make signoff`. CI runs `.ci/run`, which installs what it uses
+for CI). `make crossed` runs every testbench except rejection once at the
+thirteen crossings of supply, temperature and process in
+`crossed/corners.toml`, which the locked corners leave out, beside the locked
+corners, and writes the table into `doc/design_notes.rst`. No row is missed
+at a crossing. After `make sweeps` and `make signoff`, `make datasheet` writes
+the datasheet's tables and plots from their results. CI runs `.ci/run`, which installs what it uses
 and then runs `make check`.
 
 ## Tools
