@@ -70,6 +70,8 @@ def test_miss_is_written_then_fails(tmp_path):
     ({"loop_mismatch": None}, "is missing"),
     ({"loop_mismatch": "locked.md"}, "holds no mismatch samples"),
     ({"headroom_locked": "locked.md"}, "ran at the crossings but not at the locked corners"),
+    ({"crossings": "crossings_short.md"}, "ran at the locked corners but not at the crossings"),
+    ({"locked": "empty.md"}, "has no table header"),
 ])
 def test_broken_runs_fail(tmp_path, replaced, message):
     folder, notes = run_folder(tmp_path, **replaced)

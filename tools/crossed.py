@@ -50,6 +50,8 @@ def table(run):
     if not path.is_file():
         sys.exit(f"crossed: {path} is missing; did the run finish?")
     lines = path.read_text().splitlines()
+    if not lines or not CELL.match(lines[0]):
+        sys.exit(f"crossed: {path} has no table header")
     header = [cell.strip() for cell in CELL.match(lines[0]).group(1).split("|")]
     if tuple(header) != COLUMNS:
         sys.exit(f"crossed: {path} has the columns {header}, not {list(COLUMNS)}")
@@ -82,9 +84,11 @@ def write(folder, notes, root):
     body, misses = [], []
     for locked_run, crossed_run in RUNS:
         locked, crossed = table(folder / locked_run), table(folder / crossed_run)
+        for title in crossed.keys() - locked.keys():
+            sys.exit(f"crossed: {title!r} ran at the crossings but not at the locked corners")
+        for title in locked.keys() - crossed.keys():
+            sys.exit(f"crossed: {title!r} ran at the locked corners but not at the crossings")
         for title, cells in crossed.items():
-            if title not in locked:
-                sys.exit(f"crossed: {title!r} ran at the crossings but not at the locked corners")
             before = locked[title]
             verdict = status(cells, bound)
             if verdict == "missed":
