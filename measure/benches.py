@@ -10,6 +10,7 @@ from .figures import (
     common,
     differential,
     hd3_dbc,
+    level_db,
     phase_margin,
     settle_time,
     tian_loop_gain,
@@ -147,18 +148,6 @@ def startup(folder):
             times.append(time * 1e6)
     figures.append(("settle_us", worst(times, "max")))
     return figures
-
-
-def level_db(freq, response, frequency):
-    """Level of a swept response at one frequency, interpolated in dB over log frequency."""
-    if not freq[0] <= frequency <= freq[-1]:
-        raise MeasureError(f"{frequency:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
-    with np.errstate(divide="ignore"):
-        level = 20 * np.log10(np.abs(response))
-    value = np.interp(math.log10(frequency), np.log10(freq), level)
-    if not np.isfinite(value):
-        raise MeasureError(f"response is zero or not finite at {frequency:g} Hz")
-    return float(value)
 
 
 def rejection(folder):

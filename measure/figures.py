@@ -27,12 +27,9 @@ def bandwidth(freq, response, ref_freq):
             f"reference {ref_freq:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
 
     log_freq = np.log10(freq)
-    with np.errstate(divide="ignore"):
-        level = 20 * np.log10(np.abs(response))
+    level = _db(response)
     log_ref = math.log10(ref_freq)
-    ref_level = np.interp(log_ref, log_freq, level)
-    if not np.isfinite(ref_level):
-        raise MeasureError(f"response is zero or not finite at {ref_freq:g} Hz")
+    ref_level = _level_at(log_freq, level, ref_freq)
     target = ref_level - HALF_POWER_DB
 
     # Search from the reference point up
@@ -46,6 +43,26 @@ def bandwidth(freq, response, ref_freq):
     k = crossings[0]
     fraction = (y[k - 1] - target) / (y[k - 1] - y[k])
     return float(10 ** (x[k - 1] + fraction * (x[k] - x[k - 1])))
+
+
+def level_db(freq, response, frequency):
+    """Level of a swept response at one frequency, interpolated in dB over log frequency."""
+    freq, response = _sweep(freq, response)
+    if not freq[0] <= frequency <= freq[-1]:
+        raise MeasureError(f"{frequency:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    return _level_at(np.log10(freq), _db(response), frequency)
+
+
+def _db(response):
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(np.abs(response))
+
+
+def _level_at(log_freq, level, frequency):
+    value = np.interp(math.log10(frequency), log_freq, level)
+    if not np.isfinite(value):
+        raise MeasureError(f"response is zero or not finite at {frequency:g} Hz")
+    return float(value)
 
 
 def tian_loop_gain(av, bv, ai, bi):
