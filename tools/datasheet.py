@@ -24,6 +24,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.raw import read_raw  # noqa: E402
+from notes import fill  # noqa: E402
 
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -271,10 +272,10 @@ def plot_hd3(sweeps, path):
 
 
 def replace_block(text, name, body):
-    pattern = re.compile(rf"(\.\. begin {name}\n)(.*?)(\n\.\. end {name})", re.S)
-    if not pattern.search(text):
+    filled = fill(text, f".. begin {name}", f".. end {name}", body.split("\n"))
+    if filled is None:
         raise SystemExit(f"{DATASHEET}: no generated block '{name}'")
-    return pattern.sub(lambda match: match.group(1) + "\n" + body + "\n" + match.group(3), text)
+    return filled
 
 
 def main(run, sweeps_file, core_run):

@@ -10,12 +10,20 @@ def list_table(header, body):
     return lines
 
 
+def fill(text, start, end, lines):
+    """text with lines between the marker lines start and end, or None if it lacks them."""
+    rows = text.split("\n")
+    if start not in rows or end not in rows[rows.index(start):]:
+        return None
+    first = rows.index(start)
+    last = rows.index(end, first)
+    return "\n".join(rows[:first + 1] + [""] + lines + [""] + rows[last:])
+
+
 def replace_block(notes, start, end, lines, owner):
     """Puts lines between the start and end markers of notes."""
     notes = pathlib.Path(notes)
-    text = notes.read_text()
-    if start not in text or end not in text:
+    text = fill(notes.read_text(), start, end, lines)
+    if text is None:
         sys.exit(f"{owner}: {notes} has no {owner} table markers")
-    head, rest = text.split(start, 1)
-    _, tail = rest.split(end, 1)
-    notes.write_text(head + "\n".join([start, ""] + lines + ["", end]) + tail)
+    notes.write_text(text)
