@@ -5,7 +5,10 @@ BENCHES := op ac noise loop current hd3 function startup rejection range model
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CROSSINGS := ss_cold_hv,ss_cold_bcs,ss_hot_bcs,ff_hot_lv,ff_hot_lv_wcs,ff_cold_lv,ff_cold_wcs,sf_cold_lv,fs_cold_lv,sf_hot_hv,fs_hot_hv,sf_hot_lv,fs_hot_lv
 # rejection is left out: its rows are mismatch rows at tt
-CROSSED_BENCHES := op ac noise loop current hd3 function startup range model
+CROSSED_BENCHES := $(filter-out rejection,$(BENCHES))
+# the common-mode loop's weakest crossing
+CROSSED_MISMATCH := ss_cold_bcs
+CROSSED_SAMPLES := 16
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -54,8 +57,8 @@ crossed: layout model $(VENV)/bin/python
 	signoff sim crossed/coopif.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossed/crossings
 	signoff sim signoff/coopif_schematic.toml headroom --corner $(CORNERS) --samples 0 --out build/crossed/headroom_locked
 	signoff sim crossed/coopif_schematic.toml headroom --corner $(CROSSINGS) --samples 0 --out build/crossed/headroom_crossings
-	signoff sim crossed/coopif.toml loop --corner ss_cold_bcs --samples 16 --out build/crossed/loop_mismatch
-	python tools/crossed.py build/crossed doc/design_notes.rst
+	signoff sim crossed/coopif.toml loop --corner $(CROSSED_MISMATCH) --samples $(CROSSED_SAMPLES) --out build/crossed/loop_mismatch
+	python tools/crossed.py build/crossed doc/design_notes.rst $(CROSSED_MISMATCH) $(CROSSED_SAMPLES)
 
 # Tables and plots of doc/datasheet.rst, after make sweeps and make signoff
 datasheet: $(VENV)/bin/python

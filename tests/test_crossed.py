@@ -34,7 +34,8 @@ def run_folder(tmp_path, **replaced):
 
 
 def crossed(folder, notes):
-    return subprocess.run([sys.executable, "tools/crossed.py", str(folder), str(notes)],
+    return subprocess.run([sys.executable, "tools/crossed.py", str(folder), str(notes),
+                           "ss_cold_bcs", "16"],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 

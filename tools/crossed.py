@@ -79,7 +79,7 @@ def status(cells, bound):
     return match.group(1) + (" (stretch)" if match.group(2) else "")
 
 
-def write(folder, notes, root):
+def write(folder, notes, root, corner, samples):
     bound = named_corners(root)
     body, misses = [], []
     for locked_run, crossed_run in RUNS:
@@ -98,8 +98,11 @@ def write(folder, notes, root):
                          f"{cells['Worst']} ({cells['Where']})", verdict])
     mismatch = []
     for title, cells in table(folder / MISMATCH).items():
-        if not re.search(r" sample \d+$", cells["Where"]):
+        sample = re.fullmatch(r"(.+) sample \d+", cells["Where"])
+        if not sample:
             continue
+        if sample.group(1) != corner:
+            sys.exit(f"crossed: {title!r} ran over mismatch at {sample.group(1)}, not {corner}")
         verdict = STATUS.match(cells["Status"]).group(1)
         if verdict == "missed":
             misses.append(f"{title}: {cells['Worst']} {cells['Unit']} at {cells['Where']}")
@@ -111,7 +114,7 @@ def write(folder, notes, root):
 
     block = list_table(["Row", "Limit", "Locked corners, worst", "Crossings, worst",
                         "At the crossings"], body)
-    block += ["", "Over 16 mismatch samples at ss_cold_bcs:", ""]
+    block += ["", f"Over {samples} mismatch samples at {corner}:", ""]
     block += list_table(["Row", "Limit", "Worst", "Least to greatest", "Status"], mismatch)
     replace_block(notes, START, END, block, "crossed")
 
@@ -121,6 +124,6 @@ def write(folder, notes, root):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: crossed.py RUN_FOLDER NOTES")
-    write(pathlib.Path(sys.argv[1]), sys.argv[2], pathlib.Path.cwd())
+    if len(sys.argv) != 5:
+        sys.exit("usage: crossed.py RUN_FOLDER NOTES MISMATCH_CORNER SAMPLES")
+    write(pathlib.Path(sys.argv[1]), sys.argv[2], pathlib.Path.cwd(), sys.argv[3], int(sys.argv[4]))
