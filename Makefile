@@ -10,9 +10,15 @@ CROSSED_BENCHES := $(filter-out rejection,$(BENCHES))
 CROSSED_MISMATCH := ss_cold_bcs
 CROSSED_SAMPLES := 16
 VENV := build/venv
+# The kit's PCells need a Python with the klayout module. It is resolved here,
+# before the venv goes first on PATH, because the venv's python3 has none.
+ifeq ($(PYTHON_EXE),)
+PYTHON_EXE := $(shell command -v python3)
+endif
+export PYTHON_EXE
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all characterise check test layout model picture signoff headroom sweeps crossed datasheet clean
+.PHONY: all characterise check test layout kit-python model picture signoff headroom sweeps crossed datasheet clean
 
 all: characterise
 
@@ -31,8 +37,11 @@ check: layout model test signoff
 # Core layout from the kit's PCells, one device at a time, placed and wired by gdstk
 layout: build/layout/coopif_core.gds
 
-build/layout/coopif_core.gds: $(wildcard layout/*.py) $(VENV)/bin/python
+build/layout/coopif_core.gds: $(wildcard layout/*.py) $(VENV)/bin/python | kit-python
 	python layout/coopif_core.py
+
+kit-python:
+	@"$(PYTHON_EXE)" -c 'import klayout.db' 2>/dev/null || { echo "make: $(PYTHON_EXE) has no klayout module; set PYTHON_EXE to a Python that has it" >&2; exit 1; }
 
 # Verilog-A model, compiled by OpenVAF
 model: build/model/coopif.osdi
@@ -65,8 +74,8 @@ datasheet: $(VENV)/bin/python
 	python -m pip install -q -r requirements-doc.txt
 	python tools/datasheet.py build/signoff/coopif build/sweeps/sweeps.json build/signoff/coopif_core
 
-picture: build/layout/coopif_core.gds
-	$${PYTHON_EXE:-python3} tools/render_layout.py $< doc/coopif_core_layout.png
+picture: build/layout/coopif_core.gds | kit-python
+	"$(PYTHON_EXE)" tools/render_layout.py $< doc/coopif_core_layout.png
 
 test: $(VENV)/bin/python
 	python -m pytest -q tests
