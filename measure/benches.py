@@ -23,6 +23,9 @@ NOMINAL_GAIN_DB = 20.0
 HD3_TONE_HZ = 500e3
 HD3_PERIODS = 8
 
+# slow-range HD3 testbench: each tone and the whole periods sampled at its end
+HD3_SLOW_TONES = (("100k", 100e3, 4), ("20k", 20e3, 1))
+
 # function testbench: tones and measurement windows (s)
 FAST_TONE_HZ = 200e3
 SLOW_TONE_HZ = 20e3
@@ -114,10 +117,18 @@ def loop(folder):
     return figures
 
 
+def differential_hd3(raw, tone, periods):
+    plot = only_plot(raw, "time")
+    return hd3_dbc(plot.scale, plot["v(outp)"] - plot["v(outn)"], tone, periods)
+
+
 def hd3(folder):
-    plot = only_plot(folder / "hd3.raw", "time")
-    output = plot["v(outp)"] - plot["v(outn)"]
-    return [("hd3_dbc", hd3_dbc(plot.scale, output, HD3_TONE_HZ, HD3_PERIODS))]
+    return [("hd3_dbc", differential_hd3(folder / "hd3.raw", HD3_TONE_HZ, HD3_PERIODS))]
+
+
+def hd3_slow(folder):
+    return [(f"hd3_slow_{name}_dbc", differential_hd3(folder / f"hd3_slow_{name}.raw", tone, periods))
+            for name, tone, periods in HD3_SLOW_TONES]
 
 
 def function(folder):
@@ -195,6 +206,7 @@ BENCHES = {
     "noise": noise,
     "loop": loop,
     "hd3": hd3,
+    "hd3_slow": hd3_slow,
     "function": function,
     "startup": startup,
     "rejection": rejection,

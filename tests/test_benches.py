@@ -201,3 +201,32 @@ def test_hd3_bench_on_truncated_record(tmp_path):
     result = run_measure("bench", "hd3", "--dir", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
     assert "hd3.raw" in result.stderr and "truncated" in result.stderr
+
+
+# Slow-range HD3 testbench
+
+def hd3_slow_records(path, cubics):
+    """Each tone's record with its own cubic term, tones in the bench's order."""
+    for (name, tone, periods), a3 in zip(benches.HD3_SLOW_TONES, cubics):
+        span = (periods + 1) / tone
+        time = irregular_time(span, (periods + 1) * 400, seed=11)
+        x = 0.4 * np.sin(2 * np.pi * tone * time + 0.3)
+        output = x + a3 * x ** 3
+        write_raw(path / f"hd3_slow_{name}.raw", time,
+                  {"v(outp)": 0.38 + output / 2, "v(outn)": 0.38 - output / 2})
+
+
+def test_hd3_slow_bench_tells_the_tones_apart(tmp_path):
+    cubics = (0.1, 0.01)
+    hd3_slow_records(tmp_path, cubics)
+    figures = dict(benches.hd3_slow(tmp_path))
+    for (name, _, _), a3 in zip(benches.HD3_SLOW_TONES, cubics):
+        expected = 20 * math.log10((a3 * 0.4 ** 3 / 4) / (0.4 + 3 * a3 * 0.4 ** 3 / 4))
+        assert figures[f"hd3_slow_{name}_dbc"] == pytest.approx(expected, abs=0.2)
+
+
+def test_hd3_slow_bench_missing_tone_fails(tmp_path):
+    hd3_slow_records(tmp_path, (0.1, 0.1))
+    (tmp_path / f"hd3_slow_{benches.HD3_SLOW_TONES[-1][0]}.raw").unlink()
+    result = run_measure("bench", "hd3_slow", "--dir", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
