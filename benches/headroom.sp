@@ -87,14 +87,24 @@ foreach range $ranges
   let i_tail = (@n.xdut.xcore.xin.xmtail.nsg13_lv_pmos[ids] + @n.xdut.xcore.xin.xmtailx.nsg13_lv_pmos[ids])*1e6
   let i_out_pmos = @n.xdut.xcore.xop.xmp.nsg13_lv_pmos[ids]*1e6
   let i_out_nmos = @n.xdut.xcore.xop.xmn.nsg13_lv_nmos[ids]*1e6
-  let i_cmfb_pair = @n.xdut.xbias.xmcm.nsg13_lv_pmos[ids]*1e6
+  let i_cmfb_pair = (@n.xdut.xbias.xmcm.nsg13_lv_pmos[ids] + @n.xdut.xbias.xmcmx.nsg13_lv_pmos[ids])*1e6
   let i_tail_diode = @n.xdut.xcore.xin.xmtd.nsg13_lv_pmos[ids]*1e6
+  let i_master = @n.xdut.xbias.xmp0.nsg13_lv_pmos[ids]*1e6
+  let i_replica = @n.xdut.xbias.xmrep.nsg13_lv_pmos[ids]*1e6
+  let i_offset = (@n.xdut.xbias.xmz.nsg13_lv_pmos[ids] + @n.xdut.xbias.xmzs.nsg13_lv_pmos[ids])*1e6
+  let i_bleed = @n.xdut.xbias.xmbl.nsg13_lv_pmos[ids]*1e6
+  let i_output_bias = @n.xdut.xbias.xmo.nsg13_lv_pmos[ids]*1e6
   let i_supply = -i(vdd)*1e6
   echo "tail_{$range}_ua = $&i_tail"
   echo "output_pmos_{$range}_ua = $&i_out_pmos"
   echo "output_nmos_{$range}_ua = $&i_out_nmos"
   echo "cmfb_pair_{$range}_ua = $&i_cmfb_pair"
   echo "tail_diode_{$range}_ua = $&i_tail_diode"
+  echo "master_{$range}_ua = $&i_master"
+  echo "replica_{$range}_ua = $&i_replica"
+  echo "offset_{$range}_ua = $&i_offset"
+  echo "bleed_{$range}_ua = $&i_bleed"
+  echo "output_bias_{$range}_ua = $&i_output_bias"
   echo "supply_{$range}_ua = $&i_supply"
   alterparam fastsel=0
   reset

@@ -237,30 +237,37 @@ def draw_tail(cell, library):
             if net == "tail":
                 via12(cell, library, x, tracks["tail2"][0], 4)
 
-    # Centre piece: an XMtail finger on the left and an XMtailx finger on the right, sharing the drain
+    # Centre piece: two XMtail fingers sharing the drain
     centre = transistor(cell, library, "pmos", -0.83, y, 20, 0.3, 2)
     connect(centre, ["vdd", "tail", "vdd"])
-    for finger, net in ((0, "vtail"), (1, "vtailx")):
-        bar = gate_bar(cell, centre, "bottom", finger, finger + 1)
-        gate_stub(cell, library, sum(centre.gates[finger]) / 2, bar, TAIL_GATES[net])
+    bar = gate_bar(cell, centre, "bottom")
+    for finger in (0, 1):
+        gate_stub(cell, library, sum(centre.gates[finger]) / 2, bar, TAIL_GATES["vtail"])
 
-    # Left copies as (x0, width, w, fingers, gate, strip nets from left to right)
+    # Left copies as (x0, width, w, fingers, strip nets from left to right, gate groups). A gate group is
+    # (net, first finger, last finger + 1, fingers with a stub), counted on the left copy from the left.
+    # The 13-finger pieces give their four inner fingers to XMtail, so that its twelve fingers sit
+    # together about the diode.
     pieces = [
-        (-2.41, 0.98, 7.5, 1, "vtail", ["vdd", "vtail"]),
-        (-3.99, 0.98, 10, 1, "vtail", ["vdd", "tail"]),
-        (-13.73, 9.14, 130, 13, "vtailx", ["vdd", "tail"] * 7),
-        (-15.99, 1.66, 20, 2, None, ["vdd"] * 3),
+        (-2.41, 0.98, 7.5, 1, ["vdd", "vtail"], [("vtail", 0, 1, (0,))]),
+        (-3.99, 0.98, 10, 1, ["vdd", "tail"], [("vtail", 0, 1, (0,))]),
+        (-13.73, 9.14, 130, 13, ["vdd", "tail"] * 7, [("vtailx", 0, 9, (0, 4, 8)), ("vtail", 9, 13, (10,))]),
+        (-15.99, 1.66, 20, 2, ["vdd"] * 3, []),
     ]
-    for x0, width, total, fingers, gate, nets in pieces:
+    for x0, width, total, fingers, nets, groups in pieces:
         for left in (True, False):
             device = transistor(cell, library, "pmos", x0 if left else mirrored(x0, width), y, total, 0.3, fingers)
             connect(device, nets if left else nets[::-1])
-            bar = gate_bar(cell, device, "bottom")
-            if gate is None:
-                tie_dummy(cell, device, bar)
+            if not groups:
+                tie_dummy(cell, device, gate_bar(cell, device, "bottom"))
                 continue
-            for finger in ((0, 6, 12) if fingers == 13 else (0,)):
-                gate_stub(cell, library, sum(device.gates[finger]) / 2, bar, TAIL_GATES[gate])
+            for net, first, last, stubs in groups:
+                if not left:
+                    first, last = fingers - last, fingers - first
+                    stubs = [fingers - 1 - finger for finger in stubs]
+                bar = gate_bar(cell, device, "bottom", first, last)
+                for finger in stubs:
+                    gate_stub(cell, library, sum(device.gates[finger]) / 2, bar, TAIL_GATES[net])
 
     # One implant over the row, because the pieces' own pSD leaves gaps under 0.31 um (pSD.b)
     kit.rect(cell, "pSD", -16.17, y - 0.3, 16.17, y + 10.3)

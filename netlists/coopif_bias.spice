@@ -21,9 +21,19 @@ XMp0pd pb pd_l vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * replica current, 5 uA in both ranges
 XMrep ib_rep pb vdd vdd sg13_lv_pmos w=10u l=1u as=3p ad=3p ps=21u pd=21u
 
-* CMFB error pair (20 uA) and tail offset (4.5 uA), the same in both ranges
-XMcm ib_cmt pb vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=8p ad=8p ps=46u pd=46u
-XMz ib_zero pb vdd vdd sg13_lv_pmos w=9u l=1u as=2.7p ad=2.7p ps=20u pd=20u
+* CMFB error pair (20 uA fast, 5 uA slow) and tail offset (4.5 uA fast, 1.4 uA slow)
+* Switched in the drains, so that pb keeps the same load in both ranges. The
+* pair's switch is wide so that it takes under 5 mV of XMcmx's 60 mV margin
+* at ss_cold. The slow offset is a device of its own, because a 3 um finger
+* carries a few percent more per um than the 9 um one, and it falls by three,
+* not four, because the 0.5 uA bleed stays.
+XMcm ib_cmt pb vdd vdd sg13_lv_pmos w=10u l=1u as=3p ad=3p ps=21u pd=21u
+XMcmx cmx pb vdd vdd sg13_lv_pmos w=30u l=1u ng=3 as=6p ad=6p ps=34u pd=34u
+XScm cmx fast_l ib_cmt vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=2p ad=2p ps=14u pd=14u
+XMz zf pb vdd vdd sg13_lv_pmos w=9u l=1u as=2.7p ad=2.7p ps=20u pd=20u
+XSzf zf fast_h ib_zero vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMzs zs pb vdd vdd sg13_lv_pmos w=2.8u l=1u as=0.84p ad=0.84p ps=6.2u pd=6.2u
+XSzs zs fast_l ib_zero vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * bleed on the tail diode, so that leakage in the CMFB mirror cannot open the tail
 XMbl ib_bleed pb vdd vdd sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u

@@ -1,13 +1,13 @@
 * coopif_input: current-reuse input stage
 
 .subckt coopif_input vdd vss gp gn o1p o1n vtail fast_h fast_l
-* tail, mirrored 20:1 from the CMFB diode in the fast range and 2:1 in the slow
+* tail, mirrored 20:1 from the CMFB diode in the fast range and 8:1 in the slow
 * Wide and in weak inversion, because about 0.2 V is left for it at ss_cold.
-* The slow range parks nine tenths of the tail at vdd instead of scaling the
-* CMFB currents, which keeps the CMFB poles where they are in the fast range.
+* The slow range parks three fifths of the tail at vdd and the CMFB runs at a
+* quarter of its fast-range current, so the diode carries about 1 uA there.
 XMtd vtail vtail vdd vdd sg13_lv_pmos w=15u l=0.3u ng=2 as=4p ad=4p ps=20u pd=20u
-XMtail tail vtail vdd vdd sg13_lv_pmos w=30u l=0.3u ng=3 as=7p ad=7p ps=38u pd=38u
-XMtailx tail vtailx vdd vdd sg13_lv_pmos w=270u l=0.3u ng=27 as=45p ad=45p ps=310u pd=310u
+XMtail tail vtail vdd vdd sg13_lv_pmos w=120u l=0.3u ng=12 as=20.8p ad=20.8p ps=139u pd=139u
+XMtailx tail vtailx vdd vdd sg13_lv_pmos w=180u l=0.3u ng=18 as=31.2p ad=31.2p ps=209u pd=209u
 XSt vtail fast_l vtailx vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XSp vtailx fast_h vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 

@@ -26,6 +26,11 @@ QUANTITIES = (
     ("output_pmos", "Output PMOS, each side (uA)"),
     ("output_nmos", "Output NMOS, each side (uA)"),
     ("cmfb_pair", "Error pair (uA)"),
+    ("offset", "Error-pair offset on x (uA)"),
+    ("master", "PMOS master (uA)"),
+    ("replica", "Replica (uA)"),
+    ("bleed", "Bleed (uA)"),
+    ("output_bias", "Output-bias diode (uA)"),
     ("supply", "Supply, iref included (uA)"),
 )
 VOLTAGES = {key for key, title in QUANTITIES if title.endswith("(V)")}
