@@ -7,7 +7,7 @@ CROSSINGS := ss_cold_hv,ss_cold_bcs,ss_hot_bcs,ff_hot_lv,ff_hot_lv_wcs,ff_cold_l
 # rejection is left out: its rows are mismatch rows at tt
 CROSSED_BENCHES := $(filter-out rejection,$(BENCHES))
 # the common-mode loop's weakest crossing
-CROSSED_MISMATCH := ss_cold_bcs
+CROSSED_MISMATCH := ff_cold_wcs
 CROSSED_SAMPLES := 16
 VENV := build/venv
 # The kit's PCells need a Python with the klayout module. It is resolved here,
@@ -61,12 +61,15 @@ sweeps: model $(VENV)/bin/python
 # them, and the common-mode loop over mismatch at its weakest crossing. Too
 # long for CI; the table goes into the design notes, misses included, and a
 # miss ends the target with an error.
+# A missed row makes signoff sim exit 1, so make goes on past each run and
+# tools/crossed.py judges the tables; a run that wrote no table, or a row
+# that was not measured, ends the target there.
 crossed: layout model $(VENV)/bin/python
-	signoff sim signoff/coopif.toml $(CROSSED_BENCHES) --corner $(CORNERS) --samples 0 --out build/crossed/locked
-	signoff sim crossed/coopif.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossed/crossings
-	signoff sim signoff/coopif_schematic.toml headroom --corner $(CORNERS) --samples 0 --out build/crossed/headroom_locked
-	signoff sim crossed/coopif_schematic.toml headroom --corner $(CROSSINGS) --samples 0 --out build/crossed/headroom_crossings
-	signoff sim crossed/coopif.toml loop --corner $(CROSSED_MISMATCH) --samples $(CROSSED_SAMPLES) --out build/crossed/loop_mismatch
+	-signoff sim signoff/coopif.toml $(CROSSED_BENCHES) --corner $(CORNERS) --samples 0 --out build/crossed/locked
+	-signoff sim crossed/coopif.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossed/crossings
+	-signoff sim signoff/coopif_schematic.toml headroom --corner $(CORNERS) --samples 0 --out build/crossed/headroom_locked
+	-signoff sim crossed/coopif_schematic.toml headroom --corner $(CROSSINGS) --samples 0 --out build/crossed/headroom_crossings
+	-signoff sim crossed/coopif.toml loop --corner $(CROSSED_MISMATCH) --samples $(CROSSED_SAMPLES) --out build/crossed/loop_mismatch
 	python tools/crossed.py build/crossed doc/design_notes.rst $(CROSSED_MISMATCH) $(CROSSED_SAMPLES)
 
 # Tables and plots of doc/datasheet.rst, after make sweeps and make signoff
