@@ -17,8 +17,9 @@ differential core. The gain is set by rppd resistors (2.9 kohm in, 34.8 kohm
 back) with the 500 ohm source of the mixer. A 0.15 pF MIM capacitor across
 each feedback resistor limits the fast band. In the slow range a 4.7 pF MIM
 capacitor is switched across each feedback resistor by an NMOS on the
-amplifier-input side, which lowers the band edge to about 500 kHz, and nine
-tenths of each input NMOS and of the tail current are switched off. Hold
+amplifier-input side, which lowers the band edge to about 500 kHz. Nine
+tenths of each input NMOS and of the tail current are switched off, and the
+CMFB runs at a quarter of its fast-range current. Hold
 switches short these capacitors in the fast range, so they carry their
 slow-range voltage and a change of range does not kick the amplifier.
 
@@ -81,10 +82,11 @@ The characteristics below are simulated at five corners: typical (tt, 1.2 V,
 ff_cold and ff_hot at 1.32 V, -20 and 85 C, low-R, low-C passives).
 Every testbench except rejection has also been run once at thirteen
 crossings of these ranges (``make crossed``: ss at 1.32 V, ff at 1.08 V, each
-process against the opposite passive corner, and sf and fs), and every
-limit holds there. The least margin found is the common-mode phase margin
-in the fast range at ss with low-R, low-C passives, 1.08 V and -20 C, which is
-52.7 deg, and 48.3 deg in the worst of 16 mismatch samples. The table is
+process against the opposite passive corner, and sf and fs). Every limit
+holds there except the slow-range HD3 at 20 kHz, which is missed at ss with
+1.32 V and -20 C as it is at ss_cold. The least common-mode phase margin in
+the fast range is at ff with high-R, high-C passives and -20 C, 59.3 deg,
+and 48.1 deg in the worst of 16 mismatch samples. The table is
 in the design notes, under Crossed corners.
 
 Electrical characteristics
@@ -108,33 +110,59 @@ Parameter                                           Min    Typ    Max    Limit  
 Gain from the EMF, fast range, 200 kHz              19.82  20.03  20.18  19.4 to 20.6            dB
 Gain from the EMF, fast range, 1.75 MHz             20.22  20.40  20.41  none                    dB
 Gain from the EMF, slow range, 20 kHz               19.69  19.93  20.06  19.4 to 20.6            dB
-Gain from the EMF, slow range, 100 kHz              19.33  19.58  19.76  none                    dB
+Gain from the EMF, slow range, 100 kHz              19.31  19.56  19.73  none                    dB
 -3 dB bandwidth, fast range                         3.24   4.52   6.34   2.5 to 8                MHz
--3 dB bandwidth, slow range                         398    541    727    250 to 1000             kHz
+-3 dB bandwidth, slow range                         387    534    725    250 to 1000             kHz
 Input-referred noise, 1 MHz, fast range             10.2   11.9   13.9   16 max                  nV/rtHz
-Input-referred noise, 100 kHz, slow range           19.3   23.3   28.4   40 max (stretch)        nV/rtHz
+Input-referred noise, 100 kHz, slow range           19.3   23.5   28.9   40 max (stretch)        nV/rtHz
 HD3, 0.8 Vppd output, 500 kHz, fast range           -71.3  -68.2  -52.7  -45 max                 dBc
+HD3, 0.8 Vppd output, 20 kHz, slow range            -74.8  -58.6  -32.5  -45 max (project)       dBc
+HD3, 0.8 Vppd output, 100 kHz, slow range           -66.2  -60.0  -44.5  -45 max (project)       dBc
 Differential phase margin, fast range               78.7   86.7   94.6   55 min                  deg
-Differential phase margin, slow range               104.8  107.2  110.6  55 min                  deg
-Common-mode phase margin, fast range                62.3   75.3   77.5   45 min                  deg
-Common-mode phase margin, slow range                85.3   87.4   89.7   45 min                  deg
+Differential phase margin, slow range               104.8  107.0  110.1  55 min                  deg
+Common-mode phase margin, fast range                63.0   77.0   85.0   45 min                  deg
+Common-mode phase margin, slow range                70.9   76.5   81.9   45 min                  deg
 Output common mode, fast range                      0.330  0.379  0.425  0.30 to 0.54 (project)  V
-Output common mode, slow range                      0.333  0.378  0.423  0.30 to 0.54 (project)  V
+Output common mode, slow range                      0.329  0.376  0.419  0.30 to 0.54 (project)  V
 Supply current, fast range, tt only                 198    198    198    240 max                 uA
-Supply current, slow range, tt only                 104    104    104    50 max (stretch)        uA
-Supply current in power-down                        0.000  0.007  0.262  1 max (project)         uA
-Start-up from power-down, worst starting state      1.0    2.5    5.1    20 max                  us
+Supply current, slow range, tt only                 84     84     84     50 max (stretch)        uA
+Supply current in power-down                        0.000  0.007  0.264  1 max (project)         uA
+Start-up from power-down, worst starting state      1.0    2.5    4.9    20 max                  us
 Settling after a change to the slow range           0.00   0.00   0.00   20 max (project)        us
-Settling after a change to the fast range           0.03   0.04   0.08   20 max (project)        us
-Whole circuit, worst gain error of the ranges       0.08   0.08   0.33   0.6 max                 dB
+Settling after a change to the fast range           0.04   0.05   0.05   20 max (project)        us
+Whole circuit, worst gain error of the ranges       0.08   0.08   0.32   0.6 max                 dB
 Model fast-range bandwidth against the transistors  0.5    3.0    4.8    10 max                  %
 ==================================================  =====  =====  =====  ======================  =======
 
 .. end characteristics
 
-The slow-range supply current misses its stretch target of 50 uA. The CMFB
-and the output stage keep most of their fast-range currents in the slow
-range, which holds the common-mode loop's poles in place.
+The slow-range supply current misses its stretch target of 50 uA, and the
+slow-range HD3 misses the project's -45 dBc at ss_cold. The output stages
+are class A below their 200 kHz coupling corner and take two thirds of the
+slow range's current (the 50 kohm loads' own current included). At ss_cold
+the output NMOS runs out of current on each half cycle of a 0.8 Vppd tone at
+20 kHz. The slow range's current by branch at tt, from the headroom testbench
+on the schematic:
+
+=======================================  ====
+Branch                                   uA
+=======================================  ====
+iref                                     5.00
+PMOS master                              1.03
+Replica                                  4.64
+CMFB error pair                          4.71
+Error-pair offset on x                   1.45
+Bleed                                    0.54
+Tail diode                               0.96
+Input tail                               7.85
+Output-bias diode                        2.63
+Output PMOS, both sides, loads included  54.77
+Total                                    83.58
+=======================================  ====
+
+Before the CMFB was scaled with the range the slow range drew 103.75 uA, of
+which 18.70 uA in the error pair, 4.38 uA in its offset and 3.98 uA in the
+tail diode.
 
 Over mismatch
 -------------
@@ -147,21 +175,21 @@ same run (``signoff run signoff/coopif.toml``, extracted core).
 ===========================================  =======  =====  =====  =====  =====  ===================  ====
 Parameter                                    Samples  Min    Mean   Max    Sigma  Limit                Unit
 ===========================================  =======  =====  =====  =====  =====  ===================  ====
-Output offset, fast range                    16       -5.1   -0.7   4.1    2.2    -50 to 50 (project)  mV
-Output offset, slow range                    16       -11.3  -0.2   13.1   7.1    -50 to 50 (project)  mV
-HD3, 0.8 Vppd output, 500 kHz, fast range    16       -69.3  -67.5  -65.9  1.0    -45 max              dBc
-Supply rejection, fast range, 1.75 MHz       16       59.1   69.6   88.5   7.2    40 min (project)     dB
-Supply rejection, slow range, 100 kHz        16       60.8   69.4   77.4   5.1    40 min (project)     dB
-Common-mode rejection, fast range, 1.75 MHz  16       55.3   69.0   81.7   7.6    40 min (project)     dB
-Common-mode rejection, slow range, 100 kHz   16       48.2   60.7   73.7   7.9    40 min (project)     dB
+Output offset, fast range                    16       -3.3   1.4    6.9    3.3    -50 to 50 (project)  mV
+Output offset, slow range                    16       -14.0  -0.7   10.4   7.4    -50 to 50 (project)  mV
+HD3, 0.8 Vppd output, 500 kHz, fast range    16       -70.4  -68.3  -66.2  1.5    -45 max              dBc
+Supply rejection, fast range, 1.75 MHz       16       61.2   69.5   78.9   5.6    40 min (project)     dB
+Supply rejection, slow range, 100 kHz        16       63.3   68.4   83.0   4.4    40 min (project)     dB
+Common-mode rejection, fast range, 1.75 MHz  16       57.4   68.0   83.7   6.6    40 min (project)     dB
+Common-mode rejection, slow range, 100 kHz   16       46.9   58.3   72.2   6.0    40 min (project)     dB
 ===========================================  =======  =====  =====  =====  =====  ===================  ====
 
 .. end mismatch
 
-The run also holds the fast-range bandwidth over 16 samples at ss_hot (3.07
+The run also holds the fast-range bandwidth over 16 samples at ss_hot (3.04
 MHz least), the output common mode over 16 samples at ss_cold and ff_hot
-(0.319 to 0.430 V), and the common-mode loop over 16 samples at ff_hot
-(57.4 deg least phase margin).
+(0.320 to 0.441 V), and the common-mode loop over 16 samples at ff_hot
+(58.6 deg least phase margin in the fast range, 68.5 deg in the slow range).
 
 The core alone is held in ``signoff run signoff/coopif_core.toml``: zero
 DRC errors in the kit's KLayout deck, an LVS match, and the fast-range noise
@@ -207,32 +235,32 @@ run, is:
 ::
 
     .model coopif_model coopif
-    + a0_fast=408.242
-    + a0_slow=411.806
-    + c3_fast=0.000962448
-    + c3_slow=0.00178067
+    + a0_fast=408.241
+    + a0_slow=410.793
+    + c3_fast=0.000962282
+    + c3_slow=0.0017815
     + cf_fast=1.40911e-13
     + cf_slow=4.85384e-12
-    + cin_fast=2.06599e-12
-    + cin_slow=1.06443e-12
-    + f1_fast=133936
-    + f1_slow=23398.2
-    + f2_fast=1.18594e+11
-    + f2_slow=1.34286e+06
-    + fz_fast=4.59709e+07
-    + fz_slow=5.00675e+06
-    + idd_fast=0.000198054
-    + idd_slow=0.000103747
-    + kf_fast=3.68217e-12
-    + kf_slow=1.10378e-11
-    + rcin_fast=5821.78
-    + rcin_slow=71147.7
+    + cin_fast=2.06608e-12
+    + cin_slow=1.05814e-12
+    + f1_fast=133949
+    + f1_slow=22831.5
+    + f2_fast=1.18604e+11
+    + f2_slow=1.35132e+06
+    + fz_fast=4.59689e+07
+    + fz_slow=5.07647e+06
+    + idd_fast=0.000198053
+    + idd_slow=8.3583e-05
+    + kf_fast=3.68218e-12
+    + kf_slow=1.1119e-11
+    + rcin_fast=5821.01
+    + rcin_slow=72654.7
     + rf=34690.4
     + rin=2890.87
-    + sw_fast=2.47537e-17
-    + sw_slow=2.62968e-16
-    + vocm_fast=0.378797
-    + vocm_slow=0.378361
+    + sw_fast=2.47511e-17
+    + sw_slow=2.71271e-16
+    + vocm_fast=0.378809
+    + vocm_slow=0.375679
 
 .. end model_card
 
@@ -254,11 +282,11 @@ input-referred noise (1 MHz fast, 100 kHz slow) from the noise testbench and
 =======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
 Corner   BW fast (MHz)  model  BW slow (kHz)  model  HD3 (dBc)  model  Noise fast (nV/rtHz)  model  Noise slow (nV/rtHz)  model
 =======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
-tt       4.52           4.38   541            535    -68.2      -67.9  11.9                  11.9   23.3                  23.6
-ss_cold  4.18           4.20   492            487    -71.3      -70.2  11.2                  11.2   21.3                  21.5
-ss_hot   3.24           3.40   398            391    -63.8      -65.8  13.9                  13.9   28.4                  28.8
-ff_cold  6.34           6.32   727            721    -71.1      -68.1  10.2                  10.2   19.3                  19.6
-ff_hot   4.72           4.82   586            580    -52.7      -52.5  12.7                  12.7   25.3                  25.9
+tt       4.52           4.38   534            527    -68.2      -67.9  11.9                  11.9   23.5                  23.8
+ss_cold  4.18           4.20   480            475    -71.3      -70.2  11.2                  11.2   21.7                  21.9
+ss_hot   3.24           3.40   387            379    -63.8      -65.8  13.9                  13.9   28.9                  29.4
+ff_cold  6.34           6.32   725            719    -71.1      -68.1  10.2                  10.2   19.3                  19.6
+ff_hot   4.72           4.82   572            566    -52.7      -52.5  12.7                  12.7   25.6                  26.3
 =======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
 
 .. end model
@@ -297,10 +325,10 @@ Slow range, 50 kHz:
 Corner   0.1     0.2    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 tt       -98.7   -86.7  -79.7  -74.7  -70.8  -67.7  -65.0  -62.7  -60.7  -58.9  -57.2  -55.7
-ss_cold  -96.0   -84.0  -77.0  -72.0  -68.1  -65.0  -62.3  -60.0  -58.0  -56.2  -54.6  -53.1
-ss_hot   -94.0   -82.0  -75.0  -70.0  -66.1  -63.0  -60.3  -58.0  -56.0  -54.2  -52.6  -51.2
-ff_cold  -102.1  -90.1  -83.0  -78.0  -74.2  -71.0  -68.3  -66.0  -64.0  -62.2  -60.5  -59.1
-ff_hot   -85.3   -73.3  -66.2  -61.3  -57.5  -54.4  -51.8  -49.5  -47.6  -45.8  -44.3  -42.9
+ss_cold  -96.3   -84.3  -77.2  -72.3  -68.4  -65.2  -62.6  -60.3  -58.3  -56.5  -54.8  -53.4
+ss_hot   -94.3   -82.3  -75.3  -70.3  -66.4  -63.3  -60.6  -58.3  -56.3  -54.5  -52.9  -51.4
+ff_cold  -102.1  -90.0  -83.0  -78.0  -74.1  -71.0  -68.3  -66.0  -64.0  -62.2  -60.5  -59.0
+ff_hot   -85.5   -73.5  -66.5  -61.5  -57.7  -54.6  -52.0  -49.7  -47.8  -46.1  -44.5  -43.1
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 .. end hd3_slow
@@ -323,11 +351,11 @@ allows. The input figure is referred to the source EMF.
 =======  ====================  ===================  ====================  ===================
 Corner   Fast, output (uVrms)  Fast, input (uVrms)  Slow, output (uVrms)  Slow, input (uVrms)
 =======  ====================  ===================  ====================  ===================
-tt       183                   19.1                 130                   13.4
-ss_cold  174                   18.0                 121                   12.3
-ss_hot   220                   22.4                 155                   16.1
+tt       183                   19.1                 131                   13.5
+ss_cold  174                   18.0                 123                   12.5
+ss_hot   220                   22.4                 157                   16.4
 ff_cold  159                   16.5                 109                   11.2
-ff_hot   204                   20.5                 137                   14.5
+ff_hot   204                   20.5                 139                   14.6
 =======  ====================  ===================  ====================  ===================
 
 .. end noise

@@ -25,12 +25,14 @@ replica (one 2 um finger of the NMOS pair, fed 5 uA) and steers the tail through
 current goes to the tail and the rest feeds two recovery paths, described
 below.
 
-The slow range does three things. It opens nine tenths of each NMOS pair
-(a switch in the source of nine fingers), it parks nine tenths of the tail at
-vdd, and it adds 4.7 pF of band-limit capacitance through a 1 um NMOS switch on
-the amplifier-input side. The pair keeps its current density, so Vocm is the
-same in both ranges, and the CMFB currents are not scaled, so its poles stay
-where they are.
+The slow range does four things. It opens nine tenths of each NMOS pair
+(a switch in the source of nine fingers), it parks three fifths of the tail at
+vdd, it runs the CMFB error pair and its offset current at about a quarter of
+their fast-range values, and it adds 4.7 pF of band-limit capacitance through
+a 1 um NMOS switch on the amplifier-input side. The pair keeps its current
+density, so Vocm is the same in both ranges. The tail mirror is 20:1 in the
+fast range and 8:1 in the slow range, so the smaller CMFB currents still set a
+tail of about 8 uA.
 
 We use one figure for the headroom throughout: the margin of a device is its
 Vds less the saturation voltage PSP reports (vdss). ``make headroom`` writes
@@ -42,9 +44,11 @@ Changes from the plan
 - The slow range switches NMOS width instead of scaling the input current
   in the same devices. Scaling the current moved Vocm by about 0.1 V, which
   did not fit the window at ff_hot.
-- The tail ratio, not the CMFB currents, changes with the range. Scaling the
-  CMFB currents by ten put the tail-diode pole near 5 MHz in the slow range
-  and the common-mode loop had no phase margin.
+- The CMFB currents change with the range by four, together with the tail
+  ratio (20:1 to 8:1), not by ten. Scaling them by ten with the tail ratio at
+  2:1 put the tail-diode pole near 5 MHz in the slow range and the
+  common-mode loop had no phase margin. The first design kept the CMFB at its
+  fast-range currents in both ranges, which cost 20 uA in the slow range.
 - The PMOS pair sits in a well at vdd. With the well on the tail, the tail
   node (which swings about twice the output common mode) drove the input
   common mode through the gate-well capacitance and the common-mode margin
@@ -143,6 +147,8 @@ Matching follows the floorplan of the plan:
   centroid at the centre. The always-on fingers flank the replica NMOS on the
   centre line, so the slow range and the replica share the pair's centroid.
 - The tail mirror is one row with the diode's two fingers beside its centre.
+  The twelve fingers around the diode follow it in both ranges, and the
+  outer nine of each half join them in the fast range only.
 - Cc and Cx of each side are one checkerboard array of 26 um units, and the
   two sides mirror about the centre line.
 - The error-pair slices are one row of 5 um fingers, and the sense resistors
@@ -193,7 +199,9 @@ Schematic and extracted core
 Each figure is the worst over the five corners from ``signoff run
 signoff/coopif.toml``, first on the schematic with estimated wire loads in
 the core (before the core's layout key was added), then on the extracted
-core with the bias block and the feedback network as schematic.
+core with the bias block and the feedback network as schematic. Both runs
+predate the CMFB's scaling with the range. The present figures are in the
+README and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -261,6 +269,94 @@ output and add nothing in the slow range, where they are off.
 The planted range-switch fault swaps fast_h and fast_l on these switches and
 on the series switches, so the fast range runs with the slow capacitors in
 (0.93 MHz bandwidth at tt) and the slow range without them (1.05 MHz).
+
+Slow range at a lower current
+-----------------------------
+
+The slow range serves a 100 kHz IF, yet it first kept the CMFB of the fast
+range. The error pair now runs at 5 uA instead of 20 uA and its offset on x
+at 1.45 uA instead of 4.4 uA. In the bias block a quarter of the pair's
+source (10 um of 40 um) stays on, and the other three quarters sit behind a
+PMOS drain switch. The slow offset is a device of its own behind its own
+switch. Twelve of the thirty tail fingers now follow the tail diode in both
+ranges (eight to one against the diode's 15 um), and the other eighteen join
+them in the fast range, so the fast range keeps 20:1. In the slow range the
+tail diode carries about 1 uA and the tail stays near 8 uA. The fast range
+draws the same currents within 0.15%. Its common-mode margin rose at ss_cold
+(72.3 to 85.0 degrees, loop testbench on the extracted core), because the
+range switch now parks 180 um of tail gate instead of 270 um.
+
+The output common mode, both loops, the recovery sinks' idle current, start-up
+and the range change hold at every corner and over their samples (``signoff
+run signoff/coopif.toml``, extracted core). The slow range's worst start-up is
+now the supply ramp at ss_cold, because the high-state sinks are a quarter as
+strong and wait for the output PMOS gate to relax through its 400 kohm bias.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+- The offset current was first cut from the fast device in 3 um fingers. A
+  3 um finger carries about 6% more per um than the 9 um one, which moved
+  the fast range's Vocm by 3 mV. The slow offset is now a device of its own.
+- The first switches cut the mirror gates rather than the drains. The fast
+  range kept its DC exactly, but about 39 um2 of switched gate charge-shared
+  onto pb when the range changed, and at ss_cold the outputs latched high
+  for 5 us on the change to the fast range. Drain switches fixed it.
+- Offset switches with 0.13 um channels let the supply ramp latch the outputs
+  high (3 us at ff_cold in the slow range). The switches are now 0.5 and
+  1 um long.
+- With the slow range's start values left at those of the fast range, one
+  ss_hot sample of the ac testbench reached its operating point only by the
+  transient fallback. The slow range now has start values of its own (see
+  ``benches/operating_point.inc``).
+
+The output stage in the slow range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output stages take 55 of the slow range's 84 uA, and they are class A
+below the 200 kHz coupling corner of the output PMOS gate. The 50 kohm load
+draws up to 8.5 uA a side at ss_cold and 0.8 Vppd needs about 11 uA of peak
+current a side, so a class-A stage cannot go much under 18 uA a side. The
+slow range therefore needs a class-AB stage that works down to its lowest
+frequency. Three attempts were made, each run on the schematic in a scratch
+copy of the netlists (``signoff sim`` with the ac, loop, current, op,
+startup and slow-range HD3 testbenches). None landed.
+
+1. A translinear class-AB control on each output, in the slow range only: a
+   PMOS source of 0.5 uA into the output PMOS gate, and an NMOS and a PMOS
+   from that gate to o1 whose gates sit on two diode stacks in the bias
+   block, with the 400 kohm bias resistor cut. The output PMOS rested near
+   10 uA and the NMOS near 3 uA, for 67 uA at tt with the CMFB still at its
+   fast currents. HD3 at 100 kHz was -34.8 dBc at tt and -27.8 dBc at
+   ss_cold. The thirteen Miller units load o1 like grounded capacitors for the
+   differential signal, and with the output stage's smaller gm the slow loop
+   gain at 300 kHz fell from about 3 to 1.5 (loop testbench, tt), so the
+   weak-inversion stage's third harmonic was hardly suppressed.
+2. The same, with the Miller groups cut to two and one units in the slow
+   range (the one-unit difference kept) and the CMFB at a quarter. HD3 at
+   100 kHz was -53.5 dBc at tt and the slow range drew 48.4 uA, but the
+   common-mode loop had 2.8 degrees of margin at tt and none at ff_hot.
+   Three units of common-mode compensation against the scaled CMFB, whose
+   internal poles also fell with its currents, put the crossover at 7 MHz.
+3. The CMFB at half its current with a 4:1 tail (half of the tail diode
+   switched out, which moved its pole up), and 40 um of rppd in series with
+   the two and one units that stay. The common-mode margin was 59 to 80
+   degrees at the five corners, HD3 at 100 kHz -44.1 dBc at ss_cold and
+   -48.4 to -55.6 dBc elsewhere, and the slow range drew 52.6 uA at tt. But
+   released from power-down with its outputs held high at ss_cold, the slow
+   range stayed latched high. With o1 at vss the control's PMOS clamps the
+   output PMOS gate, and at ss_cold the clamp kept the output PMOS on
+   harder than the weaker high-state sinks could pull down. A pull-up on the
+   output PMOS gate from the high-state path freed the held-high case at
+   ss_cold, but the held-low and ramp cases there then ended high, and the
+   fast range's start-up ended in a false state at tt.
+
+The best figure that holds every row is therefore the class-A stage with
+the scaled CMFB, 83.6 uA at tt, and the stretch row stays missed with it. The
+slow-range HD3 rows (0.8 Vppd at 20 kHz and at 100 kHz) are run at every
+corner and are missed at ss_cold, -32.5 and -44.5 dBc, where the class-A
+output NMOS runs out of current on each half cycle. Both stand on the pending
+list until a class-AB stage holds at every corner.
 
 The model
 ---------
@@ -333,33 +429,61 @@ headroom testbench on the schematic (``signoff sim
 crossed/coopif_schematic.toml headroom``), with no mismatch. The same
 commands run the locked corners beside them, and the common-mode loop is run
 again over 16 mismatch samples at its weakest crossing. The run takes about
-12 minutes on eight cores, too long for CI, so its table is kept here.
+20 minutes on eight cores, too long for CI, so its table is kept here.
 
-No row that binds at every corner is missed at a crossing, and no block
-stops working. The table below gives every row, and these are the margins
-that shrink most against the locked corners:
+Every row that binds at every corner holds at the crossings except the
+slow-range HD3 at 20 kHz, which is missed at ss_cold_hv (-34.3 dBc) as it is
+at ss_cold, and no block stops working. The slow-range HD3 at 100 kHz holds
+there by 0.1 dB (-45.1 dBc at ss_cold_hv), where it is missed at ss_cold.
+The table below gives every row, and these are the margins that shrink most
+against the locked corners:
 
-- The fast range's common-mode phase margin is 52.7 deg at ss_cold_bcs
-  (62.3 deg at ff_hot), and 48.3 deg in the worst of 16 mismatch samples
-  there (mean 51.1 deg, sigma 1.7 deg). Each Miller group's zero (4.5 kohm of
-  rppd with its MIM units) sits near the crossover and supplies much of the
-  phase. Low-R, low-C passives move it about 20% higher while the slow
-  transistors hold the crossover, so less lead arrives. The differential
-  margin falls the same way (73.5 deg at ss_hot_bcs, 84.2 deg at ss_hot). We
-  leave the zero where it is. With both zero resistors drawn 20 um long
-  instead of 17 um in a copy of the output stage (loop testbench, ``signoff
-  sim crossed/coopif.toml loop --schematic``), ss_cold_bcs gains 5.5 deg
+- The fast range's common-mode phase margin is least at ff_cold_wcs, 59.3
+  deg (63.0 deg at ff_hot), and 48.1 deg in the worst of 16 mismatch samples
+  there (sigma 5.1 deg, against 2.9 deg at ss_cold_bcs). Its crossover lies
+  at 21 to 27 MHz over the samples, where the Miller groups' zero has given
+  most of its lead, so the spread of the output stage's poles shows in full.
+  Before the CMFB was scaled with the range the least was at ss_cold_bcs,
+  52.7 deg, and 48.3 deg over its 16 samples. The slow range's tail switch
+  now parks 180 um of tail gate behind its on-resistance in the fast range
+  instead of 270 um, which lifted the tail-diode pole, and ss_cold_bcs now
+  keeps 66.8 deg, and 61.5 deg in the worst of its 16 samples (run by hand
+  with the same command at ss_cold_bcs). The locked corners gained 0.7 to
+  12.7 deg (loop testbench on the extracted core, before and after).
+- Each Miller group's zero (4.5 kohm of rppd with its MIM units) sits near
+  the crossover and supplies much of the phase. Low-R, low-C passives move it
+  about 20% higher while the slow transistors hold the crossover. With both
+  zero resistors drawn 20 um long instead of 17 um in a copy of the output
+  stage (loop testbench, ``signoff sim crossed/coopif.toml loop
+  --schematic``, before the CMFB was scaled), ss_cold_bcs gained 5.5 deg
   (56.3 against 50.7 deg on the schematic), but the common-mode crossover at
-  ff_cold_wcs moves from 22 to 30 MHz and its margin falls from 63.2 to
+  ff_cold_wcs moved from 22 to 30 MHz and its margin fell from 63.2 to
   45.4 deg.
+
+  A zero resistor that tracks the transistors was tried next, in a scratch
+  copy of the schematic: 12.4 um of rppd in series with a 1.5/0.5 um NMOS in
+  triode whose gate is on vdd. The NMOS falls from 3.7 kohm at ss_cold to
+  1.2 kohm at ff_cold as the crossover rises, so the zero keeps nearer one
+  ratio to it. The worst of the 16 samples at ss_cold_bcs rose from 45.9 to
+  61.7 deg, ff_cold_wcs rose from 63.2 to 65.6 deg, every crossing kept at
+  least 65.6 deg, and no locked corner lost margin (``signoff sim
+  crossed/coopif.toml loop --schematic``, before the CMFB was scaled). It
+  did not land, because the model then missed its row. At ss_cold the
+  model's fast bandwidth was 5.10 MHz against the transistors' 4.48 MHz,
+  13.9% apart against 10% (``signoff run`` on the same copy, against 0.2%
+  without the NMOS). The larger zero resistance at ss_cold moves the
+  compensation's pole and zero into the band the model fits with two poles
+  and one zero. A model with a second pole and zero is the next step, and
+  with it the tracking resistor for ff_cold_wcs's samples.
+- The differential margin falls the same way as the common-mode one at
+  ss_hot_bcs, 73.5 deg (84.2 deg at ss_hot).
 - HD3 at 0.8 Vppd and 500 kHz is -50.6 dBc at ff_hot_lv_wcs (-52.7 dBc at
-  ff_hot). High-R, high-C passives take the fast bandwidth from 4.59 to
-  3.64 MHz against ff_hot_lv, and with it about 2 dB of loop gain at the
-  tone.
-- The model's fast bandwidth is 6.6% from the transistors' at ss_cold_hv
+  ff_hot). High-R, high-C passives take the fast bandwidth down against
+  ff_hot_lv, and with it about 2 dB of loop gain at the tone.
+- The model's fast bandwidth is 7.1% from the transistors' at ss_cold_hv
   (4.8% at ss_hot).
-- The input NMOS keeps 50 mV above vdss in the slow range at ff_hot_lv_wcs
-  (56 mV at ff_hot).
+- The input NMOS keeps 55 mV above vdss in the slow range at ff_hot_lv_wcs
+  (60 mV at ff_hot).
 
 .. crossed-corner table, written by make crossed
 
@@ -378,221 +502,231 @@ that shrink most against the locked corners:
      - met
    * - Gain from the source EMF, slow range, 20 kHz
      - at least 19.4, at most 20.6 dB
-     - 19.688 (ff_hot)
-     - 19.659 (ff_hot_lv)
+     - 19.693 (ff_hot)
+     - 19.665 (ff_hot_lv)
      - met
    * - Fast-range -3 dB bandwidth
      - at least 2.5, at most 8 MHz
-     - 3.2433 (ss_hot)
-     - 3.5389 (ss_cold_hv)
+     - 3.2438 (ss_hot)
+     - 3.5271 (ss_cold_hv)
      - met
    * - Slow-range -3 dB bandwidth
      - at least 250, at most 1000 kHz
-     - 397.99 (ss_hot)
-     - 452.1 (sf_hot_lv)
+     - 386.75 (ss_hot)
+     - 439.69 (sf_hot_lv)
      - met
    * - Input-referred noise at 1 MHz, fast range
      - at most 16 nV/rtHz
-     - 13.871 (ss_hot)
-     - 13.637 (ff_hot_lv_wcs)
+     - 13.87 (ss_hot)
+     - 13.636 (ff_hot_lv_wcs)
      - met
    * - Input-referred noise at 100 kHz, slow range
      - at most 40 nV/rtHz
-     - 28.408 (ss_hot)
-     - 28.084 (ss_hot_bcs)
+     - 28.933 (ss_hot)
+     - 28.616 (ss_hot_bcs)
      - met (stretch)
    * - Differential loop phase margin, fast range
      - at least 55 deg
      - 78.652 (ff_hot)
-     - 73.485 (ss_hot_bcs)
+     - 73.487 (ss_hot_bcs)
      - met
    * - Differential loop phase margin, slow range
      - at least 55 deg
-     - 104.84 (ff_hot)
-     - 102.92 (ss_hot_bcs)
+     - 104.75 (ff_hot)
+     - 100.07 (ss_cold_bcs)
      - met
    * - Common-mode loop phase margin, fast range
      - at least 45 deg
-     - 62.336 (ff_hot)
-     - 52.663 (ss_cold_bcs)
+     - 63.001 (ff_hot)
+     - 59.334 (ff_cold_wcs)
      - met
    * - Common-mode loop phase margin, slow range
      - at least 45 deg
-     - 85.335 (ff_hot)
-     - 86.036 (ff_hot_lv)
+     - 70.906 (ff_hot)
+     - 72.228 (ff_hot_lv)
      - met
    * - HD3 at 0.8 Vppd output, 500 kHz, fast range
      - at most -45 dBc
      - -52.689 (ff_hot)
-     - -50.607 (ff_hot_lv_wcs)
+     - -50.611 (ff_hot_lv_wcs)
      - met
    * - Supply current, fast range
      - at most 240 uA
-     - 218.77 (ff_hot)
-     - 214.29 (ff_cold_wcs)
+     - 218.76 (ff_hot)
+     - 214.28 (ff_cold_wcs)
      - binds at tt only
    * - Supply current, slow range
      - at most 50 uA
-     - 114.79 (ff_hot)
-     - 112.75 (ff_cold_wcs)
+     - 91.475 (ff_hot)
+     - 90.711 (ff_cold_wcs)
      - binds at tt only
    * - Whole-circuit transient, worst gain error of the two ranges, typical corner
      - at most 0.6 dB
-     - 0.32842 (ff_hot)
-     - 0.36224 (ff_hot_lv)
+     - 0.32281 (ff_hot)
+     - 0.35468 (ff_hot_lv)
      - binds at tt only
    * - Whole-circuit transient, worst gain error of the two ranges
      - at most 0.6 dB
-     - 0.32842 (ff_hot)
-     - 0.36224 (ff_hot_lv)
+     - 0.32281 (ff_hot)
+     - 0.35468 (ff_hot_lv)
      - met
    * - Outputs settled after power-down is released, worst of the starting states
      - at most 20 us
-     - 5.1084 (ss_cold)
-     - 5.1357 (ss_cold_hv)
+     - 4.8517 (ss_cold)
+     - 5.2399 (ss_cold_hv)
      - met
    * - Model fast-range bandwidth against the transistors
      - at most 10 %
-     - 4.7801 (ss_hot)
-     - 6.6273 (ss_cold_hv)
+     - 4.7849 (ss_hot)
+     - 7.131 (ss_cold_hv)
+     - met
+   * - HD3 at 0.8 Vppd output, 20 kHz, slow range
+     - at most -45 dBc
+     - -32.491 (ss_cold)
+     - -34.295 (ss_cold_hv)
+     - missed
+   * - HD3 at 0.8 Vppd output, 100 kHz, slow range
+     - at most -45 dBc
+     - -44.516 (ss_cold)
+     - -45.124 (ss_cold_hv)
      - met
    * - Low-frequency common-mode loop gain, fast range
      - at least 20 dB
-     - 51.632 (ss_hot)
-     - 51.633 (ss_hot_bcs)
+     - 51.617 (ss_hot)
+     - 51.617 (ss_hot_bcs)
      - met
    * - Low-frequency common-mode loop gain, slow range
      - at least 20 dB
-     - 50.109 (ss_hot)
-     - 49.374 (ff_hot_lv_wcs)
+     - 56.299 (ss_hot)
+     - 55.381 (ff_hot_lv_wcs)
      - met
    * - Low-frequency common-mode loop phase, fast range (0 for negative feedback)
      - at least -30, at most 30 deg
-     - -0.035765 (ss_cold)
-     - -0.038209 (ss_cold_hv)
+     - -0.035701 (ss_cold)
+     - -0.032895 (sf_cold_lv)
      - met
    * - Low-frequency common-mode loop phase, slow range (0 for negative feedback)
      - at least -30, at most 30 deg
-     - -0.34641 (ss_cold)
-     - -0.37227 (ss_cold_hv)
+     - -0.36032 (ss_cold)
+     - -0.37734 (ss_cold_hv)
      - met
    * - Output common mode, fast range
      - at least 0.3, at most 0.54 V
      - 0.33045 (ff_hot)
-     - 0.33088 (ff_hot_lv_wcs)
+     - 0.33089 (ff_hot_lv)
      - met
    * - Output common mode, slow range
      - at least 0.3, at most 0.54 V
-     - 0.33305 (ff_hot)
-     - 0.33339 (ff_hot_lv)
+     - 0.32865 (ff_hot)
+     - 0.32767 (ff_hot_lv)
      - met
    * - Settling after release, outputs held low, fast range
      - at most 20 us
-     - 4.3093 (ss_cold)
-     - 4.1808 (ss_cold_hv)
+     - 4.0037 (ss_cold)
+     - 4.157 (ss_cold_hv)
      - met
    * - Settling after release, outputs held high, fast range
      - at most 20 us
-     - 3.9097 (ss_cold)
-     - 3.8704 (ss_cold_hv)
+     - 3.6359 (ss_cold)
+     - 3.8467 (ss_cold_hv)
      - met
    * - Settling after release, supply ramp, fast range
      - at most 20 us
-     - 5.1084 (ss_cold)
-     - 5.1357 (ss_cold_hv)
+     - 4.8517 (ss_cold)
+     - 5.2399 (ss_cold_hv)
      - met
    * - Settling after release, outputs held low, slow range
      - at most 20 us
-     - 0.8626 (ss_cold)
-     - 0.79842 (ss_cold_hv)
+     - 1.6872 (ff_cold)
+     - 2.6938 (ff_cold_wcs)
      - met
    * - Settling after release, outputs held high, slow range
      - at most 20 us
-     - 0.76287 (ss_hot)
-     - 0.7044 (sf_hot_hv)
+     - 1.9821 (ff_cold)
+     - 2.7895 (ff_cold_wcs)
      - met
    * - Settling after release, supply ramp, slow range
      - at most 20 us
-     - 0 (tt)
-     - 1.767 (ss_cold_bcs)
+     - 4.6002 (ss_cold)
+     - 4.5082 (ss_cold_hv)
      - met
    * - Model fast-range -3 dB bandwidth
      - at least 2.5, at most 8 MHz
-     - 3.3984 (ss_hot)
-     - 3.5684 (ff_hot_lv_wcs)
+     - 3.399 (ss_hot)
+     - 3.5687 (ff_hot_lv_wcs)
      - met
    * - Model slow-range -3 dB bandwidth
      - at least 250, at most 1000 kHz
-     - 390.56 (ss_hot)
-     - 445.12 (sf_hot_lv)
+     - 379.48 (ss_hot)
+     - 433.11 (sf_hot_lv)
      - met
    * - Outputs settled after the change to the slow range
      - at most 20 us
-     - 0.0041602 (ff_hot)
-     - 0.0044722 (fs_hot_hv)
+     - 0.0047324 (ff_hot)
+     - 0.0050149 (fs_hot_hv)
      - met
    * - Outputs settled after the change to the fast range
      - at most 20 us
-     - 0.082821 (ss_cold)
-     - 0.10676 (ss_cold_bcs)
+     - 0.052053 (ff_hot)
+     - 0.070617 (ss_hot_bcs)
      - met
    * - Supply current in power-down, reference current excluded
      - at most 1 uA
-     - 0.26221 (ff_hot)
-     - 0.23417 (ff_hot_lv_wcs)
+     - 0.26386 (ff_hot)
+     - 0.23534 (ff_hot_lv_wcs)
      - met
    * - Vds above vdss of the tail, fast range
      - at least 0 V
-     - 0.10436 (ss_cold)
-     - 0.10436 (ss_cold_bcs)
+     - 0.10424 (ss_cold)
+     - 0.10424 (ss_cold_bcs)
      - met
    * - Vds above vdss of the input PMOS, fast range
      - at least 0 V
      - 0.25545 (ff_hot)
-     - 0.22933 (sf_hot_lv)
+     - 0.22936 (sf_hot_lv)
      - met
    * - Vds above vdss of the input NMOS, fast range
      - at least 0 V
-     - 0.092308 (ff_hot)
-     - 0.086066 (ff_hot_lv_wcs)
+     - 0.092307 (ff_hot)
+     - 0.086058 (ff_hot_lv_wcs)
      - met
    * - Vds above vdss of the tail, slow range
      - at least 0 V
-     - 0.16175 (ss_cold)
-     - 0.16175 (ss_cold_bcs)
+     - 0.17378 (ss_cold)
+     - 0.17379 (ss_cold_bcs)
      - met
    * - Vds above vdss of the input PMOS, slow range
      - at least 0 V
-     - 0.2223 (ff_hot)
-     - 0.18797 (sf_hot_lv)
+     - 0.21601 (ff_hot)
+     - 0.18146 (sf_hot_lv)
      - met
    * - Vds above vdss of the input NMOS, slow range
      - at least 0 V
-     - 0.05612 (ff_hot)
-     - 0.050231 (ff_hot_lv_wcs)
+     - 0.059581 (ff_hot)
+     - 0.054705 (ff_hot_lv_wcs)
      - met
    * - Current in the high-state recovery sink at the operating point, fast range
      - at most 1 uA
-     - 0.52416 (ff_hot)
-     - 0.5497 (ff_hot_lv_wcs)
+     - 0.5241 (ff_hot)
+     - 0.54969 (ff_hot_lv_wcs)
      - met
    * - Current in the low-state recovery sink at the operating point, fast range
      - at most 1 uA
-     - 0.39663 (ff_hot)
-     - 0.35417 (ff_hot_lv)
+     - 0.39657 (ff_hot)
+     - 0.35403 (ff_hot_lv)
      - met
    * - Current in the high-state recovery sink at the operating point, slow range
      - at most 1 uA
-     - 0.54009 (ff_hot)
-     - 0.56728 (ff_hot_lv_wcs)
+     - 0.3953 (ff_hot)
+     - 0.40751 (ff_hot_lv_wcs)
      - met
    * - Current in the low-state recovery sink at the operating point, slow range
      - at most 1 uA
-     - 0.36534 (ff_hot)
-     - 0.32843 (ff_hot_lv)
+     - 0.32701 (ff_hot)
+     - 0.29331 (ff_hot_lv)
      - met
 
-Over 16 mismatch samples at ss_cold_bcs:
+Over 16 mismatch samples at ff_cold_wcs:
 
 .. list-table::
    :header-rows: 1
@@ -604,33 +738,33 @@ Over 16 mismatch samples at ss_cold_bcs:
      - Status
    * - Low-frequency common-mode loop gain, fast range, every mismatch sample
      - at least 20 dB
-     - 49.921 (ss_cold_bcs sample 16)
-     - 49.921 to 55.015
+     - 56.583 (ff_cold_wcs sample 8)
+     - 56.583 to 60.047
      - met
    * - Low-frequency common-mode loop phase, fast range, every mismatch sample
      - at least -30, at most 30 deg
-     - -0.034691 (ss_cold_bcs sample 7)
-     - -0.034691 to -0.0291
+     - -0.034852 (ff_cold_wcs sample 7)
+     - -0.034852 to -0.028154
      - met
    * - Common-mode loop phase margin, fast range, every mismatch sample
      - at least 45 deg
-     - 48.268 (ss_cold_bcs sample 9)
-     - 48.268 to 53.833
+     - 48.09 (ff_cold_wcs sample 9)
+     - 48.09 to 67.887
      - met
    * - Low-frequency common-mode loop gain, slow range, every mismatch sample
      - at least 20 dB
-     - 49.332 (ss_cold_bcs sample 16)
-     - 49.332 to 54.181
+     - 61.26 (ff_cold_wcs sample 10)
+     - 61.26 to 64.718
      - met
    * - Low-frequency common-mode loop phase, slow range, every mismatch sample
      - at least -30, at most 30 deg
-     - -0.31936 (ss_cold_bcs sample 7)
-     - -0.31936 to -0.25516
+     - -0.33393 (ff_cold_wcs sample 14)
+     - -0.33393 to -0.28009
      - met
    * - Common-mode loop phase margin, slow range, every mismatch sample
      - at least 45 deg
-     - 86.052 (ss_cold_bcs sample 14)
-     - 86.052 to 88.822
+     - 81.602 (ff_cold_wcs sample 3)
+     - 81.602 to 86.354
      - met
 
 .. end of crossed-corner table
@@ -640,12 +774,58 @@ Currents
 
 The supply current comes from the current testbench on the extracted core, a
 transient average after settling (``signoff run signoff/coopif.toml``, tt):
-198 uA in the fast range and 104 uA in the slow range, iref included. The
+198 uA in the fast range and 83.6 uA in the slow range, iref included. The
 branch currents are in the operating-point table below. The tail runs at
 81 uA rather than the planned 100 uA because Vocm settles about 10 mV below
-the replica level at tt, where the NMOS pair draws less. The slow-range
-current misses its stretch row (50 uA) because the CMFB keeps its fast-range
-currents.
+the replica level at tt, where the NMOS pair draws less.
+
+The slow range's current by branch, from the headroom testbench on the
+schematic at tt (DC operating point), before and after the CMFB was scaled
+with the range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Before (uA)
+     - After (uA)
+   * - iref
+     - 5.00
+     - 5.00
+   * - PMOS master
+     - 1.03
+     - 1.03
+   * - Replica
+     - 4.64
+     - 4.64
+   * - CMFB error pair
+     - 18.70
+     - 4.71
+   * - Error-pair offset on x
+     - 4.38
+     - 1.45
+   * - Bleed
+     - 0.54
+     - 0.54
+   * - Tail diode
+     - 3.98
+     - 0.96
+   * - Input tail
+     - 8.09
+     - 7.85
+   * - Output-bias diode
+     - 2.63
+     - 2.63
+   * - Output PMOS, both sides (the loads' current included)
+     - 54.74
+     - 54.77
+   * - Total, from the supply
+     - 103.75
+     - 83.58
+
+The output stages now take two thirds of the slow range's current, and the
+slow range still misses its stretch row (50 uA). The next section says why
+the output stage is still class A there.
 
 Operating point
 ---------------
@@ -675,15 +855,15 @@ margin at ss_cold, 1.08 V, in both ranges.
      - ff_hot slow
    * - Vocm (V)
      - 0.379
-     - 0.378
+     - 0.376
      - 0.425
-     - 0.423
+     - 0.419
      - 0.401
-     - 0.401
+     - 0.395
      - 0.354
-     - 0.354
+     - 0.353
      - 0.330
-     - 0.333
+     - 0.329
    * - Vrep (V)
      - 0.390
      - 0.390
@@ -699,177 +879,232 @@ margin at ss_cold, 1.08 V, in both ranges.
      - 0.412
      - 0.345
      - 0.451
-     - 0.395
+     - 0.394
      - 0.393
-     - 0.315
+     - 0.314
      - 0.416
      - 0.358
      - 0.359
-     - 0.282
+     - 0.281
    * - Tail Vds (V)
      - 0.409
-     - 0.477
+     - 0.480
      - 0.204
-     - 0.261
+     - 0.266
      - 0.286
-     - 0.365
-     - 0.550
+     - 0.371
+     - 0.549
      - 0.608
      - 0.631
-     - 0.705
+     - 0.710
    * - Tail margin (V)
      - 0.291
-     - 0.359
+     - 0.369
      - 0.104
-     - 0.162
+     - 0.174
      - 0.150
-     - 0.229
+     - 0.243
      - 0.446
-     - 0.504
+     - 0.511
      - 0.491
-     - 0.564
+     - 0.578
    * - Input PMOS margin (V)
      - 0.314
-     - 0.280
+     - 0.276
      - 0.359
-     - 0.329
+     - 0.324
      - 0.288
-     - 0.246
+     - 0.239
      - 0.324
      - 0.297
      - 0.255
-     - 0.222
+     - 0.216
    * - Input NMOS margin (V)
      - 0.192
-     - 0.165
+     - 0.166
      - 0.278
-     - 0.256
+     - 0.259
      - 0.174
-     - 0.143
+     - 0.147
      - 0.197
      - 0.172
      - 0.092
-     - 0.056
+     - 0.060
    * - Output NMOS margin (V)
      - 0.232
-     - 0.243
+     - 0.240
      - 0.304
-     - 0.311
+     - 0.307
      - 0.236
-     - 0.247
+     - 0.241
      - 0.222
      - 0.232
      - 0.155
-     - 0.171
+     - 0.166
    * - Output PMOS margin (V)
      - 0.673
-     - 0.682
+     - 0.685
      - 0.529
-     - 0.537
+     - 0.542
      - 0.513
-     - 0.522
+     - 0.527
      - 0.832
-     - 0.841
+     - 0.842
      - 0.818
-     - 0.825
+     - 0.830
    * - CMFB source margin (V)
      - 0.266
-     - 0.266
+     - 0.330
      - 0.067
-     - 0.068
+     - 0.121
      - 0.101
-     - 0.101
+     - 0.174
      - 0.443
-     - 0.443
-     - 0.484
-     - 0.483
+     - 0.500
+     - 0.485
+     - 0.560
    * - High sink (uA)
      - 0.021
-     - 0.021
+     - 0.015
      - 0.000
      - 0.000
      - 0.067
-     - 0.066
+     - 0.048
      - 0.008
-     - 0.008
+     - 0.006
      - 0.524
-     - 0.540
+     - 0.395
    * - Low sink (uA)
      - 0.011
-     - 0.011
+     - 0.009
      - 0.000
      - 0.000
      - 0.030
-     - 0.030
+     - 0.024
      - 0.006
-     - 0.006
+     - 0.005
      - 0.397
-     - 0.365
+     - 0.327
    * - Tail (uA)
-     - 80.793
-     - 8.090
-     - 71.055
-     - 7.058
-     - 76.354
-     - 7.676
-     - 86.159
-     - 8.657
-     - 88.918
-     - 9.830
+     - 80.805
+     - 7.847
+     - 71.138
+     - 6.658
+     - 76.379
+     - 7.277
+     - 86.164
+     - 8.607
+     - 88.925
+     - 9.399
    * - Tail diode (uA)
-     - 4.042
-     - 3.983
-     - 3.923
-     - 3.791
-     - 3.937
-     - 3.876
+     - 4.043
+     - 0.962
+     - 3.928
+     - 0.869
+     - 3.939
+     - 0.908
      - 4.140
-     - 4.104
+     - 1.027
      - 4.202
-     - 4.548
+     - 1.095
    * - Output PMOS, each side (uA)
      - 37.642
-     - 27.372
+     - 27.384
      - 32.843
-     - 24.621
+     - 24.645
      - 34.705
-     - 25.573
+     - 25.596
      - 41.586
-     - 29.679
+     - 29.681
      - 41.460
-     - 29.408
+     - 29.424
    * - Output NMOS, each side (uA)
      - 30.045
-     - 19.785
-     - 24.352
-     - 16.151
-     - 26.614
-     - 17.495
+     - 19.857
+     - 24.349
+     - 16.261
+     - 26.613
+     - 17.646
      - 34.496
-     - 22.601
+     - 22.614
      - 34.328
-     - 22.225
+     - 22.474
    * - Error pair (uA)
-     - 18.695
-     - 18.696
-     - 14.932
-     - 14.935
-     - 17.044
-     - 17.045
-     - 20.926
-     - 20.926
-     - 21.585
-     - 21.583
+     - 18.684
+     - 4.706
+     - 14.914
+     - 3.792
+     - 17.027
+     - 4.309
+     - 20.915
+     - 5.258
+     - 21.574
+     - 5.440
+   * - Error-pair offset on x (uA)
+     - 4.381
+     - 1.452
+     - 3.633
+     - 1.198
+     - 4.023
+     - 1.321
+     - 4.883
+     - 1.645
+     - 4.979
+     - 1.666
+   * - PMOS master (uA)
+     - 1.027
+     - 1.027
+     - 0.855
+     - 0.854
+     - 0.940
+     - 0.940
+     - 1.159
+     - 1.159
+     - 1.175
+     - 1.175
+   * - Replica (uA)
+     - 4.644
+     - 4.643
+     - 3.676
+     - 3.676
+     - 4.206
+     - 4.206
+     - 5.207
+     - 5.207
+     - 5.373
+     - 5.373
+   * - Bleed (uA)
+     - 0.544
+     - 0.540
+     - 0.445
+     - 0.442
+     - 0.488
+     - 0.484
+     - 0.635
+     - 0.630
+     - 0.635
+     - 0.627
+   * - Output-bias diode (uA)
+     - 3.641
+     - 2.633
+     - 3.272
+     - 2.439
+     - 3.452
+     - 2.531
+     - 3.909
+     - 2.771
+     - 3.946
+     - 2.788
    * - Supply, iref included (uA)
-     - 198.055
-     - 103.747
-     - 172.483
-     - 91.079
-     - 184.861
-     - 96.940
-     - 215.194
-     - 112.716
-     - 218.776
-     - 114.792
+     - 198.054
+     - 83.583
+     - 172.546
+     - 74.219
+     - 184.868
+     - 78.175
+     - 215.188
+     - 90.681
+     - 218.768
+     - 91.476
 
 .. end of headroom table

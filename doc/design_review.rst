@@ -6,7 +6,9 @@ reviewers who had no part in it. They worked concrete cases through the plan
 by hand and reported only faults they could show. A second reading of the plan
 added three more cases (C1 to C3). A third reading, of the circuit as built and
 of the layout plan, added R8 to R14, each checked by a run or against the
-kit's files. Each row gives the failing case, how bad it was, what was done,
+kit's files. A fourth reading, of the plan beyond the specification against
+the circuit as built, added R15, checked against the netlists and the last
+sign-off run. Each row gives the failing case, how bad it was, what was done,
 the run that covers it and where it stands now.
 
 .. list-table::
@@ -159,4 +161,17 @@ the run that covers it and where it stands now.
        the core's pins, sized from the pin positions at about 0.1 fF/um.
      - every row on the extracted core
      - in place
-
+   * - R15
+     - A class-A output stage cannot meet the slow-range stretch current. Below
+       the 200 kHz coupling corner the output PMOS current is fixed, so at
+       11 uA a side the output NMOS cuts off on each half cycle of a 20 kHz
+       tone, and a class-A stage needs about 18 uA a side.
+     - blocking for the stretch row
+     - The CMFB currents now scale with the range (104 to 83.6 uA at tt). A
+       class-AB slow-range stage was tried three times and held no design
+       with every row (design notes, Slow range at a lower current), so the
+       output stage is still class A and the stretch row stays missed.
+     - idd_slow; hd3_slow_20k and hd3_slow_100k at every corner; gain_slow,
+       function and startup at every corner
+     - idd_slow 83.6 uA, missed; slow-range HD3 missed at ss_cold (-32.5 dBc
+       at 20 kHz, -44.5 dBc at 100 kHz), on the pending list

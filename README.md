@@ -36,19 +36,19 @@ model's sweeps.
 | Gain from the EMF, fast range, 200 kHz | 19.4 to 20.6 dB | 19.83 to 20.18 dB | ff_hot, ss_cold |
 | Gain from the EMF, slow range, 20 kHz | 19.4 to 20.6 dB | 19.69 to 20.06 dB | ff_hot, ss_cold |
 | Fast-range -3 dB bandwidth | 2.5 to 8 MHz | 3.24 to 6.34 MHz | ss_hot, ff_cold |
-| Fast-range bandwidth, 16 mismatch samples | 2.5 to 8 MHz | 3.07 MHz | ss_hot |
-| Slow-range -3 dB bandwidth | 250 to 1000 kHz | 398 to 727 kHz | ss_hot, ff_cold |
+| Fast-range bandwidth, 16 mismatch samples | 2.5 to 8 MHz | 3.04 MHz | ss_hot |
+| Slow-range -3 dB bandwidth | 250 to 1000 kHz | 387 to 725 kHz | ss_hot, ff_cold |
 | Input-referred noise, 1 MHz, fast | 16 nV/rtHz | 13.9 nV/rtHz | ss_hot |
-| Input-referred noise, 100 kHz, slow (stretch) | 40 nV/rtHz | 28.4 nV/rtHz | ss_hot |
+| Input-referred noise, 100 kHz, slow (stretch) | 40 nV/rtHz | 28.9 nV/rtHz | ss_hot |
 | Differential phase margin, fast / slow | 55 deg | 78.7 / 104.8 deg | ff_hot |
-| Common-mode phase margin, fast / slow | 45 deg | 62.4 / 85.3 deg | ff_hot |
-| Common-mode phase margin, 16 samples, fast / slow | 45 deg | 57.4 / 84.3 deg | ff_hot |
+| Common-mode phase margin, fast / slow | 45 deg | 63.0 / 70.9 deg | ff_hot |
+| Common-mode phase margin, 16 samples, fast / slow | 45 deg | 58.6 / 68.5 deg | ff_hot |
 | HD3, 0.8 Vppd, 500 kHz, fast | -45 dBc | -52.7 dBc | ff_hot |
-| HD3, 16 mismatch samples | -45 dBc | -65.9 dBc | tt |
+| HD3, 16 mismatch samples | -45 dBc | -66.2 dBc | tt |
 | Supply current, fast, tt | 240 uA | 198 uA | tt |
-| Supply current, slow, tt (stretch) | 50 uA | 104 uA, missed | tt |
-| Whole circuit, worst gain error | 0.6 dB | 0.33 dB | ff_hot |
-| Start-up, worst case | 20 us | 5.1 us | ss_cold |
+| Supply current, slow, tt (stretch) | 50 uA | 83.6 uA, missed | tt |
+| Whole circuit, worst gain error | 0.6 dB | 0.32 dB | ff_hot |
+| Start-up, worst case | 20 us | 4.9 us | ss_cold |
 | Model bandwidth against transistors | 10 % | 4.8 % | ss_hot |
 
 The project adds rows of its own. In `signoff/coopif.toml`, on the extracted
@@ -58,10 +58,13 @@ loop probe (over 16 samples at ff_hot as well), each start-up case in each
 range, settling after a change of range (20 us), the power-down current
 (1 uA), and over 16 samples at tt the output offset (50 mV) and the supply and
 common-mode rejection at each range's IF (40 dB). The model's own fast and
-slow bandwidths are held to the specification's windows. In `signoff/coopif_schematic.toml`, on the schematic because they
+slow bandwidths are held to the specification's windows. HD3 at 0.8 Vppd in
+the slow range, at 20 kHz and at 100 kHz (-45 dBc at every corner), is run
+too and is missed at ss_cold (-32.5 and -44.5 dBc), so both rows stand on the
+pending list. In `signoff/coopif_schematic.toml`, on the schematic because they
 read devices by name: the saturation of the stack devices in both ranges and
 the recovery sinks idle at the operating point (over 16 samples at ff_hot as
-well). All of them are met at every corner.
+well). All of them except the two slow-range HD3 rows are met at every corner.
 
 `signoff run signoff/coopif_core.toml` holds the drawn core alone: zero
 errors in the kit's KLayout DRC, an LVS match, and the noise row on the
@@ -74,8 +77,39 @@ bandwidth fails on the transistors, and the model's own fast bandwidth fails
 too, because the model takes its feedback values from the same network), and
 one finger of the input pair drawn to the wrong side (LVS fails).
 
+## Slow-range current
+
+The slow range serves a 100 kHz IF. Its CMFB error pair and offset current
+run at a quarter of their fast-range values, with the tail mirror at 8:1
+instead of 20:1, which took the slow range from 104 to 83.6 uA at tt. The
+branch currents, from the headroom testbench on the schematic at tt:
+
+| Branch | Before (uA) | After (uA) |
+|---|---|---|
+| iref | 5.00 | 5.00 |
+| PMOS master | 1.03 | 1.03 |
+| Replica | 4.64 | 4.64 |
+| CMFB error pair | 18.70 | 4.71 |
+| Error-pair offset on x | 4.38 | 1.45 |
+| Bleed | 0.54 | 0.54 |
+| Tail diode | 3.98 | 0.96 |
+| Input tail | 8.09 | 7.85 |
+| Output-bias diode | 2.63 | 2.63 |
+| Output PMOS, both sides (loads included) | 54.74 | 54.77 |
+| Total | 103.75 | 83.58 |
+
+The output stages now take two thirds of it. They are class A below their
+200 kHz coupling corner, and a class A stage needs about 18 uA a side to
+drive the 50 kohm loads through 0.8 Vppd. Three attempts at a class-AB stage
+for the slow range are recorded in the design notes (Slow range at a lower
+current). None held every row, so the stretch row stays missed.
+
+## Pending
+
 The pending list (`signoff/pending`) holds every row and part not met or not
-built yet, and CI prints it.
+built yet, and CI prints it: the stretch row on the slow-range current, the
+two slow-range HD3 rows, and the planted fault on a class-AB slow-range
+output stage, which waits for that stage.
 
 ## Model
 
@@ -121,8 +155,9 @@ make check    # the layout, then the tests: pytest, then signoff run on each con
 for CI). `make crossed` runs every testbench except rejection once at the
 thirteen crossings of supply, temperature and process in
 `crossed/corners.toml`, which the locked corners leave out, beside the locked
-corners, and writes the table into `doc/design_notes.rst`. No row is missed
-at a crossing. After `make sweeps` and `make signoff`, `make datasheet` writes
+corners, and writes the table into `doc/design_notes.rst`. Only the
+slow-range HD3 at 20 kHz is missed at a crossing (ss_cold_hv), as it is at
+ss_cold. After `make sweeps` and `make signoff`, `make datasheet` writes
 the datasheet's tables and plots from their results. CI runs `.ci/run`, which installs what it uses
 and then runs `make check`.
 
@@ -135,7 +170,9 @@ and then runs `make check`.
 - Python 3.11 or newer. `make` installs numpy, pytest and gdstk, pinned in
   `requirements.txt`, into `build/venv`.
 - KLayout's Python module, for the kit's PCells and the layout picture. The
-  layout script runs it as `$PYTHON_EXE` (default `python3`).
+  layout script runs it as `$PYTHON_EXE`. Unset, `make` takes the `python3`
+  on PATH before it puts its own venv first, and `make kit-python` (which
+  `.ci/run` calls too) stops with one line if that interpreter has no klayout.
 - KLayout, Magic and Netgen, which signoff runs for DRC, extraction and LVS.
 - OpenVAF, which compiles the Verilog-A model.
 - matplotlib, for the datasheet's plots only. `make datasheet` installs it
