@@ -59,11 +59,10 @@ sweeps: model $(VENV)/bin/python
 # Every testbench at the crossings of the supply, temperature and process
 # ranges that the locked corners leave out, with the locked corners beside
 # them, and the common-mode loop over mismatch at its weakest crossing. Too
-# long for CI; the table goes into the design notes, misses included, and a
-# miss ends the target with an error.
-# A missed row makes signoff sim exit 1, so make goes on past each run and
-# tools/crossed.py judges the tables; a run that wrote no table, or a row
-# that was not measured, ends the target there.
+# long for CI; the table goes into the design notes, misses included. A
+# missed row makes signoff sim exit 1, so make goes on past each run and
+# tools/crossed.py judges the tables after writing them: a miss, a run that
+# wrote no table or a row that was not measured ends the target with an error.
 crossed: layout model $(VENV)/bin/python
 	-signoff sim signoff/coopif.toml $(CROSSED_BENCHES) --corner $(CORNERS) --samples 0 --out build/crossed/locked
 	-signoff sim crossed/coopif.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossed/crossings
