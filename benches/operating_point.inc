@@ -17,7 +17,7 @@
 .param op_ib_cmt = {fastsel ? (op_ss ? 0.893 : op_ff ? 0.710 : 0.792) : (op_ss ? 0.808 : op_ff ? 0.644 : 0.728)}
 .param op_ib_rep = {op_ss ? 0.929 : op_ff ? 0.768 : 0.844}
 .param op_ib_zero = {fastsel ? (op_ss ? 0.360 : op_ff ? 0.237 : 0.286) : (op_ss ? 0.282 : op_ff ? 0.183 : 0.230)}
-.param op_vb_out = {fastsel ? (op_ss ? 0.557 : op_ff ? 0.908 : 0.737) : (op_ss ? 0.591 : op_ff ? 0.931 : 0.758)}
+.param op_vb_out = {fastsel ? (op_ss ? 0.557 : op_ff ? 0.908 : 0.737) : (op_ss ? 0.62 : op_ff ? 0.931 : 0.758)}
 .param op_pb = {op_ss ? 0.585 : op_ff ? 0.928 : 0.760}
 .param op_o_f = {op_ss ? 0.488 : op_ff ? 0.830 : 0.666}
 .param op_iref = {op_ss ? 0.495 : op_ff ? 0.416 : 0.456}

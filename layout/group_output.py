@@ -176,15 +176,18 @@ def draw_devices(cell, library):
     kit.rect(cell, "Metal2", 129.4, 27.7, 158.55, 28.3)
     kit.rect(cell, "Metal2", 157.95, 27.7, 158.55, 53.1)
 
-    # Rb as five straight segments in series
-    for segment in range(5):
-        kit.place(cell, kit.device(library, "rhigh", w="0.5u", l="29u"), 150.0 + 2 * segment, 8.0)
-    for left, y in ((150.0, 37.15), (154.0, 37.15), (152.0, 7.59), (156.0, 7.59)):
-        kit.rect(cell, "Metal1", left + 0.02, y, left + 2.48, y + 0.26)
+    # Rb as thirteen straight segments in series, 36 um each
+    for segment in range(13):
+        kit.place(cell, kit.device(library, "rppd", w="0.5u", l="36u"), 150.0 + 1.9 * segment, 8.0)
+    for segment in range(12):
+        left = 150.0 + 1.9 * segment
+        y = 44.13 if segment % 2 == 0 else 7.57
+        kit.rect(cell, "Metal1", left + 0.02, y, left + 2.38, y + 0.3)
     via12(cell, library, 150.25, 7.72)
     stub(cell, "vb_out", 7.9)
     via23(cell, library, 150.25, sum(BAND["vb_out"]) / 2, 2, 2)
-    via12(cell, library, 158.25, 37.28)
+    via12(cell, library, 173.05, 44.28)
+    kit.rect(cell, "Metal2", 157.95, 44.0, 173.35, 44.56)
 
     # Ccp beside the array
     kit.place(cell, kit.device(library, "cmim", w="36.5u", l="36.5u"), 149.0, 54.7)

@@ -4,11 +4,17 @@
 XMn out o1 vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=17u pd=17u
 XMp out pg vdd vdd sg13_lv_pmos w=24u l=0.3u ng=4 as=5p ad=5p ps=32u pd=32u
 
-* PMOS gate coupled to o1 above about 150 kHz, biased from the range mirror below
-* The bias resistor is kept to about 400 kohm, because the gate leakage of the
-* output PMOS (tens of nA at 800 kohm) shifted its current by half at ss_cold.
+* PMOS gate coupled to o1 above about 330 kHz, biased from the range mirror below
+* Between the slow range's two tones: at 20 kHz the coupled part of the PMOS
+* current leads the load current by nearly 90 degrees, and the NMOS, which
+* must cancel it, cut off at ss_cold while the corner was at 150 kHz; at
+* 100 kHz the stage needs some of the PMOS's push. rppd rather than rhigh,
+* because rhigh spreads 2.1:1 from ss_cold to ff_hot and rppd only 1.2:1,
+* which keeps the corner in that window at every corner. The gate leakage of
+* the output PMOS (tens of nA) shifts its current less than at the 470 kohm
+* rhigh resistor used before.
 XCcp pg o1 cap_cmim w=36.5u l=36.5u
-XRb pg vb_out vss rhigh w=0.5u l=145u
+XRb pg vb_out vss rppd w=0.5u l=468u
 
 * Miller compensation with nulling resistors
 * The cross cap from the other output cancels part of the direct one for the
