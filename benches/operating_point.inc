@@ -6,7 +6,11 @@
 * its fast current, which spreads its nodes wider with temperature, so its ss
 * values sit a third of the way from ss_cold to ss_hot. From ss_cold's own
 * values one ss_hot sample needed the transient fallback, and from the midway
-* values the planted range-switch fault found a false state at ss_cold.
+* values the planted range-switch fault found a false state at ss_cold. The
+* slow range's output-bias value sits near its ss_hot level, because from
+* 0.55 to 0.61 V Newton and every stepping failed at ss_cold once the output
+* PMOS gate's bias resistor moved to rppd. The outcome does not follow the
+* start value smoothly (0.62 and 0.64 V converge, 0.66 V does not).
 .param op_ss = {vdd < 1.14} op_ff = {vdd > 1.26}
 .param op_out = {fastsel ? (op_ss ? 0.425 : op_ff ? 0.342 : 0.379) : (op_ss ? 0.411 : op_ff ? 0.341 : 0.376)}
 .param op_o1 = {fastsel ? (op_ss ? 0.423 : op_ff ? 0.326 : 0.366) : (op_ss ? 0.384 : op_ff ? 0.296 : 0.339)}

@@ -83,10 +83,9 @@ ff_cold and ff_hot at 1.32 V, -20 and 85 C, low-R, low-C passives).
 Every testbench except rejection has also been run once at thirteen
 crossings of these ranges (``make crossed``: ss at 1.32 V, ff at 1.08 V, each
 process against the opposite passive corner, and sf and fs). Every limit
-holds there except the slow-range HD3 at 20 kHz, which is missed at ss with
-1.32 V and -20 C as it is at ss_cold. The least common-mode phase margin in
-the fast range is at ff with high-R, high-C passives and -20 C, 59.3 deg,
-and 48.1 deg in the worst of 16 mismatch samples. The table is
+holds there. The least common-mode phase margin in the fast range is at ff
+with high-R, high-C passives and -20 C, 59.8 deg, and 50.5 deg in the worst
+of 16 mismatch samples. The table is
 in the design notes, under Crossed corners.
 
 Electrical characteristics
@@ -107,42 +106,42 @@ asymmetry.
 ==================================================  =====  =====  =====  ======================  =======
 Parameter                                           Min    Typ    Max    Limit                   Unit
 ==================================================  =====  =====  =====  ======================  =======
-Gain from the EMF, fast range, 200 kHz              19.82  20.03  20.18  19.4 to 20.6            dB
-Gain from the EMF, fast range, 1.75 MHz             20.22  20.40  20.41  none                    dB
-Gain from the EMF, slow range, 20 kHz               19.69  19.93  20.06  19.4 to 20.6            dB
-Gain from the EMF, slow range, 100 kHz              19.31  19.56  19.73  none                    dB
--3 dB bandwidth, fast range                         3.24   4.52   6.34   2.5 to 8                MHz
--3 dB bandwidth, slow range                         387    534    725    250 to 1000             kHz
-Input-referred noise, 1 MHz, fast range             10.2   11.9   13.9   16 max                  nV/rtHz
-Input-referred noise, 100 kHz, slow range           19.3   23.5   28.9   40 max (stretch)        nV/rtHz
-HD3, 0.8 Vppd output, 500 kHz, fast range           -71.3  -68.2  -52.7  -45 max                 dBc
-HD3, 0.8 Vppd output, 20 kHz, slow range            -74.8  -58.6  -32.5  -45 max (project)       dBc
-HD3, 0.8 Vppd output, 100 kHz, slow range           -66.2  -60.0  -44.5  -45 max (project)       dBc
-Differential phase margin, fast range               78.7   86.7   94.6   55 min                  deg
-Differential phase margin, slow range               104.8  107.0  110.1  55 min                  deg
-Common-mode phase margin, fast range                63.0   77.0   85.0   45 min                  deg
-Common-mode phase margin, slow range                70.9   76.5   81.9   45 min                  deg
+Gain from the EMF, fast range, 200 kHz              19.79  19.98  20.12  19.4 to 20.6            dB
+Gain from the EMF, fast range, 1.75 MHz             20.09  20.28  20.28  none                    dB
+Gain from the EMF, slow range, 20 kHz               19.70  19.94  20.07  19.4 to 20.6            dB
+Gain from the EMF, slow range, 100 kHz              19.19  19.50  19.62  none                    dB
+-3 dB bandwidth, fast range                         3.20   4.45   6.26   2.5 to 8                MHz
+-3 dB bandwidth, slow range                         329    472    664    250 to 1000             kHz
+Input-referred noise, 1 MHz, fast range             10.3   11.9   13.9   16 max                  nV/rtHz
+Input-referred noise, 100 kHz, slow range           19.3   23.6   29.5   40 max (stretch)        nV/rtHz
+HD3, 0.8 Vppd output, 500 kHz, fast range           -70.6  -67.9  -52.5  -45 max                 dBc
+HD3, 0.8 Vppd output, 20 kHz, slow range            -64.2  -60.3  -50.0  -45 max (project)       dBc
+HD3, 0.8 Vppd output, 100 kHz, slow range           -57.9  -56.8  -48.9  -45 max (project)       dBc
+Differential phase margin, fast range               79.4   87.7   95.6   55 min                  deg
+Differential phase margin, slow range               107.1  110.5  113.9  55 min                  deg
+Common-mode phase margin, fast range                63.1   77.3   85.2   45 min                  deg
+Common-mode phase margin, slow range                71.0   76.7   82.1   45 min                  deg
 Output common mode, fast range                      0.330  0.379  0.425  0.30 to 0.54 (project)  V
 Output common mode, slow range                      0.329  0.376  0.419  0.30 to 0.54 (project)  V
 Supply current, fast range, tt only                 198    198    198    240 max                 uA
 Supply current, slow range, tt only                 84     84     84     50 max (stretch)        uA
 Supply current in power-down                        0.000  0.007  0.264  1 max (project)         uA
-Start-up from power-down, worst starting state      1.0    2.5    4.9    20 max                  us
+Start-up from power-down, worst starting state      0.8    1.1    2.0    20 max                  us
 Settling after a change to the slow range           0.00   0.00   0.00   20 max (project)        us
 Settling after a change to the fast range           0.04   0.05   0.05   20 max (project)        us
-Whole circuit, worst gain error of the ranges       0.08   0.08   0.32   0.6 max                 dB
-Model fast-range bandwidth against the transistors  0.5    3.0    4.8    10 max                  %
+Whole circuit, worst gain error of the ranges       0.07   0.07   0.32   0.6 max                 dB
+Model fast-range bandwidth against the transistors  0.2    3.5    7.2    10 max                  %
 ==================================================  =====  =====  =====  ======================  =======
 
 .. end characteristics
 
-The slow-range supply current misses its stretch target of 50 uA, and the
-slow-range HD3 misses the project's -45 dBc at ss_cold. The output stages
-are class A below their 200 kHz coupling corner and take two thirds of the
-slow range's current (the 50 kohm loads' own current included). At ss_cold
-the output NMOS runs out of current on each half cycle of a 0.8 Vppd tone at
-20 kHz. The slow range's current by branch at tt, from the headroom testbench
-on the schematic:
+The slow-range supply current misses its stretch target of 50 uA. The
+output stages are class A below the coupling corner of the output PMOS gate
+(about 330 kHz) and take two thirds of the slow range's current (the 50 kohm
+loads' own current included). The corner sits between the slow range's two
+HD3 tones, so that at 20 kHz the PMOS current stays nearly fixed and at
+100 kHz it takes part of the swing. The slow range's current by branch at
+tt, from the headroom testbench on the schematic:
 
 =======================================  ====
 Branch                                   uA
@@ -175,13 +174,13 @@ same run (``signoff run signoff/coopif.toml``, extracted core).
 ===========================================  =======  =====  =====  =====  =====  ===================  ====
 Parameter                                    Samples  Min    Mean   Max    Sigma  Limit                Unit
 ===========================================  =======  =====  =====  =====  =====  ===================  ====
-Output offset, fast range                    16       -3.3   1.4    6.9    3.3    -50 to 50 (project)  mV
-Output offset, slow range                    16       -14.0  -0.7   10.4   7.4    -50 to 50 (project)  mV
-HD3, 0.8 Vppd output, 500 kHz, fast range    16       -70.4  -68.3  -66.2  1.5    -45 max              dBc
-Supply rejection, fast range, 1.75 MHz       16       61.2   69.5   78.9   5.6    40 min (project)     dB
-Supply rejection, slow range, 100 kHz        16       63.3   68.4   83.0   4.4    40 min (project)     dB
-Common-mode rejection, fast range, 1.75 MHz  16       57.4   68.0   83.7   6.6    40 min (project)     dB
-Common-mode rejection, slow range, 100 kHz   16       46.9   58.3   72.2   6.0    40 min (project)     dB
+Output offset, fast range                    16       -4.4   -0.1   6.4    2.9    -50 to 50 (project)  mV
+Output offset, slow range                    16       -20.4  1.7    16.1   9.9    -50 to 50 (project)  mV
+HD3, 0.8 Vppd output, 500 kHz, fast range    16       -70.2  -68.0  -66.6  0.9    -45 max              dBc
+Supply rejection, fast range, 1.75 MHz       16       62.4   71.8   82.7   5.3    40 min (project)     dB
+Supply rejection, slow range, 100 kHz        16       61.8   70.5   80.7   5.3    40 min (project)     dB
+Common-mode rejection, fast range, 1.75 MHz  16       63.4   67.4   72.0   2.7    40 min (project)     dB
+Common-mode rejection, slow range, 100 kHz   16       45.5   56.7   73.0   8.3    40 min (project)     dB
 ===========================================  =======  =====  =====  =====  =====  ===================  ====
 
 .. end mismatch
@@ -235,30 +234,30 @@ run, is:
 ::
 
     .model coopif_model coopif
-    + a0_fast=408.241
-    + a0_slow=410.793
-    + c3_fast=0.000962282
-    + c3_slow=0.0017815
+    + a0_fast=408.226
+    + a0_slow=410.76
+    + c3_fast=0.000962243
+    + c3_slow=0.00178131
     + cf_fast=1.40911e-13
     + cf_slow=4.85384e-12
-    + cin_fast=2.06608e-12
-    + cin_slow=1.05814e-12
-    + f1_fast=133949
-    + f1_slow=22831.5
-    + f2_fast=1.18604e+11
-    + f2_slow=1.35132e+06
-    + fz_fast=4.59689e+07
-    + fz_slow=5.07647e+06
-    + idd_fast=0.000198053
-    + idd_slow=8.3583e-05
-    + kf_fast=3.68218e-12
-    + kf_slow=1.1119e-11
-    + rcin_fast=5821.01
-    + rcin_slow=72654.7
+    + cin_fast=2.06436e-12
+    + cin_slow=1.06075e-12
+    + f1_fast=132051
+    + f1_slow=19606.8
+    + f2_fast=1.17229e+11
+    + f2_slow=1.88329e+06
+    + fz_fast=4.15366e+07
+    + fz_slow=8.28688e+06
+    + idd_fast=0.000198054
+    + idd_slow=8.35841e-05
+    + kf_fast=3.65389e-12
+    + kf_slow=1.0754e-11
+    + rcin_fast=5898.97
+    + rcin_slow=82889.9
     + rf=34690.4
     + rin=2890.87
-    + sw_fast=2.47511e-17
-    + sw_slow=2.71271e-16
+    + sw_fast=2.55125e-17
+    + sw_slow=3.01208e-16
     + vocm_fast=0.378809
     + vocm_slow=0.375679
 
@@ -282,11 +281,11 @@ input-referred noise (1 MHz fast, 100 kHz slow) from the noise testbench and
 =======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
 Corner   BW fast (MHz)  model  BW slow (kHz)  model  HD3 (dBc)  model  Noise fast (nV/rtHz)  model  Noise slow (nV/rtHz)  model
 =======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
-tt       4.52           4.38   534            527    -68.2      -67.9  11.9                  11.9   23.5                  23.8
-ss_cold  4.18           4.20   480            475    -71.3      -70.2  11.2                  11.2   21.7                  21.9
-ss_hot   3.24           3.40   387            379    -63.8      -65.8  13.9                  13.9   28.9                  29.4
-ff_cold  6.34           6.32   725            719    -71.1      -68.1  10.2                  10.2   19.3                  19.6
-ff_hot   4.72           4.82   572            566    -52.7      -52.5  12.7                  12.7   25.6                  26.3
+tt       4.45           4.29   472            474    -67.9      -67.9  11.9                  11.9   23.6                  24.5
+ss_cold  4.12           4.11   421            423    -70.0      -70.3  11.2                  11.3   22.1                  22.8
+ss_hot   3.20           2.97   329            334    -63.5      -66.6  13.9                  13.9   29.5                  30.4
+ff_cold  6.26           6.21   664            663    -70.6      -68.1  10.3                  10.3   19.3                  20.0
+ff_hot   4.67           4.74   523            526    -52.5      -52.5  12.7                  12.8   25.5                  26.6
 =======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
 
 .. end model
@@ -308,11 +307,11 @@ Fast range, 500 kHz:
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Corner   0.1     0.2    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tt       -104.1  -92.1  -85.1  -80.1  -76.2  -73.0  -70.4  -68.1  -66.0  -64.2  -62.6  -61.1
-ss_cold  -106.2  -94.2  -87.2  -82.2  -78.3  -75.1  -72.5  -70.2  -68.1  -66.3  -64.7  -63.2
-ss_hot   -101.4  -89.4  -82.4  -77.4  -73.5  -70.3  -67.7  -65.4  -63.3  -61.5  -59.9  -58.4
-ff_cold  -104.5  -92.4  -85.4  -80.4  -76.5  -73.4  -70.7  -68.4  -66.4  -64.6  -62.9  -61.4
-ff_hot   -88.7   -76.6  -69.6  -64.7  -60.8  -57.7  -55.1  -52.8  -50.8  -49.0  -47.5  -46.0
+tt       -104.2  -92.1  -85.1  -80.1  -76.2  -73.1  -70.4  -68.1  -66.0  -64.2  -62.6  -61.1
+ss_cold  -106.3  -94.2  -87.2  -82.2  -78.3  -75.2  -72.5  -70.2  -68.1  -66.3  -64.7  -63.2
+ss_hot   -102.8  -90.8  -83.7  -78.8  -74.9  -71.7  -69.1  -66.8  -64.7  -62.9  -61.3  -59.8
+ff_cold  -104.5  -92.5  -85.4  -80.4  -76.6  -73.4  -70.7  -68.4  -66.4  -64.6  -62.9  -61.4
+ff_hot   -88.7   -76.7  -69.7  -64.7  -60.9  -57.8  -55.1  -52.9  -50.9  -49.1  -47.5  -46.1
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 .. end hd3_fast
@@ -324,11 +323,11 @@ Slow range, 50 kHz:
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Corner   0.1     0.2    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tt       -98.7   -86.7  -79.7  -74.7  -70.8  -67.7  -65.0  -62.7  -60.7  -58.9  -57.2  -55.7
-ss_cold  -96.3   -84.3  -77.2  -72.3  -68.4  -65.2  -62.6  -60.3  -58.3  -56.5  -54.8  -53.4
-ss_hot   -94.3   -82.3  -75.3  -70.3  -66.4  -63.3  -60.6  -58.3  -56.3  -54.5  -52.9  -51.4
-ff_cold  -102.1  -90.0  -83.0  -78.0  -74.1  -71.0  -68.3  -66.0  -64.0  -62.2  -60.5  -59.0
-ff_hot   -85.5   -73.5  -66.5  -61.5  -57.7  -54.6  -52.0  -49.7  -47.8  -46.1  -44.5  -43.1
+tt       -98.8   -86.8  -79.8  -74.8  -70.9  -67.8  -65.1  -62.8  -60.8  -59.0  -57.3  -55.9
+ss_cold  -96.4   -84.4  -77.4  -72.4  -68.5  -65.4  -62.7  -60.4  -58.4  -56.6  -55.0  -53.5
+ss_hot   -94.6   -82.5  -75.5  -70.5  -66.7  -63.5  -60.9  -58.6  -56.6  -54.8  -53.1  -51.7
+ff_cold  -102.1  -90.1  -83.0  -78.1  -74.2  -71.0  -68.4  -66.1  -64.0  -62.2  -60.6  -59.1
+ff_hot   -85.6   -73.6  -66.5  -61.6  -57.8  -54.7  -52.0  -49.8  -47.8  -46.1  -44.6  -43.2
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 .. end hd3_slow
@@ -351,11 +350,11 @@ allows. The input figure is referred to the source EMF.
 =======  ====================  ===================  ====================  ===================
 Corner   Fast, output (uVrms)  Fast, input (uVrms)  Slow, output (uVrms)  Slow, input (uVrms)
 =======  ====================  ===================  ====================  ===================
-tt       183                   19.1                 131                   13.5
-ss_cold  174                   18.0                 123                   12.5
-ss_hot   220                   22.4                 157                   16.4
-ff_cold  159                   16.5                 109                   11.2
-ff_hot   204                   20.5                 139                   14.6
+tt       183                   19.2                 133                   13.7
+ss_cold  174                   18.1                 125                   12.8
+ss_hot   207                   22.4                 159                   16.8
+ff_cold  159                   16.5                 110                   11.3
+ff_hot   204                   20.5                 139                   14.8
 =======  ====================  ===================  ====================  ===================
 
 .. end noise

@@ -11,7 +11,7 @@ one tail of about 80 uA gives gmn + gmp of 1.5 mS per side, 1.07 mS of it
 from the PMOS (op testbench at tt on the schematic, before the core was
 drawn). The output stage is a common-source NMOS driven by o1, with
 a PMOS whose gate follows o1 through a 2 pF coupling capacitor above about
-150 kHz and takes its DC level from a range mirror through 400 kohm of rhigh.
+330 kHz and takes its DC level from a range mirror through 240 kohm of rppd.
 The gain is set by rppd resistors, 2.9 kohm in and twelve units (34.8 kohm)
 back. With the 500 ohm source that is 10.24, or 20.2 dB, which centres the
 gain once the finite loop gain has taken its share (25 to 30 dB of loop gain
@@ -68,10 +68,11 @@ Changes from the plan
   above). It stays under the 3 kohm that the noise allows.
 - The NMOS pair is 20/2 um a side, in ten 2 um fingers. Its Vgs puts Vocm
   between 0.33 V (ff_hot) and 0.42 V (ss_cold), from the table below.
-- The output PMOS is 24/0.3 um and its bias resistor 400 kohm. Gate leakage
-  of a 40/0.5 um device through 800 kohm moved its gate by 30 mV at ss_cold,
-  which halved its current and left the output NMOS with none in the slow
-  range.
+- The output PMOS is 24/0.3 um. Gate leakage of a 40/0.5 um device through
+  800 kohm moved its gate by 30 mV at ss_cold, which halved its current and
+  left the output NMOS with none in the slow range. Its bias resistor was
+  then 470 kohm of rhigh and is now 240 kohm of rppd (The output PMOS gate's
+  coupling corner, below), which moves the gate by 6 mV at ss_cold.
 - Output stage bias is 36 uA per side fast and 26 uA slow. The slow-range
   gain at ff_hot needs the output NMOS well on below the coupling corner.
 
@@ -290,7 +291,9 @@ The output common mode, both loops, the recovery sinks' idle current, start-up
 and the range change hold at every corner and over their samples (``signoff
 run signoff/coopif.toml``, extracted core). The slow range's worst start-up is
 now the supply ramp at ss_cold, because the high-state sinks are a quarter as
-strong and wait for the output PMOS gate to relax through its 400 kohm bias.
+strong and wait for the output PMOS gate to relax through its bias resistor.
+It took 4.6 us through 470 kohm of rhigh and takes 2.0 us through the
+240 kohm of rppd used now.
 
 Design failures
 ~~~~~~~~~~~~~~~
@@ -309,6 +312,14 @@ Design failures
   ss_hot sample of the ac testbench reached its operating point only by the
   transient fallback. The slow range now has start values of its own (see
   ``benches/operating_point.inc``).
+- With the output PMOS gate's bias resistor on rppd, the slow range's
+  operating point at ss_cold in the ac and noise testbenches was reached only
+  by the transient fallback. From start values of 0.55 to 0.61 V on vb_out
+  and the PMOS gates, Newton and every stepping failed there. From 0.62 V
+  they converge, and no run or sample uses the fallback (``signoff run
+  signoff/coopif.toml``). The outcome does not follow the start value
+  smoothly (0.64 V converges, 0.66 V does not), so a change to the output
+  stage must be followed by a look for "Transient op" in the run logs.
 
 The output stage in the slow range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -352,11 +363,47 @@ startup and slow-range HD3 testbenches). None landed.
    fast range's start-up ended in a false state at tt.
 
 The best figure that holds every row is therefore the class-A stage with
-the scaled CMFB, 83.6 uA at tt, and the stretch row stays missed with it. The
-slow-range HD3 rows (0.8 Vppd at 20 kHz and at 100 kHz) are run at every
-corner and are missed at ss_cold, -32.5 and -44.5 dBc, where the class-A
-output NMOS runs out of current on each half cycle. Both stand on the pending
-list until a class-AB stage holds at every corner.
+the scaled CMFB, 83.6 uA at tt, and the stretch row stays missed with it.
+
+The output PMOS gate's coupling corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slow-range HD3 rows (0.8 Vppd at 20 kHz and at 100 kHz) first missed at
+ss_cold, -32.5 and -44.5 dBc, with the coupling corner at about 150 kHz on
+470 kohm of rhigh. The class-A reading of that miss was only half right. At
+20 kHz the PMOS gate still follows o1 by about a tenth, and that part of the
+PMOS current leads the load current by nearly 90 degrees, so the output NMOS
+must cancel it as well as carry the load. At ss_cold the PMOS current swung
+from 11 to 28 uA and the NMOS current fell to 27 nA on each cycle (the
+hd3_slow testbench's transient on the schematic, device currents saved).
+
+A sweep of the bias resistor (``signoff sim signoff/coopif.toml hd3_slow
+--schematic`` at the five corners) showed the two tones pulling opposite
+ways:
+
+- 40 kohm, which holds the PMOS current fixed across the slow band, met
+  20 kHz at every corner (-48.9 dBc worst) but gave -41.0 dBc at 100 kHz at
+  ff_hot, where the class-A stage has too little current for the tone.
+- Longer rhigh resistors made 20 kHz worse at ss_cold. At 1.6 Mohm (a corner
+  near 50 kHz) the gate had not settled by the end of the testbench.
+- 60 to 72 um of rhigh (about 190 to 230 kohm at tt) met both tones, by at
+  most 1.5 dB. rhigh spreads 2.1:1 from ss_cold to ff_hot (316 against
+  149 kohm for 70 um), and ss_cold wants the corner high while ff_hot wants
+  it low.
+- rppd spreads 1.2:1 (39 against 32 kohm for 70 um at 0.5 um). 468 um of it,
+  about 240 kohm and a corner near 330 kHz at tt, keeps the corner in the
+  window at every corner.
+
+On the extracted core the slow-range HD3 is now -50.0 dBc at 20 kHz
+(ss_cold) and -48.9 dBc at 100 kHz (ff_hot), and at least -48.0 dBc at the
+crossings (``make crossed``). The fast range's HD3 moved by 0.2 dB, the
+slow band edge fell from 387 to 329 kHz at ss_hot, the worst start-up fell
+from 4.9 to 2.0 us, and the model's fast bandwidth error rose from 4.8 to
+7.2% at ss_hot (``signoff run signoff/coopif.toml``). The resistor is drawn
+as thirteen 36 um segments under Ccp. The planted fault
+fault_coupling_resistor draws and netlists it in rhigh at the same length,
+about six times the resistance, and the 20 kHz row then fails at every
+corner (-13.2 dBc at ss_cold).
 
 The model
 ---------
@@ -431,16 +478,15 @@ commands run the locked corners beside them, and the common-mode loop is run
 again over 16 mismatch samples at its weakest crossing. The run takes about
 20 minutes on eight cores, too long for CI, so its table is kept here.
 
-Every row that binds at every corner holds at the crossings except the
-slow-range HD3 at 20 kHz, which is missed at ss_cold_hv (-34.3 dBc) as it is
-at ss_cold, and no block stops working. The slow-range HD3 at 100 kHz holds
-there by 0.1 dB (-45.1 dBc at ss_cold_hv), where it is missed at ss_cold.
-The table below gives every row, and these are the margins that shrink most
-against the locked corners:
+Every row that binds at every corner holds at the crossings, and no block
+stops working. The slow-range HD3 is -48.9 dBc at 20 kHz (ss_cold_hv) and
+-48.0 dBc at 100 kHz (ff_hot_lv) there. The table below gives every row,
+and these are the margins that shrink most against the locked corners:
 
-- The fast range's common-mode phase margin is least at ff_cold_wcs, 59.3
-  deg (63.0 deg at ff_hot), and 48.1 deg in the worst of 16 mismatch samples
-  there (sigma 5.1 deg, against 2.9 deg at ss_cold_bcs). Its crossover lies
+- The fast range's common-mode phase margin is least at ff_cold_wcs, 59.8
+  deg (63.1 deg at ff_hot), and 50.5 deg in the worst of 16 mismatch samples
+  there (sigma 6.8 deg, against 2.9 deg at ss_cold_bcs). It was 48.1 deg
+  with the output PMOS gate's bias on rhigh. Its crossover lies
   at 21 to 27 MHz over the samples, where the Miller groups' zero has given
   most of its lead, so the spread of the output stage's poles shows in full.
   Before the CMFB was scaled with the range the least was at ss_cold_bcs,
@@ -480,8 +526,8 @@ against the locked corners:
 - HD3 at 0.8 Vppd and 500 kHz is -50.6 dBc at ff_hot_lv_wcs (-52.7 dBc at
   ff_hot). High-R, high-C passives take the fast bandwidth down against
   ff_hot_lv, and with it about 2 dB of loop gain at the tone.
-- The model's fast bandwidth is 7.1% from the transistors' at ss_cold_hv
-  (4.8% at ss_hot).
+- The model's fast bandwidth is 6.3% from the transistors' at fs_hot_hv
+  (7.2% at ss_hot).
 - The input NMOS keeps 55 mV above vdss in the slow range at ff_hot_lv_wcs
   (60 mV at ff_hot).
 
@@ -497,98 +543,98 @@ against the locked corners:
      - At the crossings
    * - Gain from the source EMF, fast range, 200 kHz
      - at least 19.4, at most 20.6 dB
-     - 20.179 (ss_cold)
-     - 19.81 (ff_hot_lv)
+     - 19.794 (ff_hot)
+     - 19.777 (ff_hot_lv)
      - met
    * - Gain from the source EMF, slow range, 20 kHz
      - at least 19.4, at most 20.6 dB
-     - 19.693 (ff_hot)
-     - 19.665 (ff_hot_lv)
+     - 19.697 (ff_hot)
+     - 19.67 (ff_hot_lv)
      - met
    * - Fast-range -3 dB bandwidth
      - at least 2.5, at most 8 MHz
-     - 3.2438 (ss_hot)
-     - 3.5271 (ss_cold_hv)
+     - 3.1981 (ss_hot)
+     - 3.5999 (ff_hot_lv_wcs)
      - met
    * - Slow-range -3 dB bandwidth
      - at least 250, at most 1000 kHz
-     - 386.75 (ss_hot)
-     - 439.69 (sf_hot_lv)
+     - 329.46 (ss_hot)
+     - 380.13 (sf_hot_lv)
      - met
    * - Input-referred noise at 1 MHz, fast range
      - at most 16 nV/rtHz
-     - 13.87 (ss_hot)
-     - 13.636 (ff_hot_lv_wcs)
+     - 13.93 (ss_hot)
+     - 13.684 (ff_hot_lv_wcs)
      - met
    * - Input-referred noise at 100 kHz, slow range
      - at most 40 nV/rtHz
-     - 28.933 (ss_hot)
-     - 28.616 (ss_hot_bcs)
+     - 29.493 (ss_hot)
+     - 28.517 (ss_hot_bcs)
      - met (stretch)
    * - Differential loop phase margin, fast range
      - at least 55 deg
-     - 78.652 (ff_hot)
-     - 73.487 (ss_hot_bcs)
+     - 79.383 (ff_hot)
+     - 74.463 (ss_hot_bcs)
      - met
    * - Differential loop phase margin, slow range
      - at least 55 deg
-     - 104.75 (ff_hot)
-     - 100.07 (ss_cold_bcs)
+     - 107.09 (ff_hot)
+     - 105.97 (ss_hot_bcs)
      - met
    * - Common-mode loop phase margin, fast range
      - at least 45 deg
-     - 63.001 (ff_hot)
-     - 59.334 (ff_cold_wcs)
+     - 63.066 (ff_hot)
+     - 59.829 (ff_cold_wcs)
      - met
    * - Common-mode loop phase margin, slow range
      - at least 45 deg
-     - 70.906 (ff_hot)
-     - 72.228 (ff_hot_lv)
+     - 70.995 (ff_hot)
+     - 72.327 (ff_hot_lv)
      - met
    * - HD3 at 0.8 Vppd output, 500 kHz, fast range
      - at most -45 dBc
-     - -52.689 (ff_hot)
-     - -50.611 (ff_hot_lv_wcs)
+     - -52.508 (ff_hot)
+     - -50.573 (ff_hot_lv_wcs)
      - met
    * - Supply current, fast range
      - at most 240 uA
      - 218.76 (ff_hot)
-     - 214.28 (ff_cold_wcs)
+     - 215.19 (ff_cold_wcs)
      - binds at tt only
    * - Supply current, slow range
      - at most 50 uA
      - 91.475 (ff_hot)
-     - 90.711 (ff_cold_wcs)
+     - 90.689 (ff_cold_wcs)
      - binds at tt only
    * - Whole-circuit transient, worst gain error of the two ranges, typical corner
      - at most 0.6 dB
-     - 0.32281 (ff_hot)
-     - 0.35468 (ff_hot_lv)
+     - 0.32137 (ff_hot)
+     - 0.35407 (ff_hot_lv)
      - binds at tt only
    * - Whole-circuit transient, worst gain error of the two ranges
      - at most 0.6 dB
-     - 0.32281 (ff_hot)
-     - 0.35468 (ff_hot_lv)
+     - 0.32137 (ff_hot)
+     - 0.35407 (ff_hot_lv)
      - met
    * - Outputs settled after power-down is released, worst of the starting states
      - at most 20 us
-     - 4.8517 (ss_cold)
-     - 5.2399 (ss_cold_hv)
+     - 2.0442 (ss_cold)
+     - 2.0186 (ss_cold_hv)
      - met
    * - Model fast-range bandwidth against the transistors
      - at most 10 %
-     - 4.7849 (ss_hot)
-     - 7.131 (ss_cold_hv)
+     - 7.1556 (ss_hot)
+     - 6.2761 (fs_hot_hv)
      - met
    * - HD3 at 0.8 Vppd output, 20 kHz, slow range
      - at most -45 dBc
-     - -32.491 (ss_cold)
-     - -34.295 (ss_cold_hv)
-     - missed
+     - -49.97 (ss_cold)
+     - -48.869 (ss_cold_hv)
+     - met
    * - HD3 at 0.8 Vppd output, 100 kHz, slow range
      - at most -45 dBc
-     - -44.516 (ss_cold)
-     - -45.124 (ss_cold_hv)
+     - -48.871 (ff_hot)
+     - -48.041 (ff_hot_lv)
      - met
    * - Low-frequency common-mode loop gain, fast range
      - at least 20 dB
@@ -598,17 +644,17 @@ against the locked corners:
    * - Low-frequency common-mode loop gain, slow range
      - at least 20 dB
      - 56.299 (ss_hot)
-     - 55.381 (ff_hot_lv_wcs)
+     - 55.382 (ff_hot_lv_wcs)
      - met
    * - Low-frequency common-mode loop phase, fast range (0 for negative feedback)
      - at least -30, at most 30 deg
-     - -0.035701 (ss_cold)
-     - -0.032895 (sf_cold_lv)
+     - -0.039639 (ss_cold)
+     - -0.042096 (ss_cold_hv)
      - met
    * - Low-frequency common-mode loop phase, slow range (0 for negative feedback)
      - at least -30, at most 30 deg
-     - -0.36032 (ss_cold)
-     - -0.37734 (ss_cold_hv)
+     - -0.36466 (ss_cold)
+     - -0.3816 (ss_cold_hv)
      - met
    * - Output common mode, fast range
      - at least 0.3, at most 0.54 V
@@ -622,53 +668,53 @@ against the locked corners:
      - met
    * - Settling after release, outputs held low, fast range
      - at most 20 us
-     - 4.0037 (ss_cold)
-     - 4.157 (ss_cold_hv)
+     - 1.6456 (ss_cold)
+     - 1.742 (ss_cold_hv)
      - met
    * - Settling after release, outputs held high, fast range
      - at most 20 us
-     - 3.6359 (ss_cold)
-     - 3.8467 (ss_cold_hv)
+     - 1.5442 (ss_cold)
+     - 1.5805 (ss_cold_hv)
      - met
    * - Settling after release, supply ramp, fast range
      - at most 20 us
-     - 4.8517 (ss_cold)
-     - 5.2399 (ss_cold_hv)
+     - 1.8509 (ss_cold)
+     - 2.0186 (ss_cold_hv)
      - met
    * - Settling after release, outputs held low, slow range
      - at most 20 us
-     - 1.6872 (ff_cold)
-     - 2.6938 (ff_cold_wcs)
+     - 1.0116 (ff_cold)
+     - 1.2023 (ff_cold_wcs)
      - met
    * - Settling after release, outputs held high, slow range
      - at most 20 us
-     - 1.9821 (ff_cold)
-     - 2.7895 (ff_cold_wcs)
+     - 0.96574 (ff_cold)
+     - 1.1088 (ff_cold_wcs)
      - met
    * - Settling after release, supply ramp, slow range
      - at most 20 us
-     - 4.6002 (ss_cold)
-     - 4.5082 (ss_cold_hv)
+     - 2.0442 (ss_cold)
+     - 1.9722 (ss_cold_hv)
      - met
    * - Model fast-range -3 dB bandwidth
      - at least 2.5, at most 8 MHz
-     - 3.399 (ss_hot)
-     - 3.5687 (ff_hot_lv_wcs)
+     - 2.9693 (ss_hot)
+     - 3.5019 (ff_hot_lv_wcs)
      - met
    * - Model slow-range -3 dB bandwidth
      - at least 250, at most 1000 kHz
-     - 379.48 (ss_hot)
-     - 433.11 (sf_hot_lv)
+     - 334.13 (ss_hot)
+     - 386.59 (sf_hot_lv)
      - met
    * - Outputs settled after the change to the slow range
      - at most 20 us
-     - 0.0047324 (ff_hot)
-     - 0.0050149 (fs_hot_hv)
+     - 0.0047402 (ff_hot)
+     - 0.0050233 (fs_hot_hv)
      - met
    * - Outputs settled after the change to the fast range
      - at most 20 us
-     - 0.052053 (ff_hot)
-     - 0.070617 (ss_hot_bcs)
+     - 0.052478 (ff_hot)
+     - 0.071352 (ss_hot_bcs)
      - met
    * - Supply current in power-down, reference current excluded
      - at most 1 uA
@@ -687,8 +733,8 @@ against the locked corners:
      - met
    * - Vds above vdss of the input NMOS, fast range
      - at least 0 V
-     - 0.092307 (ff_hot)
-     - 0.086058 (ff_hot_lv_wcs)
+     - 0.092308 (ff_hot)
+     - 0.086065 (ff_hot_lv_wcs)
      - met
    * - Vds above vdss of the tail, slow range
      - at least 0 V
@@ -703,7 +749,7 @@ against the locked corners:
    * - Vds above vdss of the input NMOS, slow range
      - at least 0 V
      - 0.059581 (ff_hot)
-     - 0.054705 (ff_hot_lv_wcs)
+     - 0.05471 (ff_hot_lv_wcs)
      - met
    * - Current in the high-state recovery sink at the operating point, fast range
      - at most 1 uA
@@ -738,33 +784,33 @@ Over 16 mismatch samples at ff_cold_wcs:
      - Status
    * - Low-frequency common-mode loop gain, fast range, every mismatch sample
      - at least 20 dB
-     - 56.583 (ff_cold_wcs sample 8)
-     - 56.583 to 60.047
+     - 56.549 (ff_cold_wcs sample 9)
+     - 56.549 to 59.847
      - met
    * - Low-frequency common-mode loop phase, fast range, every mismatch sample
      - at least -30, at most 30 deg
-     - -0.034852 (ff_cold_wcs sample 7)
-     - -0.034852 to -0.028154
+     - -0.037031 (ff_cold_wcs sample 1)
+     - -0.037031 to -0.032115
      - met
    * - Common-mode loop phase margin, fast range, every mismatch sample
      - at least 45 deg
-     - 48.09 (ff_cold_wcs sample 9)
-     - 48.09 to 67.887
+     - 50.497 (ff_cold_wcs sample 4)
+     - 50.497 to 72
      - met
    * - Low-frequency common-mode loop gain, slow range, every mismatch sample
      - at least 20 dB
-     - 61.26 (ff_cold_wcs sample 10)
-     - 61.26 to 64.718
+     - 60.851 (ff_cold_wcs sample 9)
+     - 60.851 to 64.271
      - met
    * - Low-frequency common-mode loop phase, slow range, every mismatch sample
      - at least -30, at most 30 deg
-     - -0.33393 (ff_cold_wcs sample 14)
-     - -0.33393 to -0.28009
+     - -0.33569 (ff_cold_wcs sample 8)
+     - -0.33569 to -0.28745
      - met
    * - Common-mode loop phase margin, slow range, every mismatch sample
      - at least 45 deg
-     - 81.602 (ff_cold_wcs sample 3)
-     - 81.602 to 86.354
+     - 82.186 (ff_cold_wcs sample 3)
+     - 82.186 to 87.107
      - met
 
 .. end of crossed-corner table
@@ -859,7 +905,7 @@ margin at ss_cold, 1.08 V, in both ranges.
      - 0.425
      - 0.419
      - 0.401
-     - 0.395
+     - 0.396
      - 0.354
      - 0.353
      - 0.330
@@ -892,7 +938,7 @@ margin at ss_cold, 1.08 V, in both ranges.
      - 0.204
      - 0.266
      - 0.286
-     - 0.371
+     - 0.370
      - 0.549
      - 0.608
      - 0.631
@@ -903,7 +949,7 @@ margin at ss_cold, 1.08 V, in both ranges.
      - 0.104
      - 0.174
      - 0.150
-     - 0.243
+     - 0.242
      - 0.446
      - 0.511
      - 0.491
@@ -914,7 +960,7 @@ margin at ss_cold, 1.08 V, in both ranges.
      - 0.359
      - 0.324
      - 0.288
-     - 0.239
+     - 0.244
      - 0.324
      - 0.297
      - 0.255
@@ -925,7 +971,7 @@ margin at ss_cold, 1.08 V, in both ranges.
      - 0.278
      - 0.259
      - 0.174
-     - 0.147
+     - 0.142
      - 0.197
      - 0.172
      - 0.092
@@ -936,7 +982,7 @@ margin at ss_cold, 1.08 V, in both ranges.
      - 0.304
      - 0.307
      - 0.236
-     - 0.241
+     - 0.243
      - 0.222
      - 0.232
      - 0.155
@@ -947,7 +993,7 @@ margin at ss_cold, 1.08 V, in both ranges.
      - 0.529
      - 0.542
      - 0.513
-     - 0.527
+     - 0.528
      - 0.832
      - 0.842
      - 0.818
@@ -991,8 +1037,8 @@ margin at ss_cold, 1.08 V, in both ranges.
      - 71.138
      - 6.658
      - 76.379
-     - 7.277
-     - 86.164
+     - 7.403
+     - 86.165
      - 8.607
      - 88.925
      - 9.399
@@ -1002,30 +1048,30 @@ margin at ss_cold, 1.08 V, in both ranges.
      - 3.928
      - 0.869
      - 3.939
-     - 0.908
+     - 0.924
      - 4.140
      - 1.027
      - 4.202
      - 1.095
    * - Output PMOS, each side (uA)
-     - 37.642
-     - 27.384
+     - 37.643
+     - 27.385
      - 32.843
      - 24.645
      - 34.705
-     - 25.596
-     - 41.586
+     - 24.385
+     - 41.587
      - 29.681
-     - 41.460
+     - 41.461
      - 29.424
    * - Output NMOS, each side (uA)
-     - 30.045
+     - 30.046
      - 19.857
-     - 24.349
+     - 24.350
      - 16.261
-     - 26.613
-     - 17.646
-     - 34.496
+     - 26.614
+     - 16.471
+     - 34.498
      - 22.614
      - 34.328
      - 22.474
@@ -1090,20 +1136,20 @@ margin at ss_cold, 1.08 V, in both ranges.
      - 3.272
      - 2.439
      - 3.452
-     - 2.531
+     - 2.511
      - 3.909
      - 2.771
      - 3.946
      - 2.788
    * - Supply, iref included (uA)
-     - 198.054
-     - 83.583
-     - 172.546
-     - 74.219
-     - 184.868
-     - 78.175
-     - 215.188
-     - 90.681
+     - 198.056
+     - 83.584
+     - 172.547
+     - 74.220
+     - 184.869
+     - 75.874
+     - 215.191
+     - 90.682
      - 218.768
      - 91.476
 

@@ -170,8 +170,13 @@ the run that covers it and where it stands now.
      - The CMFB currents now scale with the range (104 to 83.6 uA at tt). A
        class-AB slow-range stage was tried three times and held no design
        with every row (design notes, Slow range at a lower current), so the
-       output stage is still class A and the stretch row stays missed.
+       output stage stays as it is and the stretch row stays missed. The
+       slow-range HD3 at 20 kHz was missed at ss_cold because the partly
+       coupled PMOS current leads the load current by nearly 90 degrees; the
+       coupling corner now sits at about 330 kHz on rppd (design notes, The
+       output PMOS gate's coupling corner).
      - idd_slow; hd3_slow_20k and hd3_slow_100k at every corner; gain_slow,
-       function and startup at every corner
-     - idd_slow 83.6 uA, missed; slow-range HD3 missed at ss_cold (-32.5 dBc
-       at 20 kHz, -44.5 dBc at 100 kHz), on the pending list
+       function and startup at every corner; fault_coupling_resistor
+     - idd_slow 83.6 uA, missed, on the pending list; slow-range HD3 met at
+       every corner (-50.0 dBc at 20 kHz, ss_cold; -48.9 dBc at 100 kHz,
+       ff_hot), and the fault caught

@@ -33,23 +33,23 @@ model's sweeps.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Gain from the EMF, fast range, 200 kHz | 19.4 to 20.6 dB | 19.83 to 20.18 dB | ff_hot, ss_cold |
-| Gain from the EMF, slow range, 20 kHz | 19.4 to 20.6 dB | 19.69 to 20.06 dB | ff_hot, ss_cold |
-| Fast-range -3 dB bandwidth | 2.5 to 8 MHz | 3.24 to 6.34 MHz | ss_hot, ff_cold |
-| Fast-range bandwidth, 16 mismatch samples | 2.5 to 8 MHz | 3.04 MHz | ss_hot |
-| Slow-range -3 dB bandwidth | 250 to 1000 kHz | 387 to 725 kHz | ss_hot, ff_cold |
+| Gain from the EMF, fast range, 200 kHz | 19.4 to 20.6 dB | 19.79 to 20.12 dB | ff_hot, ss_cold |
+| Gain from the EMF, slow range, 20 kHz | 19.4 to 20.6 dB | 19.70 to 20.07 dB | ff_hot, ss_cold |
+| Fast-range -3 dB bandwidth | 2.5 to 8 MHz | 3.20 to 6.26 MHz | ss_hot, ff_cold |
+| Fast-range bandwidth, 16 mismatch samples | 2.5 to 8 MHz | 3.06 MHz | ss_hot |
+| Slow-range -3 dB bandwidth | 250 to 1000 kHz | 329 to 664 kHz | ss_hot, ff_cold |
 | Input-referred noise, 1 MHz, fast | 16 nV/rtHz | 13.9 nV/rtHz | ss_hot |
-| Input-referred noise, 100 kHz, slow (stretch) | 40 nV/rtHz | 28.9 nV/rtHz | ss_hot |
-| Differential phase margin, fast / slow | 55 deg | 78.7 / 104.8 deg | ff_hot |
-| Common-mode phase margin, fast / slow | 45 deg | 63.0 / 70.9 deg | ff_hot |
-| Common-mode phase margin, 16 samples, fast / slow | 45 deg | 58.6 / 68.5 deg | ff_hot |
-| HD3, 0.8 Vppd, 500 kHz, fast | -45 dBc | -52.7 dBc | ff_hot |
-| HD3, 16 mismatch samples | -45 dBc | -66.2 dBc | tt |
+| Input-referred noise, 100 kHz, slow (stretch) | 40 nV/rtHz | 29.5 nV/rtHz | ss_hot |
+| Differential phase margin, fast / slow | 55 deg | 79.4 / 107.1 deg | ff_hot |
+| Common-mode phase margin, fast / slow | 45 deg | 63.1 / 71.0 deg | ff_hot |
+| Common-mode phase margin, 16 samples, fast / slow | 45 deg | 59.1 / 68.7 deg | ff_hot |
+| HD3, 0.8 Vppd, 500 kHz, fast | -45 dBc | -52.5 dBc | ff_hot |
+| HD3, 16 mismatch samples | -45 dBc | -66.6 dBc | tt |
 | Supply current, fast, tt | 240 uA | 198 uA | tt |
 | Supply current, slow, tt (stretch) | 50 uA | 83.6 uA, missed | tt |
 | Whole circuit, worst gain error | 0.6 dB | 0.32 dB | ff_hot |
-| Start-up, worst case | 20 us | 4.9 us | ss_cold |
-| Model bandwidth against transistors | 10 % | 4.8 % | ss_hot |
+| Start-up, worst case | 20 us | 2.0 us | ss_cold |
+| Model bandwidth against transistors | 10 % | 7.2 % | ss_hot |
 
 The project adds rows of its own. In `signoff/coopif.toml`, on the extracted
 core: the output common mode in its 0.30 to 0.54 V window (over 16 samples
@@ -58,24 +58,26 @@ loop probe (over 16 samples at ff_hot as well), each start-up case in each
 range, settling after a change of range (20 us), the power-down current
 (1 uA), and over 16 samples at tt the output offset (50 mV) and the supply and
 common-mode rejection at each range's IF (40 dB). The model's own fast and
-slow bandwidths are held to the specification's windows. HD3 at 0.8 Vppd in
-the slow range, at 20 kHz and at 100 kHz (-45 dBc at every corner), is run
-too and is missed at ss_cold (-32.5 and -44.5 dBc), so both rows stand on the
-pending list. In `signoff/coopif_schematic.toml`, on the schematic because they
-read devices by name: the saturation of the stack devices in both ranges and
-the recovery sinks idle at the operating point (over 16 samples at ff_hot as
-well). All of them except the two slow-range HD3 rows are met at every corner.
+slow bandwidths are held to the specification's windows, and HD3 at 0.8 Vppd
+in the slow range at 20 kHz and at 100 kHz (-45 dBc at every corner; -50.0 dBc
+at 20 kHz, ss_cold, and -48.9 dBc at 100 kHz, ff_hot). In
+`signoff/coopif_schematic.toml`, on the schematic because they read devices
+by name: the saturation of the stack devices in both ranges and the recovery
+sinks idle at the operating point (over 16 samples at ff_hot as well). All of
+them are met at every corner.
 
 `signoff run signoff/coopif_core.toml` holds the drawn core alone: zero
 errors in the kit's KLayout DRC, an LVS match, and the noise row on the
 extracted core at every corner (13.9 nV/rtHz worst, ss_hot).
 
-Three planted faults are caught, each a patch in `tests/faults/` applied to a
+Four planted faults are caught, each a patch in `tests/faults/` applied to a
 copy: the CMFB error pair with swapped inputs (the output common-mode row
 fails), the range switches on the wrong polarity (two entries: the fast
 bandwidth fails on the transistors, and the model's own fast bandwidth fails
-too, because the model takes its feedback values from the same network), and
-one finger of the input pair drawn to the wrong side (LVS fails).
+too, because the model takes its feedback values from the same network), the
+output PMOS gate's bias resistor in rhigh instead of rppd (the slow-range HD3
+at 20 kHz fails), and one finger of the input pair drawn to the wrong side
+(LVS fails).
 
 ## Slow-range current
 
@@ -98,18 +100,22 @@ branch currents, from the headroom testbench on the schematic at tt:
 | Output PMOS, both sides (loads included) | 54.74 | 54.77 |
 | Total | 103.75 | 83.58 |
 
-The output stages now take two thirds of it. They are class A below their
-200 kHz coupling corner, and a class A stage needs about 18 uA a side to
-drive the 50 kohm loads through 0.8 Vppd. Three attempts at a class-AB stage
-for the slow range are recorded in the design notes (Slow range at a lower
-current). None held every row, so the stretch row stays missed.
+The output stages now take two thirds of it. Below the coupling corner of
+the output PMOS gate they are class A, and a class A stage needs about 18 uA
+a side to drive the 50 kohm loads through 0.8 Vppd. Three attempts at a
+class-AB stage for the slow range are recorded in the design notes (Slow
+range at a lower current). None held every row, so the stretch row stays
+missed. The coupling corner itself now sits at about 330 kHz, on an rppd
+bias resistor, between the slow range's 20 kHz tone, where a partly coupled
+PMOS current would lead the load current and cut off the output NMOS at
+ss_cold, and its 100 kHz tone, where the stage needs some of the PMOS's push.
 
 ## Pending
 
 The pending list (`signoff/pending`) holds every row and part not met or not
-built yet, and CI prints it: the stretch row on the slow-range current, the
-two slow-range HD3 rows, and the planted fault on a class-AB slow-range
-output stage, which waits for that stage.
+built yet, and CI prints it: the stretch row on the slow-range current, and
+the project's aim of 52 degrees for the fast range's common-mode margin over
+mismatch at its weakest crossing (`make crossed`).
 
 ## Model
 
@@ -155,9 +161,8 @@ make check    # the layout, then the tests: pytest, then signoff run on each con
 for CI). `make crossed` runs every testbench except rejection once at the
 thirteen crossings of supply, temperature and process in
 `crossed/corners.toml`, which the locked corners leave out, beside the locked
-corners, and writes the table into `doc/design_notes.rst`. Only the
-slow-range HD3 at 20 kHz is missed at a crossing (ss_cold_hv), as it is at
-ss_cold. After `make sweeps` and `make signoff`, `make datasheet` writes
+corners, and writes the table into `doc/design_notes.rst`. Every row holds
+at the crossings. After `make sweeps` and `make signoff`, `make datasheet` writes
 the datasheet's tables and plots from their results. CI runs `.ci/run`, which installs what it uses
 and then runs `make check`.
 
