@@ -1,4 +1,4 @@
-* coopif closed-loop gain and bandwidth, both ranges
+* coopif closed-loop gain and bandwidth, both ranges, full gain and low gain
 .include netlists/coopif_bias.spice
 .include netlists/coopif_core.spice
 .include netlists/coopif_feedback.spice
@@ -12,6 +12,9 @@ Vfast fast_s 0 {vdd*fastsel}
 Rfast fast_s fast 1k
 Vpd pd_s 0 0
 Rpd pd_s pd 1k
+.param agcsel=0
+Vagc agc_s 0 {vdd*agcsel}
+Ragc agc_s agc 1k
 
 Vemf emf_p emf_n dc 0 ac 1
 Rs_p emf_p inp 500
@@ -23,7 +26,7 @@ Cl_n outn 0 2p
 Rl_p outp 0 50k
 Rl_n outn 0 50k
 
-Xdut vdd 0 inp inn outp outn iref fast pd coopif
+Xdut vdd 0 inp inn outp outn iref fast pd agc coopif
 
 .include $ROOT/benches/nodeset.inc
 
@@ -42,5 +45,19 @@ let out = v(outp) - v(outn)
 meas ac gain_slow_db find vdb(out) at=20k
 meas ac gain_if_slow_db find vdb(out) at=100k
 write ac_slow.raw out
+
+* low gain, both ranges
+alterparam agcsel=1
+reset
+ac dec 40 1k 10Meg
+let out = v(outp) - v(outn)
+meas ac gain_slow_low_db find vdb(out) at=20k
+write ac_slow_low.raw out
+alterparam fastsel=1
+reset
+ac dec 40 10k 100Meg
+let out = v(outp) - v(outn)
+meas ac gain_fast_low_db find vdb(out) at=200k
+write ac_fast_low.raw out
 .endc
 .end

@@ -12,6 +12,9 @@ Vfast fast_s 0 pwl(0 {vdd} 80u {vdd} 80.001u 0 220u 0 220.001u {vdd})
 Rfast fast_s fast 1k
 Vpd pd_s 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 Rpd pd_s pd 1k
+.param agcsel=0
+Vagc agc_s 0 {vdd*agcsel}
+Ragc agc_s agc 1k
 
 * 20 mV peak differential each, 0.2 V peak at the output
 Vtone_fast emf_p mid dc 0 sin(0 20m 200k)
@@ -25,7 +28,7 @@ Cl_n outn 0 2p
 Rl_p outp 0 50k
 Rl_n outn 0 50k
 
-Xdut vdd 0 inp inn outp outn iref fast pd coopif
+Xdut vdd 0 inp inn outp outn iref fast pd agc coopif
 
 .control
 save outp outn emf_p emf_n

@@ -11,6 +11,9 @@ Vfast fast_s 0 {vdd}
 Rfast fast_s fast 1k
 Vpd pd_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rpd pd_s pd 1k
+.param agcsel=0
+Vagc agc_s 0 {vdd*agcsel}
+Ragc agc_s agc 1k
 
 * 40 mV peak differential for 0.4 V peak (0.8 Vppd) at the output
 Vemf emf_p emf_n dc 0 sin(0 40m 500k)
@@ -23,11 +26,18 @@ Cl_n outn 0 2p
 Rl_p outp 0 50k
 Rl_n outn 0 50k
 
-Xdut vdd 0 inp inn outp outn iref fast pd coopif
+Xdut vdd 0 inp inn outp outn iref fast pd agc coopif
 
 .control
 save outp outn
 tran 5n 30u 0 5n
 write hd3.raw v(outp) v(outn)
+
+* low gain, 0.16 V peak differential for the same 0.8 Vppd at the output
+alterparam agcsel=1
+reset
+alter @vemf[sin] = [ 0 160m 500k ]
+tran 5n 30u 0 5n
+write hd3_low.raw v(outp) v(outn)
 .endc
 .end

@@ -12,6 +12,9 @@ Vfast fast_s 0 0
 Rfast fast_s fast 1k
 Vpd pd_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rpd pd_s pd 1k
+.param agcsel=0
+Vagc agc_s 0 {vdd*agcsel}
+Ragc agc_s agc 1k
 
 * 40 mV peak differential for 0.4 V peak (0.8 Vppd) at the output
 Vemf emf_p emf_n dc 0 sin(0 40m 100k)
@@ -24,7 +27,7 @@ Cl_n outn 0 2p
 Rl_p outp 0 50k
 Rl_n outn 0 50k
 
-Xdut vdd 0 inp inn outp outn iref fast pd coopif
+Xdut vdd 0 inp inn outp outn iref fast pd agc coopif
 
 .control
 save outp outn

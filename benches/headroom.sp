@@ -15,6 +15,9 @@ Vfast fast_s 0 {vdd*fastsel}
 Rfast fast_s fast 1k
 Vpd pd_s 0 0
 Rpd pd_s pd 1k
+.param agcsel=0
+Vagc agc_s 0 {vdd*agcsel}
+Ragc agc_s agc 1k
 
 Vemf emf_p emf_n dc 0
 Rs_p emf_p inp 500
@@ -26,7 +29,7 @@ Cl_n outn 0 2p
 Rl_p outp 0 50k
 Rl_n outn 0 50k
 
-Xdut vdd 0 inp inn outp outn iref fast pd coopif
+Xdut vdd 0 inp inn outp outn iref fast pd agc coopif
 
 * Start of the operating point, from the shared node values with the
 * schematic's hierarchical names

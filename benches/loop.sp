@@ -13,15 +13,18 @@ Vfast fast_s 0 {vdd*fastsel}
 Rfast fast_s fast 1k
 Vpd pd_s 0 0
 Rpd pd_s pd 1k
+.param agcsel=0
+Vagc agc_s 0 {vdd*agcsel}
+Ragc agc_s agc 1k
 
 Vemf emf_p emf_n dc 0
 Rs_p emf_p inp 500
 Rs_n emf_n inn 500
 Cs inp inn 2p
 
-Xbias vdd 0 iref fast pd fast_h fast_l pd_h pd_l vb_out ib_rep ib_cmt ib_zero vtail coopif_bias
+Xbias vdd 0 iref fast pd agc fast_h fast_l pd_h pd_l agc_h agc_l vb_out ib_rep ib_cmt ib_zero vtail coopif_bias
 Xcore vdd 0 gp gn dp dn outp outn fast_h fast_l pd_h pd_l vb_out ib_rep ib_cmt ib_zero vtail coopif_core
-Xfb 0 inp inn gp gn outp outn fast_h fast_l coopif_feedback
+Xfb 0 inp inn gp gn outp outn fast_h fast_l agc_h agc_l coopif_feedback
 
 * probes
 Vprobe_p outp dp dc 0 ac {vac_p}
@@ -75,6 +78,35 @@ foreach range $ranges
     reset
     ac dec 20 10 1G
     write loop_{$range}_{$mode}_i.raw v(outp) v(outn) i(vprobe_p) i(vprobe_n)
+    alterparam vac_p=1
+    alterparam vac_n=-1
+    alterparam iac_p=0
+    alterparam iac_n=0
+  end
+  alterparam fastsel=0
+end
+* low gain, both ranges
+alterparam agcsel=1
+alterparam fastsel=1
+foreach range $ranges
+  foreach mode dm cm
+    strcmp common $mode cm
+    if $common = 0
+      alterparam vac_n=1
+    end
+    reset
+    ac dec 20 10 1G
+    write loop_{$range}_low_{$mode}_v.raw v(outp) v(outn) i(vprobe_p) i(vprobe_n)
+    alterparam vac_p=0
+    alterparam vac_n=0
+    alterparam iac_p=1
+    alterparam iac_n=-1
+    if $common = 0
+      alterparam iac_n=1
+    end
+    reset
+    ac dec 20 10 1G
+    write loop_{$range}_low_{$mode}_i.raw v(outp) v(outn) i(vprobe_p) i(vprobe_n)
     alterparam vac_p=1
     alterparam vac_n=-1
     alterparam iac_p=0

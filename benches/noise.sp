@@ -15,6 +15,9 @@ Vfast fast_s 0 {vdd*fastsel}
 Rfast fast_s fast 1k
 Vpd pd_s 0 0
 Rpd pd_s pd 1k
+.param agcsel=0
+Vagc agc_s 0 {vdd*agcsel}
+Ragc agc_s agc 1k
 
 Vemf emf_p emf_n dc 0 ac 1
 Rs_p emf_p inp 500 noisy=0
@@ -26,7 +29,7 @@ Cl_n outn 0 2p
 Rl_p outp 0 50k
 Rl_n outn 0 50k
 
-Xdut vdd 0 inp inn outp outn iref fast pd coopif
+Xdut vdd 0 inp inn outp outn iref fast pd agc coopif
 
 .include $ROOT/benches/nodeset.inc
 
@@ -40,5 +43,13 @@ reset
 noise v(outp,outn) vemf dec 20 1k 2Meg
 setplot noise3
 write noise_slow.raw inoise_spectrum
+
+* low gain, fast range
+alterparam fastsel=1
+alterparam agcsel=1
+reset
+noise v(outp,outn) vemf dec 20 10k 10Meg
+setplot noise5
+write noise_fast_low.raw inoise_spectrum
 .endc
 .end

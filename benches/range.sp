@@ -10,6 +10,9 @@ Vfast fast_s 0 pwl(0 {vdd} 30u {vdd} 30.001u 0 90u 0 90.001u {vdd})
 Rfast fast_s fast 1k
 Vpd pd_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rpd pd_s pd 1k
+.param agcsel=0
+Vagc agc_s 0 {vdd*agcsel}
+Ragc agc_s agc 1k
 
 Vemf emf_p emf_n dc 0
 Rs_p emf_p inp 500
@@ -21,7 +24,7 @@ Cl_n outn 0 2p
 Rl_p outp 0 50k
 Rl_n outn 0 50k
 
-Xdut vdd 0 inp inn outp outn iref fast pd coopif
+Xdut vdd 0 inp inn outp outn iref fast pd agc coopif
 
 .control
 save outp outn i(vdd)

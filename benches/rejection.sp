@@ -12,6 +12,9 @@ Vfast fast_s 0 {vdd*fastsel}
 Rfast fast_s fast 1k
 Vpd pd_s 0 0
 Rpd pd_s pd 1k
+.param agcsel=0
+Vagc agc_s 0 {vdd*agcsel}
+Ragc agc_s agc 1k
 
 * source EMFs, differential and common
 * The common-mode source reaches the EMFs through 1 F, so the input common
@@ -29,7 +32,7 @@ Cl_n outn 0 2p
 Rl_p outp 0 50k
 Rl_n outn 0 50k
 
-Xdut vdd 0 inp inn outp outn iref fast pd coopif
+Xdut vdd 0 inp inn outp outn iref fast pd agc coopif
 
 .include $ROOT/benches/nodeset.inc
 

@@ -1,6 +1,6 @@
 * coopif_bias: reference mirror, range ratios, power-down, control inverters
 
-.subckt coopif_bias vdd vss iref fast pd fast_h fast_l pd_h pd_l vb_out ib_rep ib_cmt ib_zero ib_bleed
+.subckt coopif_bias vdd vss iref fast pd agc fast_h fast_l pd_h pd_l agc_h agc_l vb_out ib_rep ib_cmt ib_zero ib_bleed
 * control inverters
 XMi1n fast_l fast vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMi1p fast_l fast vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -10,6 +10,13 @@ XMi3n pd_l pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1
 XMi3p pd_l pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMi4n pd_h pd_l vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMi4p pd_h pd_l vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* gain control: agc_l = not (agc and not pd), so power-down holds full gain
+XMi5n agc_l agc ag vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMi5m ag pd_l vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMi5p agc_l agc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMi5q agc_l pd_l vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMi6n agc_h agc_l vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMi6p agc_h agc_l vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * reference, 5 uA in, 1 uA into the PMOS master
 XMn0 iref iref vss vss sg13_lv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -57,4 +64,6 @@ Xw6 ib_rep vss cparasitic c=9f
 Xw7 ib_cmt vss cparasitic c=9f
 Xw8 ib_zero vss cparasitic c=9f
 Xw9 ib_bleed vss cparasitic c=11f
+Xw10 agc_h vss cparasitic c=15f
+Xw11 agc_l vss cparasitic c=15f
 .ends coopif_bias

@@ -1,9 +1,38 @@
 * coopif_feedback: input and feedback resistors, band-limit capacitors, range switches
 
-.subckt coopif_feedback vss inp inn gp gn outp outn fast_h fast_l
-* input resistors, 2.9 kohm
-XRin_p inp gp vss rppd w=2u l=22.1u
-XRin_n inn gn vss rppd w=2u l=22.1u
+.subckt coopif_feedback vss inp inn gp gn outp outn fast_h fast_l agc_h agc_l
+* input resistors, 2.85 kohm
+* Shorter than the 2.9 kohm unit by about the full-gain switch's on-resistance
+XRin_p inp ga_p vss rppd w=2u l=21.7u
+XRin_n inn ga_n vss rppd w=2u l=21.7u
+* low-gain series sections, 3.5 units (10.15 kohm): three units and a pair in parallel
+* The gain from the EMF falls by Rf / 3.4 kohm against Rf / 13.55 kohm, 12 dB.
+XRs_p1 ga_p sa_p1 vss rppd w=2u l=22.1u
+XRs_p2 sa_p1 sa_p2 vss rppd w=2u l=22.1u
+XRs_p3 sa_p2 sa_p3 vss rppd w=2u l=22.1u
+XRs_p4 sa_p3 gp vss rppd w=2u l=22.1u
+XRs_p5 sa_p3 gp vss rppd w=2u l=22.1u
+XRs_n1 ga_n sa_n1 vss rppd w=2u l=22.1u
+XRs_n2 sa_n1 sa_n2 vss rppd w=2u l=22.1u
+XRs_n3 sa_n2 sa_n3 vss rppd w=2u l=22.1u
+XRs_n4 sa_n3 gn vss rppd w=2u l=22.1u
+XRs_n5 sa_n3 gn vss rppd w=2u l=22.1u
+* full-gain switches across the sections, at the amplifier end
+* Their channels rest at Vocm. 80 um keeps the on-resistance under 100 ohm at
+* ss_cold; the 0.13 um channel keeps the charge that a gain step puts into
+* the floating input common mode near 0.05 pC.
+XSg_p ga_p agc_l gp vss sg13_lv_nmos w=80u l=0.13u ng=16 as=16p ad=16p ps=120u pd=120u
+XSg_n ga_n agc_l gn vss sg13_lv_nmos w=80u l=0.13u ng=16 as=16p ad=16p ps=120u pd=120u
+* low-gain pad between gp and gn, 1.5 units a side with its switch at the middle
+* Each input then sees 13.55 kohm in parallel with 4.35 kohm, near the 3.4 kohm
+* of full gain, so the feedback factor, both loops and both bands stay.
+XRd_p1 gp da_p vss rppd w=2u l=22.1u
+XRd_p2 da_p dm_p vss rppd w=2u l=22.1u
+XRd_p3 da_p dm_p vss rppd w=2u l=22.1u
+XRd_n1 gn da_n vss rppd w=2u l=22.1u
+XRd_n2 da_n dm_n vss rppd w=2u l=22.1u
+XRd_n3 da_n dm_n vss rppd w=2u l=22.1u
+XSd dm_p agc_h dm_n vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2p ad=2p ps=15u pd=15u
 
 * feedback resistors, twelve input-resistor units
 XRf_p1 outn fp1 vss rppd w=2u l=22.1u

@@ -14,6 +14,9 @@ Vfast fast_s 0 {vdd*fastsel}
 Rfast fast_s fast 1k
 Vpd pd_s 0 0
 Rpd pd_s pd 1k
+.param agcsel=0
+Vagc agc_s 0 {vdd*agcsel}
+Ragc agc_s agc 1k
 
 Vemf emf_p emf_n dc 0 ac {1-core_ac}
 Rs_p emf_p inp 500 noisy=0
@@ -25,9 +28,9 @@ Cl_n outn 0 2p
 Rl_p outp 0 50k
 Rl_n outn 0 50k
 
-Xbias vdd 0 iref fast pd fast_h fast_l pd_h pd_l vb_out ib_rep ib_cmt ib_zero vtail coopif_bias
+Xbias vdd 0 iref fast pd agc fast_h fast_l pd_h pd_l agc_h agc_l vb_out ib_rep ib_cmt ib_zero vtail coopif_bias
 Xcore vdd 0 core_p core_n outp outn outp outn fast_h fast_l pd_h pd_l vb_out ib_rep ib_cmt ib_zero vtail coopif_core
-Xfb 0 inp inn gp gn outp outn fast_h fast_l coopif_feedback
+Xfb 0 inp inn gp gn outp outn fast_h fast_l agc_h agc_l coopif_feedback
 
 * series sources at the core inputs
 Vcore_p core_p gp dc 0 ac {core_ac}

@@ -5,11 +5,13 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-.param fastsel=1 from_out=1
+.param fastsel=1 from_out=1 agcsel=0
 .include $ROOT/benches/operating_point.inc
 
 Vfast_h fast_h 0 {vdd*fastsel}
 Vfast_l fast_l 0 {vdd*(1-fastsel)}
+Vagc_h agc_h 0 {vdd*agcsel}
+Vagc_l agc_l 0 {vdd*(1-agcsel)}
 
 Vin_p inp 0 dc {op_out} ac {1-from_out}
 Vin_n inn 0 dc {op_out}
@@ -18,7 +20,7 @@ Vout_p outp 0 dc {op_out}
 Vg_p gp 0 dc {op_out}
 Vg_n gn 0 dc {op_out}
 
-Xfb 0 inp inn gp gn outp outn fast_h fast_l coopif_feedback
+Xfb 0 inp inn gp gn outp outn fast_h fast_l agc_h agc_l coopif_feedback
 
 .control
 set ranges = ( fast slow )
