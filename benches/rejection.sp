@@ -39,26 +39,30 @@ Xdut vdd 0 inp inn outp outn iref fast pd agc coopif
 .control
 save outp outn emf_p emf_n vdd
 set ranges = ( fast slow )
-foreach range $ranges
-  foreach source dm cm supply
-    strcmp is_cm $source cm
-    strcmp is_supply $source supply
-    if $is_cm = 0
-      alterparam dm=0
-      alterparam cm=1
+foreach gain full low
+  foreach range $ranges
+    foreach source dm cm supply
+      strcmp is_cm $source cm
+      strcmp is_supply $source supply
+      if $is_cm = 0
+        alterparam dm=0
+        alterparam cm=1
+      end
+      if $is_supply = 0
+        alterparam dm=0
+        alterparam supply=1
+      end
+      reset
+      ac dec 40 1k 10Meg
+      write rejection_{$range}_{$gain}_{$source}.raw v(outp) v(outn) v(emf_p) v(emf_n) v(vdd)
+      alterparam dm=1
+      alterparam cm=0
+      alterparam supply=0
     end
-    if $is_supply = 0
-      alterparam dm=0
-      alterparam supply=1
-    end
-    reset
-    ac dec 40 1k 10Meg
-    write rejection_{$range}_{$source}.raw v(outp) v(outn) v(emf_p) v(emf_n) v(vdd)
-    alterparam dm=1
-    alterparam cm=0
-    alterparam supply=0
+    alterparam fastsel=0
   end
-  alterparam fastsel=0
+  alterparam fastsel=1
+  alterparam agcsel=1
 end
 .endc
 .end

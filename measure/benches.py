@@ -69,6 +69,15 @@ def ac(folder, prefix=""):
     ]
 
 
+def ac_low(folder):
+    fast = only_plot(folder / "ac_fast_low.raw", "frequency")
+    slow = only_plot(folder / "ac_slow_low.raw", "frequency")
+    return [
+        ("bw_fast_low_mhz", bandwidth(fast.scale.real, fast["out"], FAST_TONE_HZ) * 1e-6),
+        ("bw_slow_low_khz", bandwidth(slow.scale.real, slow["out"], SLOW_TONE_HZ) * 1e-3),
+    ]
+
+
 def spot_noise(plot, frequency):
     """Input-referred noise density of a noise plot at one frequency (log-log interpolation)."""
     freq = plot.scale.real
@@ -82,6 +91,8 @@ def noise(folder):
     return [
         ("noise_fast_nv", spot_noise(only_plot(folder / "noise_fast.raw", "frequency"), 1e6) * 1e9),
         ("noise_slow_nv", spot_noise(only_plot(folder / "noise_slow.raw", "frequency"), 1e5) * 1e9),
+        ("noise_fast_low_nv",
+         spot_noise(only_plot(folder / "noise_fast_low.raw", "frequency"), 1e6) * 1e9),
     ]
 
 
@@ -114,6 +125,15 @@ def loop(folder):
                 lowest = loop_gain[0]
                 figures.append((f"cm_lf_gain_{span}_db", 20 * math.log10(abs(lowest))))
                 figures.append((f"cm_lf_phase_{span}_deg", math.degrees(np.angle(lowest))))
+
+    # low gain
+    for span in ("fast", "slow"):
+        for mode in ("dm", "cm"):
+            freq, loop_gain = probe_loop_gain(folder / f"loop_{span}_low_{mode}_v.raw",
+                                              folder / f"loop_{span}_low_{mode}_i.raw", mode)
+            margin, crossover = phase_margin(freq, loop_gain)
+            figures.append((f"pm_{mode}_{span}_low_deg", margin))
+            figures.append((f"fc_{mode}_{span}_low_mhz", crossover * 1e-6))
     return figures
 
 
@@ -123,7 +143,8 @@ def differential_hd3(raw, tone, periods):
 
 
 def hd3(folder):
-    return [("hd3_dbc", differential_hd3(folder / "hd3.raw", HD3_TONE_HZ, HD3_PERIODS))]
+    return [("hd3_dbc", differential_hd3(folder / "hd3.raw", HD3_TONE_HZ, HD3_PERIODS)),
+            ("hd3_low_dbc", differential_hd3(folder / "hd3_low.raw", HD3_TONE_HZ, HD3_PERIODS))]
 
 
 def hd3_slow(folder):
@@ -163,20 +184,28 @@ def startup(folder):
 
 def rejection(folder):
     figures = []
-    for span, intermediate_hz in REJECTION_RANGES:
-        dm, cm, supply = (only_plot(folder / f"rejection_{span}_{source}.raw", "frequency")
-                          for source in ("dm", "cm", "supply"))
-        gains = {
-            "dm": (dm, (dm["v(outp)"] - dm["v(outn)"]) / (dm["v(emf_p)"] - dm["v(emf_n)"])),
-            "cm": (cm, (cm["v(outp)"] - cm["v(outn)"]) / common(cm["v(emf_p)"], cm["v(emf_n)"])),
-            "supply": (supply, (supply["v(outp)"] - supply["v(outn)"]) / supply["v(vdd)"]),
-            "supply_cm": (supply, common(supply["v(outp)"], supply["v(outn)"]) / supply["v(vdd)"]),
-        }
-        for frequency, suffix in ((intermediate_hz, ""), (REJECTION_LOW_HZ, "_10k")):
-            level = {name: level_db(plot.scale.real, gain, frequency) for name, (plot, gain) in gains.items()}
-            figures.append((f"psrr_{span}{suffix}_db", level["dm"] - level["supply"]))
-            figures.append((f"cmrr_{span}{suffix}_db", level["dm"] - level["cm"]))
-            figures.append((f"supply_cm_gain_{span}{suffix}_db", level["supply_cm"]))
+    for gain, tag in (("full", ""), ("low", "_low")):
+        for span, intermediate_hz in REJECTION_RANGES:
+            figures += rejection_range(folder, gain, span, intermediate_hz, tag)
+    return figures
+
+
+def rejection_range(folder, gain, span, intermediate_hz, tag):
+    figures = []
+    dm, cm, supply = (only_plot(folder / f"rejection_{span}_{gain}_{source}.raw", "frequency")
+                      for source in ("dm", "cm", "supply"))
+    gains = {
+        "dm": (dm, (dm["v(outp)"] - dm["v(outn)"]) / (dm["v(emf_p)"] - dm["v(emf_n)"])),
+        "cm": (cm, (cm["v(outp)"] - cm["v(outn)"]) / common(cm["v(emf_p)"], cm["v(emf_n)"])),
+        "supply": (supply, (supply["v(outp)"] - supply["v(outn)"]) / supply["v(vdd)"]),
+        "supply_cm": (supply, common(supply["v(outp)"], supply["v(outn)"]) / supply["v(vdd)"]),
+    }
+    for frequency, suffix in ((intermediate_hz, ""), (REJECTION_LOW_HZ, "_10k")):
+        level = {name: level_db(plot.scale.real, response, frequency)
+                 for name, (plot, response) in gains.items()}
+        figures.append((f"psrr_{span}{tag}{suffix}_db", level["dm"] - level["supply"]))
+        figures.append((f"cmrr_{span}{tag}{suffix}_db", level["dm"] - level["cm"]))
+        figures.append((f"supply_cm_gain_{span}{tag}{suffix}_db", level["supply_cm"]))
     return figures
 
 
@@ -201,8 +230,12 @@ def range_change(folder):
     return figures
 
 
+def ac_bench(folder):
+    return ac(folder) + ac_low(folder)
+
+
 BENCHES = {
-    "ac": ac,
+    "ac": ac_bench,
     "noise": noise,
     "loop": loop,
     "hd3": hd3,

@@ -1,3 +1,4 @@
+import itertools
 import math
 
 import numpy as np
@@ -98,17 +99,20 @@ def rejection_responses(span):
 
 
 def rejection_records(path, low_hz=1e3):
+    """Both gains; the low gain's signal path is a quarter of the full gain's."""
     freq = REJECTION_FREQ[REJECTION_FREQ >= low_hz]
     ones = np.ones(len(freq), dtype=complex)
-    for span, _ in benches.REJECTION_RANGES:
+    for (span, _), gain_name in itertools.product(benches.REJECTION_RANGES, ("full", "low")):
         gain = {name: response[-len(freq):] for name, response in rejection_responses(span).items()}
+        if gain_name == "low":
+            gain["dm"] = gain["dm"] / 4
         runs = {
             "dm": (gain["dm"], 0 * ones, ones / 2, -ones / 2, 0 * ones),
             "cm": (gain["cm"], 0.3 * ones, ones, ones, 0 * ones),
             "supply": (gain["supply"], gain["supply_cm"], 0 * ones, 0 * ones, ones),
         }
         for source, (output, level, emf_p, emf_n, supply) in runs.items():
-            write_ac_raw(path / f"rejection_{span}_{source}.raw", freq, {
+            write_ac_raw(path / f"rejection_{span}_{gain_name}_{source}.raw", freq, {
                 "v(outp)": level + output / 2,
                 "v(outn)": level - output / 2,
                 "v(emf_p)": emf_p,
@@ -132,6 +136,8 @@ def test_rejection_of_known_leaks(tmp_path):
         gain_db("fast", "dm", 1e4) - gain_db("fast", "cm", 1e4), abs=0.01)
     assert figures["supply_cm_gain_slow_10k_db"] == pytest.approx(
         gain_db("slow", "supply_cm", 1e4), abs=0.01)
+    assert figures["psrr_slow_low_db"] == pytest.approx(figures["psrr_slow_db"] - 20 * math.log10(4), abs=0.01)
+    assert figures["supply_cm_gain_fast_low_db"] == pytest.approx(figures["supply_cm_gain_fast_db"], abs=0.01)
 
     # 1.75 MHz lies between sweep points
     dm = 10 / abs(1 + 1.75e6j / 5e6)
@@ -178,20 +184,22 @@ def test_range_change_settles_to_each_offset(tmp_path):
 
 # HD3 testbench
 
-def hd3_record(path, a3):
+def hd3_record(path, a3, name="hd3"):
     """Eight periods after four of settling, with a cubic term on the differential output."""
     periods = benches.HD3_PERIODS + 4
     time = irregular_time(periods / benches.HD3_TONE_HZ, periods * 200, seed=9)
     x = 0.4 * np.sin(2 * np.pi * benches.HD3_TONE_HZ * time + 0.2)
     output = x + a3 * x ** 3
-    write_raw(path / "hd3.raw", time, {"v(outp)": 0.38 + output / 2, "v(outn)": 0.38 - output / 2})
+    write_raw(path / f"{name}.raw", time, {"v(outp)": 0.38 + output / 2, "v(outn)": 0.38 - output / 2})
 
 
 def test_hd3_bench_of_known_cubic(tmp_path):
-    a3 = 0.1
-    hd3_record(tmp_path, a3)
-    expected = 20 * math.log10((a3 * 0.4 ** 3 / 4) / (0.4 + 3 * a3 * 0.4 ** 3 / 4))
-    assert dict(benches.hd3(tmp_path))["hd3_dbc"] == pytest.approx(expected, abs=0.2)
+    hd3_record(tmp_path, 0.1)
+    hd3_record(tmp_path, 0.01, "hd3_low")
+    figures = dict(benches.hd3(tmp_path))
+    for name, a3 in (("hd3_dbc", 0.1), ("hd3_low_dbc", 0.01)):
+        expected = 20 * math.log10((a3 * 0.4 ** 3 / 4) / (0.4 + 3 * a3 * 0.4 ** 3 / 4))
+        assert figures[name] == pytest.approx(expected, abs=0.2)
 
 
 def test_hd3_bench_on_truncated_record(tmp_path):

@@ -166,6 +166,8 @@ def test_ac_bench_on_known_rc(ac_raw):
     values = figures(result.stdout)
     assert values["bw_fast_mhz"] == pytest.approx(rc_edge(50e-12, 200e3) * 1e-6, rel=0.005)
     assert values["bw_slow_khz"] == pytest.approx(rc_edge(400e-12, 20e3) * 1e-3, rel=0.005)
+    assert values["bw_fast_low_mhz"] == pytest.approx(rc_edge(60e-12, 200e3) * 1e-6, rel=0.005)
+    assert values["bw_slow_low_khz"] == pytest.approx(rc_edge(480e-12, 20e3) * 1e-3, rel=0.005)
 
 
 def test_ac_bench_in_signoff_dir(ac_raw):
@@ -197,7 +199,7 @@ def test_ac_bench_on_damaged_run(ac_raw, tmp_path, edit):
 
 @pytest.mark.parametrize("bench, first", [("ac", "ac_fast.raw"), ("hd3", "hd3.raw"),
                                           ("noise", "noise_fast.raw"), ("startup", "startup_low_fast.raw"),
-                                          ("rejection", "rejection_fast_dm.raw"), ("range", "range.raw")])
+                                          ("rejection", "rejection_fast_full_dm.raw"), ("range", "range.raw")])
 def test_bench_on_missing_run(tmp_path, bench, first):
     result = run_measure_process("bench", bench, "--dir", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
