@@ -12,6 +12,9 @@ Vfast fast_s 0 {vdd*fastsel}
 Rfast fast_s fast 1k
 Vpd pd_s 0 0
 Rpd pd_s pd 1k
+.param agcsel=0
+Vagc agc_s 0 {vdd*agcsel}
+Ragc agc_s agc 1k
 
 * source EMFs, differential and common
 * The common-mode source reaches the EMFs through 1 F, so the input common
@@ -29,33 +32,37 @@ Cl_n outn 0 2p
 Rl_p outp 0 50k
 Rl_n outn 0 50k
 
-Xdut vdd 0 inp inn outp outn iref fast pd coopif
+Xdut vdd 0 inp inn outp outn iref fast pd agc coopif
 
 .include $ROOT/benches/nodeset.inc
 
 .control
 save outp outn emf_p emf_n vdd
 set ranges = ( fast slow )
-foreach range $ranges
-  foreach source dm cm supply
-    strcmp is_cm $source cm
-    strcmp is_supply $source supply
-    if $is_cm = 0
-      alterparam dm=0
-      alterparam cm=1
+foreach gain full low
+  foreach range $ranges
+    foreach source dm cm supply
+      strcmp is_cm $source cm
+      strcmp is_supply $source supply
+      if $is_cm = 0
+        alterparam dm=0
+        alterparam cm=1
+      end
+      if $is_supply = 0
+        alterparam dm=0
+        alterparam supply=1
+      end
+      reset
+      ac dec 40 1k 10Meg
+      write rejection_{$range}_{$gain}_{$source}.raw v(outp) v(outn) v(emf_p) v(emf_n) v(vdd)
+      alterparam dm=1
+      alterparam cm=0
+      alterparam supply=0
     end
-    if $is_supply = 0
-      alterparam dm=0
-      alterparam supply=1
-    end
-    reset
-    ac dec 40 1k 10Meg
-    write rejection_{$range}_{$source}.raw v(outp) v(outn) v(emf_p) v(emf_n) v(vdd)
-    alterparam dm=1
-    alterparam cm=0
-    alterparam supply=0
+    alterparam fastsel=0
   end
-  alterparam fastsel=0
+  alterparam fastsel=1
+  alterparam agcsel=1
 end
 .endc
 .end
