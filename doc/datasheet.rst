@@ -201,8 +201,9 @@ Behavioural model
 ``model/coopif.va`` is a Verilog-A model of the whole amplifier for system
 simulation, compiled by OpenVAF (``make model`` writes
 ``build/model/coopif.osdi``). Its pins are vdd, vss, inp, inn, outp, outn,
-fast and pd. The range and power-down pins are voltages, read through a
-smooth step at half the supply, so the model needs no events. It holds:
+fast, pd and agc. The range, power-down and gain pins are voltages, read
+through a smooth step at half the supply, so the model needs no events. It
+holds:
 
 - the core's DC gain, two poles and a zero, as ddt() on internal nodes
 - a series R and C on each core input, the core's input admittance
@@ -210,14 +211,22 @@ smooth step at half the supply, so the model needs no events. It holds:
 - white and flicker input noise of the core
 - the feedback network's resistors, with their thermal noise, and its
   band-limit capacitance in each range
+- in low gain, the series resistor in each input path and the pad between
+  the core's inputs
 - the output common mode and the supply current of each range
+
+Every core parameter has a set for each range and gain (a0_fast, a0_slow,
+a0_fast_low and a0_slow_low, for example), and the model blends the four
+sets with the range and gain pins. Power-down holds full gain, as in the
+circuit.
 
 The model testbench (``python3 -m measure model``, run by signoff at each
 corner) fits every parameter to block simulations at that corner. The core
 with its real loads gives the open-loop gain, the input admittance and the
 noise (the noise of the core and bias devices, referred to the core's input)
 and a DC sweep of the output swing gives the cubic term. The feedback network
-alone gives its admittances in each range. The poles and the zero are fitted
+alone gives its admittances in each range and gain, and in low gain the
+admittance between the core's inputs gives the pad. The poles and the zero are fitted
 with each frequency weighted by the closed loop's sensitivity to the gain
 there, up to three times the loop's crossover. A pole or zero that the
 response does not need is put far above the band (f2_fast at tt, for
@@ -269,7 +278,7 @@ run, is:
     .control
     pre_osdi build/model/coopif.osdi
     .endc
-    Namp vdd vss inp inn outp outn fast pd coopif_model
+    Namp vdd vss inp inn outp outn fast pd agc coopif_model
 
 The table compares the model with the transistors (extracted core) at each
 corner: the bandwidths from the model testbench, HD3 at 0.8 Vppd and 500 kHz

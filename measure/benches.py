@@ -60,9 +60,9 @@ def only_plot(raw, scale):
     return read_raw(raw).only(scale)
 
 
-def ac(folder, prefix=""):
-    fast = only_plot(folder / f"{prefix}ac_fast.raw", "frequency")
-    slow = only_plot(folder / f"{prefix}ac_slow.raw", "frequency")
+def ac(folder, prefix="", suffix=""):
+    fast = only_plot(folder / f"{prefix}ac_fast{suffix}.raw", "frequency")
+    slow = only_plot(folder / f"{prefix}ac_slow{suffix}.raw", "frequency")
     return [
         ("bw_fast_mhz", bandwidth(fast.scale.real, fast["out"], FAST_TONE_HZ) * 1e-6),
         ("bw_slow_khz", bandwidth(slow.scale.real, slow["out"], SLOW_TONE_HZ) * 1e-3),

@@ -175,6 +175,23 @@ def fit_network(freq, feedback, inputs, band):
     return float(1 / inputs[0].real), float(1 / feedback[0].real), float(np.median(capacitance))
 
 
+def fit_gain_step(freq, inputs, pad, rin):
+    """Low-gain additions to the network from its admittances in low gain: (rser, rpad).
+
+    rser is the input path's resistance at the lowest frequency less the full-gain
+    input resistor rin, and rpad the resistance between the amplifier-input nodes.
+    """
+    freq, inputs = _complex_sweep(freq, inputs)
+    _, pad = _complex_sweep(freq, pad)
+    if inputs[0].real <= 0 or pad[0].real <= 0:
+        raise MeasureError("a resistor of the low-gain network conducts no current")
+    rser = 1 / inputs[0].real - rin
+    if rser <= 0:
+        raise MeasureError(f"the input path reads {1 / inputs[0].real:.4g} ohm in low gain, "
+                           f"no more than the {rin:.4g} ohm of full gain")
+    return float(rser), float(1 / pad[0].real)
+
+
 def _levenberg_marquardt(residual, start, iterations):
     parameters = np.array(start, dtype=float)
     error = residual(parameters)

@@ -11,11 +11,12 @@ import numpy as np
 
 from . import benches
 from .figures import MeasureError
-from .fit import (core_noise, fit_series_rc, fit_cubic, fit_network, fit_noise,
-                  fit_open_loop, loop_crossover)
+from .fit import (core_noise, fit_cubic, fit_gain_step, fit_network, fit_noise, fit_open_loop,
+                  fit_series_rc, loop_crossover)
 from .raw import read_raw
 
 RANGES = ("fast", "slow")
+GAINS = ("", "_low")
 OSDI = "build/model/coopif.osdi"
 DECKS = "benches/model"
 
@@ -29,8 +30,8 @@ NETWORK_BAND_HZ = {"fast": (1e6, 10e6), "slow": (100e3, 1e6)}
 # The cubic term is fitted over this differential output swing (V peak)
 SWING_FIT_V = 0.5
 
-# Agreement of the network's resistors between the two range runs
-RESISTOR_TOLERANCE = 0.01
+# Agreement of the network's parts between the runs of each range and gain
+NETWORK_TOLERANCE = 0.01
 
 
 def run_deck(template, folder, values):
@@ -52,55 +53,95 @@ def run_deck(template, folder, values):
 
 def fit_parameters(folder):
     """Model parameters from the core and network runs in folder."""
+    parameters = fit_network_runs(folder)
+    rf = parameters["rf"]
+    for suffix in GAINS:
+        # Each input node sees the input path and, in differential mode, half the pad
+        source = 1 / parameters["rin"]
+        if suffix:
+            source = 1 / (parameters["rin"] + parameters["rser"]) + 2 / parameters["rpad"]
+        for span in RANGES:
+            parameters.update(fit_core(folder, span + suffix, source, rf,
+                                       parameters[f"cf_{span}"], NOISE_BAND_HZ[span]))
+    return parameters
+
+
+def fit_network_runs(folder):
+    """The network's parameters from its admittances in each range and gain."""
     parameters = {}
-    resistors = []
+    full, low = [], []
     for span in RANGES:
-        feedback = read_raw(folder / f"feedback_{span}.raw").only("frequency")
-        inputs = read_raw(folder / f"input_{span}.raw").only("frequency")
-        rin, rf, capacitance = fit_network(feedback.scale.real, current(feedback, "admittance"),
-                                           current(inputs, "admittance"), NETWORK_BAND_HZ[span])
+        freq, feedback, inputs = network_admittances(folder, span)
+        rin, rf, capacitance = fit_network(freq, feedback, inputs, NETWORK_BAND_HZ[span])
         parameters[f"cf_{span}"] = capacitance
-        resistors.append((rin, rf))
+        full.append((rin, rf))
 
-        op = read_raw(folder / f"op_{span}.raw")[0]
-        parameters[f"vocm_{span}"] = float(op["vocm"].real[0])
-        parameters[f"idd_{span}"] = float(current(op, "idd").real[0])
+        freq, feedback, inputs = network_admittances(folder, f"{span}_low")
+        pad = current(read_raw(folder / f"pad_{span}_low.raw").only("frequency"), "admittance")
+        _, rf_low, capacitance_low = fit_network(freq, feedback, inputs, NETWORK_BAND_HZ[span])
+        agree("feedback resistor", rf, rf_low, f"the {span} range's two gains")
+        agree("band-limit capacitance", capacitance, capacitance_low,
+              f"the {span} range's two gains")
+        low.append(fit_gain_step(freq, inputs, pad, rin))
 
-        ac = read_raw(folder / f"ac_{span}.raw").only("frequency")
-        freq, gain = ac.scale.real, ac["out"] / ac["core"]
-        input_admittance = current(ac, "input") / (ac["core"] / 2)
-        crossover = loop_crossover(freq, gain, rin / (rin + rf))
-        rcin, cin = fit_series_rc(freq, input_admittance, crossover)
-        parameters.update({f"rcin_{span}": rcin, f"cin_{span}": cin})
+    for name, index, runs in (("input resistor", 0, full), ("feedback resistor", 1, full),
+                              ("low-gain series resistor", 0, low), ("low-gain pad", 1, low)):
+        agree(name, runs[0][index], runs[1][index], "the two ranges")
+    parameters["rin"], parameters["rf"] = np.mean(full, axis=0).tolist()
+    parameters["rser"], parameters["rpad"] = np.mean(low, axis=0).tolist()
+    return parameters
 
-        feedback_admittance = 1 / rf + 2j * math.pi * freq * capacitance
-        loop_gain = gain * feedback_admittance / (1 / rin + feedback_admittance + input_admittance)
-        a0, f1, f2, fz = fit_open_loop(freq, gain, 1 / np.abs(1 + loop_gain),
-                                      GAIN_FIT_TOP * crossover)
-        parameters.update({f"a0_{span}": a0, f"f1_{span}": f1, f"f2_{span}": f2, f"fz_{span}": fz})
 
-        swing = read_raw(folder / f"swing_{span}.raw").only("v(v-sweep)")
-        _, c3 = fit_cubic(swing["out"].real, swing["core"].real, SWING_FIT_V)
-        parameters[f"c3_{span}"] = c3
+def network_admittances(folder, key):
+    feedback = read_raw(folder / f"feedback_{key}.raw").only("frequency")
+    inputs = read_raw(folder / f"input_{key}.raw").only("frequency")
+    return (feedback.scale.real, current(feedback, "admittance"),
+            current(inputs, "admittance"))
 
-        noise = read_raw(folder / f"noise_{span}.raw").only("frequency")
-        freq, density = core_noise(noise)
-        white, flicker = fit_noise(freq, density, *NOISE_BAND_HZ[span])
-        parameters.update({f"sw_{span}": white, f"kf_{span}": flicker})
 
-    (rin_fast, rf_fast), (rin_slow, rf_slow) = resistors
-    for name, fast, slow in (("input", rin_fast, rin_slow), ("feedback", rf_fast, rf_slow)):
-        if abs(fast - slow) > RESISTOR_TOLERANCE * fast:
-            raise MeasureError(f"the {name} resistor reads {fast:.4g} and {slow:.4g} ohm "
-                               "in the two ranges")
-    parameters["rin"] = (rin_fast + rin_slow) / 2
-    parameters["rf"] = (rf_fast + rf_slow) / 2
+def agree(name, first, second, runs):
+    if abs(first - second) > NETWORK_TOLERANCE * abs(first):
+        raise MeasureError(f"the {name} reads {first:.4g} and {second:.4g} in {runs}")
+
+
+def fit_core(folder, key, source, rf, capacitance, noise_band):
+    """Core parameters of one range and gain; source is the conductance at each input."""
+    parameters = {}
+    op = read_raw(folder / f"op_{key}.raw")[0]
+    parameters[f"vocm_{key}"] = float(op["vocm"].real[0])
+    parameters[f"idd_{key}"] = float(current(op, "idd").real[0])
+
+    ac = read_raw(folder / f"ac_{key}.raw").only("frequency")
+    freq, gain = ac.scale.real, ac["out"] / ac["core"]
+    input_admittance = current(ac, "input") / (ac["core"] / 2)
+    crossover = loop_crossover(freq, gain, (1 / rf) / (source + 1 / rf))
+    rcin, cin = fit_series_rc(freq, input_admittance, crossover)
+    parameters.update({f"rcin_{key}": rcin, f"cin_{key}": cin})
+
+    feedback_admittance = 1 / rf + 2j * math.pi * freq * capacitance
+    loop_gain = gain * feedback_admittance / (source + feedback_admittance + input_admittance)
+    a0, f1, f2, fz = fit_open_loop(freq, gain, 1 / np.abs(1 + loop_gain),
+                                  GAIN_FIT_TOP * crossover)
+    parameters.update({f"a0_{key}": a0, f"f1_{key}": f1, f"f2_{key}": f2, f"fz_{key}": fz})
+
+    swing = read_raw(folder / f"swing_{key}.raw").only("v(v-sweep)")
+    _, c3 = fit_cubic(swing["out"].real, swing["core"].real, SWING_FIT_V)
+    parameters[f"c3_{key}"] = c3
+
+    noise = read_raw(folder / f"noise_{key}.raw").only("frequency")
+    freq, density = core_noise(noise)
+    white, flicker = fit_noise(freq, density, *noise_band)
+    parameters.update({f"sw_{key}": white, f"kf_{key}": flicker})
     return parameters
 
 
 def current(plot, name):
     """A vector made from branch currents, which ngspice may write as i(NAME)."""
     return plot[name] if name in plot else plot[f"i({name})"]
+
+
+def error_pct(model, transistors):
+    return 100 * abs(model - transistors) / transistors
 
 
 def model_card(parameters):
@@ -125,17 +166,25 @@ def characterise(root, folder, header, netlist):
     run_deck(root / DECKS / "behaviour.sp", folder,
              dict(values, OSDI=str(osdi), MODEL_CARD=str(card)))
 
-    # The transistors' closed loop from core.sp, the model's from behaviour.sp
+    # The transistors' closed loop from core.sp, the model's from behaviour.sp, each gain
     transistors = dict(benches.ac(folder))
     model = dict(benches.ac(folder, "model_"))
+    transistors_low = dict(benches.ac(folder, suffix="_low"))
+    model_low = dict(benches.ac(folder, "model_", "_low"))
     fast, slow = "bw_fast_mhz", "bw_slow_khz"
     return [
-        ("bw_error_pct", 100 * abs(model[fast] - transistors[fast]) / transistors[fast]),
+        ("bw_error_pct", error_pct(model[fast], transistors[fast])),
         (fast, model[fast]),
         (slow, model[slow]),
         ("transistor_bw_fast_mhz", transistors[fast]),
         ("transistor_bw_slow_khz", transistors[slow]),
-        ("bw_slow_error_pct", 100 * abs(model[slow] - transistors[slow]) / transistors[slow]),
+        ("bw_slow_error_pct", error_pct(model[slow], transistors[slow])),
+        ("bw_low_error_pct", error_pct(model_low[fast], transistors_low[fast])),
+        ("bw_fast_low_mhz", model_low[fast]),
+        ("bw_slow_low_khz", model_low[slow]),
+        ("transistor_bw_fast_low_mhz", transistors_low[fast]),
+        ("transistor_bw_slow_low_khz", transistors_low[slow]),
+        ("bw_slow_low_error_pct", error_pct(model_low[slow], transistors_low[slow])),
         ("a0_fast_db", 20 * math.log10(parameters["a0_fast"])),
         ("f1_fast_khz", parameters["f1_fast"] * 1e-3),
         ("f2_fast_mhz", parameters["f2_fast"] * 1e-6),

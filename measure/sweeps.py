@@ -1,4 +1,4 @@
-"""The model's sweeps at each corner: HD3 against output amplitude, integrated noise."""
+"""The model's sweeps at each corner: HD3 against output amplitude in each gain, and noise."""
 
 import json
 import math
@@ -13,6 +13,7 @@ from .raw import RawFileError, read_raw
 
 OUTPUT_VPPD = tuple(round(0.1 * step, 1) for step in range(1, 13))
 NOMINAL_GAIN = 10.0
+LOW_GAIN = 2.5
 TONE_HZ = {"fast": 500e3, "slow": 50e3}
 SETTLE_PERIODS = 4
 HD3_PERIODS = 8
@@ -43,24 +44,10 @@ def corner_sweeps(root, folder):
     if not card.is_file() or not header.is_file():
         raise MeasureError(f"{folder} holds no fitted model: run the model testbench first")
 
-    results = {"hd3": {}, "noise": {}}
+    results = {"hd3": {}, "noise": {}, "hd3_low": {}}
     for fastsel, span in ((1, "fast"), (0, "slow")):
-        tone = TONE_HZ[span]
-        period = 1 / tone
-        peaks = [f"{vppd / 2 / NOMINAL_GAIN:.4g}" for vppd in OUTPUT_VPPD]
-        run_deck(root / DECKS / "hd3.sp", folder, {
-            "OSDI": str(root / OSDI), "SIGNOFF_HEADER": str(header), "MODEL_CARD": str(card),
-            "FASTSEL": str(fastsel), "TONE": f"{tone:g}", "RANGE": span,
-            "EMF_PEAKS": " ".join(peaks), "STEP": f"{period / STEPS_PER_PERIOD:.4g}",
-            "STOP": f"{(SETTLE_PERIODS + HD3_PERIODS) * period:.4g}"})
-        rows = []
-        for peak in peaks:
-            plot = read_raw(folder / f"hd3_{span}_{peak}.raw").only("time")
-            output = plot["v(outp)"] - plot["v(outn)"]
-            stop = plot.scale[-1]
-            amplitude = tone_amplitude(plot.scale, output, tone, stop - HD3_PERIODS * period, stop)
-            rows.append((2 * amplitude, hd3_dbc(plot.scale, output, tone, HD3_PERIODS)))
-        results["hd3"][span] = rows
+        results["hd3"][span] = hd3_sweep(root, folder, header, card, span, fastsel, 0)
+        results["hd3_low"][span] = hd3_sweep(root, folder, header, card, span, fastsel, 1)
 
         noise = read_raw(folder / f"model_noise_{span}.raw").only("frequency")
         band = NOISE_BAND_HZ[span]
@@ -70,6 +57,28 @@ def corner_sweeps(root, folder):
             "input_nv_spot": float(spot_noise(noise, SPOT_NOISE_HZ[span])) * 1e9,
         }
     return results
+
+
+def hd3_sweep(root, folder, header, card, span, fastsel, agcsel):
+    """HD3 of one range and gain at each output amplitude: [(Vppd, dBc), ...]."""
+    tone = TONE_HZ[span]
+    period = 1 / tone
+    name = f"{span}_low" if agcsel else span
+    gain = LOW_GAIN if agcsel else NOMINAL_GAIN
+    peaks = [f"{vppd / 2 / gain:.4g}" for vppd in OUTPUT_VPPD]
+    run_deck(root / DECKS / "hd3.sp", folder, {
+        "OSDI": str(root / OSDI), "SIGNOFF_HEADER": str(header), "MODEL_CARD": str(card),
+        "FASTSEL": str(fastsel), "AGCSEL": str(agcsel), "TONE": f"{tone:g}", "RANGE": name,
+        "EMF_PEAKS": " ".join(peaks), "STEP": f"{period / STEPS_PER_PERIOD:.4g}",
+        "STOP": f"{(SETTLE_PERIODS + HD3_PERIODS) * period:.4g}"})
+    rows = []
+    for peak in peaks:
+        plot = read_raw(folder / f"hd3_{name}_{peak}.raw").only("time")
+        output = plot["v(outp)"] - plot["v(outn)"]
+        stop = plot.scale[-1]
+        amplitude = tone_amplitude(plot.scale, output, tone, stop - HD3_PERIODS * period, stop)
+        rows.append((2 * amplitude, hd3_dbc(plot.scale, output, tone, HD3_PERIODS)))
+    return rows
 
 
 def run(root, runs):

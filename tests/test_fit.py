@@ -3,11 +3,11 @@ import math
 import numpy as np
 import pytest
 
-from conftest import run_measure
+from conftest import run_measure, write_ac_raw
 from measure.figures import MeasureError
-from measure.fit import (fit_cubic, fit_network, fit_noise, fit_series_rc, fit_open_loop,
-                         loop_crossover, open_loop)
-from measure.model import fit_parameters
+from measure.fit import (fit_cubic, fit_gain_step, fit_network, fit_noise, fit_series_rc,
+                         fit_open_loop, loop_crossover, open_loop)
+from measure.model import fit_network_runs, fit_parameters
 from measure.raw import RawFileError
 
 FREQ = np.logspace(3, 8, 201)
@@ -72,6 +72,66 @@ def test_known_network_and_series_rc():
 
     admittance = 1 / (5e3 + 1 / (2j * math.pi * FREQ * 2e-12))
     assert fit_series_rc(FREQ, admittance, 4e6) == pytest.approx((5e3, 2e-12), rel=1e-3)
+
+
+def test_known_gain_step():
+    # A little capacitance on the series section leaves the lowest frequency's reading
+    inputs = 1 / (2.858e3 + 10.15e3) + 2j * math.pi * FREQ * 20e-15
+    pad = np.full_like(inputs, 1 / 8.7e3)
+    rser, rpad = fit_gain_step(FREQ, inputs, pad, 2.858e3)
+    assert rser == pytest.approx(10.15e3, rel=1e-6)
+    assert rpad == pytest.approx(8.7e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("damage", ["no_series", "open_pad", "nan"])
+def test_broken_gain_step_fails(damage):
+    inputs = np.full(len(FREQ), 1 / 13e3, dtype=complex)
+    pad = np.full(len(FREQ), 1 / 8.7e3, dtype=complex)
+    if damage == "no_series":
+        inputs[:] = 1 / 2.85e3
+    elif damage == "open_pad":
+        pad[:] = 0
+    else:
+        pad[7] = np.nan
+    with pytest.raises(MeasureError):
+        fit_gain_step(FREQ, inputs, pad, 2.858e3)
+
+
+def write_network_runs(folder, rf_low=34.8e3):
+    """Admittances of a network with the values of tt, as network.sp writes them."""
+    for span, capacitance in (("fast", 150e-15), ("slow", 5e-12)):
+        feedback = 1 / 34.8e3 + 2j * math.pi * FREQ * capacitance
+        feedback_low = 1 / rf_low + 2j * math.pi * FREQ * capacitance
+        runs = {
+            f"feedback_{span}": feedback,
+            f"input_{span}": np.full_like(feedback, 1 / 2.9e3),
+            f"feedback_{span}_low": feedback_low,
+            f"input_{span}_low": np.full_like(feedback, 1 / 13.05e3),
+            f"pad_{span}_low": np.full_like(feedback, 1 / 8.7e3),
+        }
+        for name, admittance in runs.items():
+            write_ac_raw(folder / f"{name}.raw", FREQ, {"admittance": admittance})
+
+
+def test_network_in_both_gains(tmp_path):
+    write_network_runs(tmp_path)
+    parameters = fit_network_runs(tmp_path)
+    expected = {"rin": 2.9e3, "rf": 34.8e3, "rser": 10.15e3, "rpad": 8.7e3,
+                "cf_fast": 150e-15, "cf_slow": 5e-12}
+    assert parameters == pytest.approx(expected, rel=1e-6)
+
+
+def test_feedback_resistor_that_moves_with_gain_fails(tmp_path):
+    write_network_runs(tmp_path, rf_low=36e3)
+    with pytest.raises(MeasureError, match="feedback resistor"):
+        fit_network_runs(tmp_path)
+
+
+def test_missing_pad_run_fails(tmp_path):
+    write_network_runs(tmp_path)
+    (tmp_path / "pad_slow_low.raw").unlink()
+    with pytest.raises(RawFileError):
+        fit_network_runs(tmp_path)
 
 
 @pytest.mark.parametrize("damage", ["nan", "short", "negative"])

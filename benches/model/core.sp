@@ -1,4 +1,4 @@
-* coopif core with its real loads, for the model: open-loop gain, noise, swing
+* coopif core with its real loads, for the model: open-loop gain, noise, swing in each gain
 * The top level is composed here so that a zero-volt source sits in series
 * with each core input. The core's open-loop gain is the differential output
 * over the voltage across the core's own inputs, read in the closed loop.
@@ -94,5 +94,55 @@ reset
 noise v(outp,outn) vcore_p dec 20 1k 20Meg 1
 setplot noise3
 write noise_slow.raw all
+
+* low gain, both ranges
+* The EMF sweep is four times wider for the same output swing at a quarter
+* of the gain.
+alterparam core_ac=0
+alterparam agcsel=1
+alterparam fastsel=1
+reset
+op
+let vocm = (v(outp) + v(outn)) / 2
+let idd = -i(vdd)
+write op_fast_low.raw vocm idd
+ac dec 40 1k 200Meg
+let out = v(outp) - v(outn)
+let core = v(core_p) - v(core_n)
+let input = (i(vcore_n) - i(vcore_p)) / 2
+write ac_fast_low.raw out core input
+dc vemf -260m 260m 10m
+let out = v(outp) - v(outn)
+let core = v(core_p) - v(core_n)
+write swing_fast_low.raw out core
+
+alterparam core_ac=1
+reset
+noise v(outp,outn) vcore_p dec 20 1k 20Meg 1
+setplot noise5
+write noise_fast_low.raw all
+
+alterparam core_ac=0
+alterparam fastsel=0
+reset
+op
+let vocm = (v(outp) + v(outn)) / 2
+let idd = -i(vdd)
+write op_slow_low.raw vocm idd
+ac dec 40 1k 200Meg
+let out = v(outp) - v(outn)
+let core = v(core_p) - v(core_n)
+let input = (i(vcore_n) - i(vcore_p)) / 2
+write ac_slow_low.raw out core input
+dc vemf -260m 260m 10m
+let out = v(outp) - v(outn)
+let core = v(core_p) - v(core_n)
+write swing_slow_low.raw out core
+
+alterparam core_ac=1
+reset
+noise v(outp,outn) vcore_p dec 20 1k 20Meg 1
+setplot noise7
+write noise_slow_low.raw all
 .endc
 .end

@@ -1,4 +1,4 @@
-* coopif model: third harmonic against output amplitude, one range
+* coopif model: third harmonic against output amplitude, one range and gain
 * The last eight of twelve periods are sampled coherently.
 .control
 pre_osdi $OSDI
@@ -6,13 +6,15 @@ pre_osdi $OSDI
 .include $SIGNOFF_HEADER
 .include $MODEL_CARD
 
-.param fastsel=$FASTSEL emf=10m tone=$TONE
+.param fastsel=$FASTSEL agcsel=$AGCSEL emf=10m tone=$TONE
 
 Vdd vdd 0 {vdd}
 Vfast fast_s 0 {vdd*fastsel}
 Rfast fast_s fast 1k
 Vpd pd_s 0 0
 Rpd pd_s pd 1k
+Vagc agc_s 0 {vdd*agcsel}
+Ragc agc_s agc 1k
 
 Vemf emf_p emf_n dc 0 sin(0 {emf} {tone})
 Rs_p emf_p inp 500
@@ -24,7 +26,7 @@ Cl_n outn 0 2p
 Rl_p outp 0 50k
 Rl_n outn 0 50k
 
-Ndut vdd 0 inp inn outp outn fast pd coopif_model
+Ndut vdd 0 inp inn outp outn fast pd agc coopif_model
 
 .control
 foreach emf $EMF_PEAKS

@@ -113,16 +113,19 @@ output stage, which waits for that stage.
 
 ## Model
 
-`model/coopif.va` is a Verilog-A model of the amplifier, with the range and
-power-down pins read as voltages. It contains the core's DC gain, two poles
-and a zero, its input admittance, a cubic term, white and flicker input
-noise, the feedback network's resistors and its capacitance in each range.
+`model/coopif.va` is a Verilog-A model of the amplifier, with the range,
+power-down and gain pins read as voltages. It contains the core's DC gain, two
+poles and a zero, its input admittance, a cubic term, white and flicker input
+noise, the feedback network's resistors and its capacitance in each range, and
+the series resistors and pad of low gain. The core's parameters are fitted in
+each range and gain.
 `make model` compiles it with OpenVAF into `build/model/coopif.osdi`. Its
 parameters are fitted at each corner by the model testbench (`python3 -m
 measure model`), from runs of the core with its real loads and of the
 feedback network alone, and the testbench then compares the model's
-bandwidth with the transistors'. `make sweeps` runs the model's HD3 against
-amplitude and its integrated noise at the five corners.
+bandwidth with the transistors' in both gains. `make sweeps` runs the model's
+HD3 against amplitude in both gains and its integrated noise at the five
+corners.
 
 ## Logic
 
