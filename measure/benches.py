@@ -69,15 +69,6 @@ def ac(folder, prefix="", suffix=""):
     ]
 
 
-def ac_low(folder):
-    fast = only_plot(folder / "ac_fast_low.raw", "frequency")
-    slow = only_plot(folder / "ac_slow_low.raw", "frequency")
-    return [
-        ("bw_fast_low_mhz", bandwidth(fast.scale.real, fast["out"], FAST_TONE_HZ) * 1e-6),
-        ("bw_slow_low_khz", bandwidth(slow.scale.real, slow["out"], SLOW_TONE_HZ) * 1e-3),
-    ]
-
-
 def spot_noise(plot, frequency):
     """Input-referred noise density of a noise plot at one frequency (log-log interpolation)."""
     freq = plot.scale.real
@@ -231,7 +222,10 @@ def range_change(folder):
 
 
 def ac_bench(folder):
-    return ac(folder) + ac_low(folder)
+    full = ac(folder)
+    low = [(name.replace("_mhz", "_low_mhz").replace("_khz", "_low_khz"), value)
+           for name, value in ac(folder, suffix="_low")]
+    return full + low
 
 
 BENCHES = {
