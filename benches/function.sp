@@ -1,6 +1,7 @@
-* coopif whole circuit: power-up, fast tone, change to slow, slow tone, back to fast
-* Both tones run throughout. Each window holds whole periods of both, so the
-* other tone drops out of the fit.
+* coopif whole circuit: power-up, fast tone, change to slow, slow tone, back to fast, low gain
+* Both tones run throughout. Each full-gain window holds whole periods of both,
+* so the other tone drops out of the fit. The low-gain window from 310 us holds
+* whole periods of the fast tone only, and the slow tone is fitted alongside.
 .include netlists/coopif_bias.spice
 .include netlists/coopif_core.spice
 .include netlists/coopif_feedback.spice
@@ -12,11 +13,10 @@ Vfast fast_s 0 pwl(0 {vdd} 80u {vdd} 80.001u 0 220u 0 220.001u {vdd})
 Rfast fast_s fast 1k
 Vpd pd_s 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 Rpd pd_s pd 1k
-.param agcsel=0
-Vagc agc_s 0 {vdd*agcsel}
+Vagc agc_s 0 pwl(0 0 300u 0 300.001u {vdd})
 Ragc agc_s agc 1k
 
-* 20 mV peak differential each, 0.2 V peak at the output
+* 20 mV peak differential each, 0.2 V peak at the output in full gain
 Vtone_fast emf_p mid dc 0 sin(0 20m 200k)
 Vtone_slow mid emf_n dc 0 sin(0 20m 20k)
 Rs_p emf_p inp 500
@@ -32,7 +32,7 @@ Xdut vdd 0 inp inn outp outn iref fast pd agc coopif
 
 .control
 save outp outn emf_p emf_n
-tran 20n 300u 0 20n
+tran 20n 330u 0 20n
 write function.raw v(outp) v(outn) v(emf_p) v(emf_n)
 .endc
 .end

@@ -11,6 +11,7 @@ from .figures import (
     settle_time,
     tian_loop_gain,
     tone_amplitude,
+    tone_residual,
     worst,
 )
 from .raw import MissingVariableError, Plot, RawData, RawFileError, read_raw
@@ -31,5 +32,6 @@ __all__ = [
     "settle_time",
     "tian_loop_gain",
     "tone_amplitude",
+    "tone_residual",
     "worst",
 ]

@@ -15,6 +15,7 @@ from .figures import (
     settle_time,
     tian_loop_gain,
     tone_amplitude,
+    tone_residual,
     worst,
 )
 from .raw import read_raw
@@ -34,6 +35,9 @@ FUNCTION_SEGMENTS = (
     ("slow", SLOW_TONE_HZ, 120e-6, 220e-6),
     ("fast_again", FAST_TONE_HZ, 250e-6, 300e-6),
 )
+# Low gain from 300 us. The window holds whole periods of the fast tone only,
+# so the slow tone is fitted alongside.
+FUNCTION_LOW_GAIN_WINDOW = (310e-6, 330e-6)
 
 # startup testbench: cases, the time the outputs are let go (s), and the band
 STARTUP_CASES = ("low", "high", "ramp")
@@ -50,6 +54,20 @@ RANGE_CHANGES = (("to_slow", 30e-6, 90e-6), ("to_fast", 90e-6, 150e-6))
 RANGE_FINAL_S = 5e-6
 RANGE_DIFFERENTIAL_BAND_V = 5e-3
 RANGE_COMMON_BAND_V = 0.03
+
+# gain-step testbench: each range's tone, the whole periods of the fit at the
+# end of each step, and the edges to low gain, back to full gain, and the end (s)
+# Each fit starts 10 us (fast) or 50 us (slow) after its edge, the settling limits.
+AGC_STEP_RANGES = (
+    ("fast", FAST_TONE_HZ, 2, (12.5e-6, 32.5e-6, 52.5e-6)),
+    ("slow", SLOW_TONE_HZ, 1, (25e-6, 125e-6, 225e-6)),
+)
+AGC_STEP_DIRECTIONS = ("to_low", "to_full")
+AGC_STEP_BAND = 0.01
+AGC_STEP_COMMON_LEAD_S = 5e-6
+# The steady tone is fitted with its second and third harmonics, so the slow
+# range's own HD3 (up to 0.56% at its limit) is not taken for settling error.
+AGC_STEP_HARMONICS = 3
 
 # loop testbench: the driven nodes and the probe sources, p side first
 LOOP_NODES = ("v(outp)", "v(outn)")
@@ -144,6 +162,11 @@ def function(folder):
         figures.append((f"gain_{name}_db", gain_db))
         errors.append(gain_db - NOMINAL_GAIN_DB)
     figures.append(("gain_error_db", worst(errors, "abs")))
+
+    start, stop = FUNCTION_LOW_GAIN_WINDOW
+    gain = (tone_amplitude(plot.scale, output, FAST_TONE_HZ, start, stop, also=(SLOW_TONE_HZ,))
+            / tone_amplitude(plot.scale, source, FAST_TONE_HZ, start, stop, also=(SLOW_TONE_HZ,)))
+    figures.append(("gain_low_db", 20 * math.log10(gain)))
     return figures
 
 
@@ -201,6 +224,32 @@ def range_change(folder):
     return figures
 
 
+def agc_step(folder):
+    figures = []
+    for span, tone, periods, edges in AGC_STEP_RANGES:
+        plot = only_plot(folder / f"agc_step_{span}.raw", "time")
+        output = plot["v(outp)"] - plot["v(outn)"]
+
+        for direction, edge, end in zip(AGC_STEP_DIRECTIONS, edges, edges[1:]):
+            # The record stops at the next edge, so that edge's fast kick does
+            # not reach the interpolation at the end of the fit window.
+            before = plot.scale <= end
+            time, residual, amplitude = tone_residual(plot.scale[before], output[before], tone,
+                                                      end - periods / tone, end, AGC_STEP_HARMONICS)
+            if not amplitude > 0:
+                raise MeasureError(f"{plot.source}: no {tone:g} Hz tone before {end:g} s")
+            segment = slice(np.searchsorted(time, edge, side="right") - 1, None)
+            settle = settle_time(time[segment], residual[segment], 0.0, AGC_STEP_BAND * amplitude, edge)
+            figures.append((f"settle_{span}_{direction}_us", settle * 1e6))
+            figures.append((f"kick_{span}_{direction}_mv", np.abs(residual[segment]).max() * 1e3))
+
+        level = common(plot["v(outp)"], plot["v(outn)"])
+        steady = (plot.scale >= edges[0] - AGC_STEP_COMMON_LEAD_S) & (plot.scale <= edges[-1])
+        figures.append((f"vocm_min_{span}_v", worst(level[steady], "min")))
+        figures.append((f"vocm_max_{span}_v", worst(level[steady], "max")))
+    return figures
+
+
 BENCHES = {
     "ac": ac,
     "noise": noise,
@@ -211,4 +260,5 @@ BENCHES = {
     "startup": startup,
     "rejection": rejection,
     "range": range_change,
+    "agc_step": agc_step,
 }

@@ -140,9 +140,38 @@ def hd3_dbc(time, signal, f0, periods, points_per_period=512):
         return float(20 * np.log10(third / fundamental))
 
 
-def tone_amplitude(time, signal, f0, t_start, t_stop, points_per_period=64):
-    """Amplitude of the f0 component over the whole periods ending at t_stop."""
+def tone_amplitude(time, signal, f0, t_start, t_stop, points_per_period=64, also=()):
+    """Amplitude of the f0 component over the whole periods ending at t_stop.
+
+    Tones at the frequencies in also are fitted alongside, so the window need
+    not hold whole periods of them.
+    """
     time, signal = _record(time, signal)
+    if any(frequency <= 0 or frequency == f0 for frequency in also):
+        raise MeasureError(f"tones fitted alongside {f0:g} Hz must be positive and differ from it: {also}")
+    frequencies = (f0, *also)
+    coefficients, _ = _tone_fit(time, signal, f0, t_start, t_stop, frequencies, points_per_period)
+    return float(math.hypot(coefficients[0], coefficients[1]))
+
+
+def tone_residual(time, signal, f0, t_start, t_stop, harmonics=3, points_per_period=64):
+    """The record less its steady tone: (time, residual, amplitude of f0).
+
+    The offset, f0 and its harmonics up to the given order are fitted over the
+    whole periods ending at t_stop and subtracted over the whole record.
+    """
+    time, signal = _record(time, signal)
+    frequencies = tuple(f0 * order for order in range(1, int(harmonics) + 1))
+    if not frequencies:
+        raise MeasureError(f"need at least the fundamental, got harmonics={harmonics}")
+    coefficients, origin = _tone_fit(time, signal, f0, t_start, t_stop, frequencies,
+                                     points_per_period * len(frequencies))
+    steady = _tone_basis(time - origin, frequencies) @ coefficients
+    return time, signal - steady, float(math.hypot(coefficients[0], coefficients[1]))
+
+
+def _tone_fit(time, signal, f0, t_start, t_stop, frequencies, points_per_period):
+    """Least-squares cosine, sine and offset terms over the whole periods of f0 ending at t_stop."""
     periods = math.floor((t_stop - t_start) * f0 + 1e-9)
     if periods < 1 or f0 <= 0:
         raise MeasureError(f"window {t_start:g} to {t_stop:g} s holds no whole period of {f0:g} Hz")
@@ -154,11 +183,19 @@ def tone_amplitude(time, signal, f0, t_start, t_stop, points_per_period=64):
     window = periods / f0
     count = periods * points_per_period
     offset = np.arange(count) * (window / count)
-    samples = _resample(time, signal, t_stop - window + offset)
-    angle = 2 * np.pi * f0 * offset
-    basis = np.column_stack((np.cos(angle), np.sin(angle), np.ones(count)))
-    coefficients = np.linalg.lstsq(basis, samples, rcond=None)[0]
-    return float(math.hypot(coefficients[0], coefficients[1]))
+    origin = t_stop - window
+    samples = _resample(time, signal, origin + offset)
+    coefficients = np.linalg.lstsq(_tone_basis(offset, frequencies), samples, rcond=None)[0]
+    return coefficients, origin
+
+
+def _tone_basis(time, frequencies):
+    columns = []
+    for frequency in frequencies:
+        angle = 2 * np.pi * frequency * time
+        columns += [np.cos(angle), np.sin(angle)]
+    columns.append(np.ones_like(time))
+    return np.column_stack(columns)
 
 
 def settle_time(time, signal, target, band, t_from):

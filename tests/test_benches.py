@@ -11,15 +11,15 @@ from measure import benches
 # Function testbench
 
 def function_record(path, gains_db, common=0.38):
-    time = irregular_time(300e-6, 60000, seed=7)
+    time = irregular_time(330e-6, 66000, seed=7)
     fast = 0.02 * np.sin(2 * np.pi * benches.FAST_TONE_HZ * time)
     slow = 0.02 * np.sin(2 * np.pi * benches.SLOW_TONE_HZ * time + 0.4)
     gain = {name: 10 ** (value / 20) for name, value in gains_db.items()}
 
-    # Each segment's gain applies from the range change that starts it
-    output = np.where(time < 100e-6, gain["fast"] * (fast + slow),
-                      np.where(time < 230e-6, gain["slow"] * (fast + slow),
-                               gain["fast_again"] * (fast + slow)))
+    # Each segment's gain applies from the range change or gain step that starts it
+    output = (fast + slow) * np.select(
+        [time < 100e-6, time < 230e-6, time < 300e-6],
+        [gain["fast"], gain["slow"], gain["fast_again"]], gain["low"])
     write_raw(path / "function.raw", time, {
         "v(outp)": common + output / 2,
         "v(outn)": common - output / 2,
@@ -29,7 +29,7 @@ def function_record(path, gains_db, common=0.38):
 
 
 def test_function_gains_and_worst_error(tmp_path):
-    function_record(tmp_path, {"fast": 19.8, "slow": 20.45, "fast_again": 19.9})
+    function_record(tmp_path, {"fast": 19.8, "slow": 20.45, "fast_again": 19.9, "low": 8.1})
     figures = dict(benches.function(tmp_path))
     assert figures["gain_fast_db"] == pytest.approx(19.8, abs=0.01)
     assert figures["gain_slow_db"] == pytest.approx(20.45, abs=0.01)
@@ -38,8 +38,16 @@ def test_function_gains_and_worst_error(tmp_path):
 
 
 def test_function_error_takes_a_low_gain_too(tmp_path):
-    function_record(tmp_path, {"fast": 20.1, "slow": 20.05, "fast_again": 19.3})
+    function_record(tmp_path, {"fast": 20.1, "slow": 20.05, "fast_again": 19.3, "low": 8.0})
     assert dict(benches.function(tmp_path))["gain_error_db"] == pytest.approx(0.7, abs=0.01)
+
+
+def test_function_low_gain_window(tmp_path):
+    # The slow tone runs on through a window of 0.4 of its period
+    function_record(tmp_path, {"fast": 20.0, "slow": 20.0, "fast_again": 20.0, "low": 7.55})
+    figures = dict(benches.function(tmp_path))
+    assert figures["gain_low_db"] == pytest.approx(7.55, abs=0.01)
+    assert figures["gain_error_db"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_function_missing_record_fails(tmp_path):
@@ -174,6 +182,73 @@ def test_range_change_settles_to_each_offset(tmp_path):
     assert figures["kick_to_slow_mv"] == pytest.approx(27, rel=0.02)
     assert figures["settle_to_fast_us"] == pytest.approx(3.0 * math.log(100 / 30), rel=0.01)
     assert figures["kick_to_fast_mv"] == pytest.approx(19, rel=0.02)
+
+
+# Gain-step testbench
+
+# Per range and direction: the kick and its time constant (s)
+AGC_KICKS = {
+    ("fast", "to_low"): (20e-3, 1e-6),
+    ("fast", "to_full"): (-30e-3, 0.5e-6),
+    ("slow", "to_low"): (25e-3, 5e-6),
+    ("slow", "to_full"): (-40e-3, 8e-6),
+}
+AGC_AMPLITUDES = {"to_low": 0.1, "to_full": 0.4}
+
+
+def agc_step_records(path, ringing=0.0):
+    """A tone with 0.8% HD3 and a 2 mV offset, a decaying kick and a common-mode dip or bump at each edge.
+
+    ringing adds a tone at 1.3 times the frequency after the second edge, which never dies away.
+    """
+    for span, tone, _, edges in benches.AGC_STEP_RANGES:
+        # Points at each edge and 1 ns after it, where the kick has started
+        time = irregular_time(edges[-1], int(edges[-1] * tone * 200), seed=12)
+        time = np.union1d(time, np.concatenate((edges, np.add(edges, 1e-9))))
+        phase = 2 * np.pi * tone * time
+        low = (time > edges[0]) & (time <= edges[1])
+        amplitude = np.where(low, AGC_AMPLITUDES["to_low"], AGC_AMPLITUDES["to_full"])
+        output = 2e-3 + amplitude * (np.sin(phase) + 0.008 * np.sin(3 * phase))
+        level = np.where(time < edges[0] - benches.AGC_STEP_COMMON_LEAD_S - 1e-6, 0.1, 0.38)
+
+        for (direction, edge, end), bump in zip(
+                zip(benches.AGC_STEP_DIRECTIONS, edges, edges[1:]), (-0.05, 0.06)):
+            kick, tau = AGC_KICKS[(span, direction)]
+            after = (time > edge) & (time <= end)
+            since = np.clip(time - edge, 0, None)
+            output += np.where(after, kick * np.exp(-since / tau), 0)
+            level += np.where(after, bump * np.exp(-since / 0.3e-6), 0)
+        output += np.where(time > edges[1], ringing * np.sin(1.3 * phase), 0)
+
+        write_raw(path / f"agc_step_{span}.raw", time,
+                  {"v(outp)": level + output / 2, "v(outn)": level - output / 2})
+
+
+def test_agc_step_settling_kick_and_common_mode(tmp_path):
+    agc_step_records(tmp_path)
+    figures = dict(benches.agc_step(tmp_path))
+    for (span, direction), (kick, tau) in AGC_KICKS.items():
+        band = benches.AGC_STEP_BAND * AGC_AMPLITUDES[direction]
+        assert figures[f"settle_{span}_{direction}_us"] == pytest.approx(
+            tau * math.log(abs(kick) / band) * 1e6, rel=0.02)
+        assert figures[f"kick_{span}_{direction}_mv"] == pytest.approx(abs(kick) * 1e3, rel=2e-3)
+    for span in ("fast", "slow"):
+        assert figures[f"vocm_min_{span}_v"] == pytest.approx(0.33, abs=1e-3)
+        assert figures[f"vocm_max_{span}_v"] == pytest.approx(0.44, abs=1e-3)
+
+
+def test_agc_step_that_never_settles_fails(tmp_path):
+    agc_step_records(tmp_path, ringing=0.01)
+    result = run_measure("bench", "agc_step", "--dir", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "outside the band" in result.stderr
+
+
+def test_agc_step_missing_range_fails(tmp_path):
+    agc_step_records(tmp_path)
+    (tmp_path / "agc_step_slow.raw").unlink()
+    with pytest.raises(RawFileError):
+        benches.agc_step(tmp_path)
 
 
 # HD3 testbench

@@ -12,6 +12,7 @@ from measure import (
     hd3_dbc,
     settle_time,
     tone_amplitude,
+    tone_residual,
     worst,
 )
 
@@ -72,6 +73,35 @@ def test_tone_amplitude():
     assert tone_amplitude(time, signal, f0, 2 / f0, 9.5 / f0) == pytest.approx(0.37, rel=1e-4)
     with pytest.raises(MeasureError):
         tone_amplitude(time, signal, f0, 2 / f0, 2.5 / f0)
+
+
+def test_tone_amplitude_with_a_slow_tone_alongside():
+    f0, slow = 200e3, 20e3
+    time = irregular_time(30e-6, 3000, seed=13)
+    signal = 0.1 * np.sin(2 * np.pi * f0 * time + 0.2) + 0.1 * np.sin(2 * np.pi * slow * time + 0.4)
+
+    # Four periods of f0 hold 0.4 of a period of the slow tone
+    assert tone_amplitude(time, signal, f0, 10e-6, 30e-6, also=(slow,)) == pytest.approx(0.1, rel=1e-4)
+    assert tone_amplitude(time, signal, f0, 10e-6, 30e-6) != pytest.approx(0.1, rel=1e-2)
+    with pytest.raises(MeasureError):
+        tone_amplitude(time, signal, f0, 10e-6, 30e-6, also=(f0,))
+
+
+def test_tone_residual_leaves_the_transient():
+    f0 = 1e6
+    time = irregular_time(12e-6, 2400, seed=14)
+    phase = 2 * np.pi * f0 * time
+    transient = 0.05 * np.exp(-time / 1e-6)
+    signal = 0.01 + 0.3 * np.cos(phase - 0.7) + 0.004 * np.sin(2 * phase) + 0.006 * np.sin(3 * phase)
+    record, residual, amplitude = tone_residual(time, signal + transient, f0, 8e-6, 12e-6)
+    assert amplitude == pytest.approx(0.3, rel=1e-5)
+    assert np.abs(residual - np.interp(record, time, transient)).max() < 1e-5
+
+    # The third harmonic stays in the residual when only two are fitted
+    _, residual, _ = tone_residual(time, signal, f0, 8e-6, 12e-6, harmonics=2)
+    assert np.abs(residual).max() == pytest.approx(0.006, rel=0.01)
+    with pytest.raises(MeasureError):
+        tone_residual(time, signal, f0, 11e-6, 12.5e-6)
 
 
 # Settling
