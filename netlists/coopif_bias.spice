@@ -11,8 +11,13 @@ XMi3p pd_l pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMi4n pd_h pd_l vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMi4p pd_h pd_l vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * gain control: agc_l = not (agc and not pd), so power-down holds full gain
-XMi5n agc_l agc ag vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMi5m ag pd_l vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* The pull-down is 12 um long, so agc_l falls over about 0.3 us. Turning off,
+* the full-gain switches drop their channel charge into the inputs' floating
+* common mode, and with a fast edge the output common mode dipped to 0.29 V at
+* ff_hot. The pull-up stays fast, because a slow change to full gain shows as
+* a kick of up to 70 mV on a running tone.
+XMi5n agc_l agc ag vss sg13_lv_nmos w=0.5u l=12u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMi5m ag pd_l vss vss sg13_lv_nmos w=0.5u l=12u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMi5p agc_l agc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMi5q agc_l pd_l vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMi6n agc_h agc_l vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u

@@ -49,6 +49,8 @@ Vcore_n core_n gn dc 0
 + v(xcore.xcm_lo)={op_sink} v(xcore.xcm_vrep)={op_vrep} v(xcore.xcm_vsense)={op_out}
 + v(xcore.xin_sw_p)={op_sw} v(xcore.xin_sw_n)={op_sw}
 + v(xfb.cs_p)={op_out} v(xfb.cs_n)={op_out}
++ v(xfb.ga_p)={op_out} v(xfb.ga_n)={op_out} v(xfb.sa_p1)={op_out} v(xfb.sa_n1)={op_out} v(xfb.sa_p2)={op_out} v(xfb.sa_n2)={op_out}
++ v(xfb.sa_p3)={op_out} v(xfb.sa_n3)={op_out} v(xfb.da_p)={op_out} v(xfb.da_n)={op_out} v(xfb.dm_p)={op_out} v(xfb.dm_n)={op_out}
 + v(xcore.xop_cz)={op_o1} v(xcore.xon_cz)={op_o1} v(xcore.xop_cx)={op_o1} v(xcore.xon_cx)={op_o1}
 
 .control
