@@ -32,12 +32,5 @@ Xdut vdd 0 inp inn outp outn iref fast pd agc coopif
 save outp outn
 tran 5n 30u 0 5n
 write hd3.raw v(outp) v(outn)
-
-* low gain, 0.16 V peak differential for the same 0.8 Vppd at the output
-alterparam agcsel=1
-reset
-alter @vemf[sin] = [ 0 160m 500k ]
-tran 5n 30u 0 5n
-write hd3_low.raw v(outp) v(outn)
 .endc
 .end

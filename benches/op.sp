@@ -9,12 +9,12 @@
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 5u
-Vfast fast_s 0 pwl(0 {vdd} 30u {vdd} 30.001u 0 90u 0 90.001u {vdd})
+Vfast fast_s 0 pwl(0 {vdd} 20u {vdd} 20.001u 0 60u 0 60.001u {vdd})
 Rfast fast_s fast 1k
 Vpd pd_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rpd pd_s pd 1k
-* low gain from 60 us, slow range and then fast
-Vagc agc_s 0 pwl(0 0 60u 0 60.001u {vdd})
+* low gain from 40 us, slow range and then fast
+Vagc agc_s 0 pwl(0 0 40u 0 40.001u {vdd})
 Ragc agc_s agc 1k
 
 Vemf emf_p emf_n dc 0
@@ -32,17 +32,17 @@ Xdut vdd 0 inp inn outp outn iref fast pd agc coopif
 .control
 * Nets inside the core's blocks take the flat names of the extracted core.
 save vdd outp outn xdut.xcore.xcm_vrep xdut.xcore.xin_tail xdut.gp
-tran 10n 120u 0 50n
+tran 10n 80u 0 50n
 let vocm = (v(outp) + v(outn))/2
 let offset = (v(outp) - v(outn))*1e3
 let tail_vds = v(vdd) - v(xdut.xcore.xin_tail)
 let vsgp = v(xdut.xcore.xin_tail) - v(xdut.gp)
 let vrep = v(xdut.xcore.xcm_vrep)
 foreach quantity vocm offset vrep vsgp tail_vds
-  meas tran {$quantity}_f avg $quantity from=25u to=30u
-  meas tran {$quantity}_s avg $quantity from=55u to=60u
-  meas tran {$quantity}_sl avg $quantity from=85u to=90u
-  meas tran {$quantity}_fl avg $quantity from=115u to=120u
+  meas tran {$quantity}_f avg $quantity from=15u to=20u
+  meas tran {$quantity}_s avg $quantity from=35u to=40u
+  meas tran {$quantity}_sl avg $quantity from=55u to=60u
+  meas tran {$quantity}_fl avg $quantity from=75u to=80u
 end
 echo "vocm_fast_v = $&vocm_f"
 echo "vocm_slow_v = $&vocm_s"

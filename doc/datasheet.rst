@@ -13,7 +13,7 @@ Design
 ------
 
 The amplifier is an inverting feedback stage around a two-stage, fully
-differential core. The gain is set by rppd resistors (2.9 kohm in, 34.8 kohm
+differential core. The gain is set by rppd resistors (2.85 kohm in, 34.8 kohm
 back) with the 500 ohm source of the mixer. A 0.15 pF MIM capacitor across
 each feedback resistor limits the fast band. In the slow range a 4.7 pF MIM
 capacitor is switched across each feedback resistor by an NMOS on the
@@ -23,13 +23,21 @@ CMFB runs at a quarter of its fast-range current. Hold
 switches short these capacitors in the fast range, so they carry their
 slow-range voltage and a change of range does not kick the amplifier.
 
+For the low gain (agc high) each input resistor gets a series section of
+10.15 kohm (3.5 units) on its amplifier side, which an 80/0.13 um NMOS
+shorts in full gain, and a pad of 8.7 kohm (1.5 units a side, with a switch
+at its middle) joins gp and gn. The gain from the EMF falls by 12 dB to
+8 dB, while the core sees about the same source resistance as in full gain,
+so the feedback factor, both loops and both bands stay where they are. The
+outputs drive the same network in both gains.
+
 The core's output stage is a class-AB common-source pair with cross-coupled
 Miller compensation. A continuous-time CMFB senses the outputs through
 resistors and compares their midpoint with a replica of the input NMOS, so
 the output common mode follows the input devices' operating point. Because
 the mixer floats, the input common mode equals the output common mode. A
 bias block mirrors the reference current and switches its ratios with the
-range. Range select and power-down are pins into transistor inverters, and
+range. Range select, power-down and gain are pins into transistor gates, and
 coopif has no logic.
 
 ::
@@ -42,7 +50,7 @@ coopif has no logic.
            Rin    |                         |     +-----------------------------------+
               +-------/\/\/\-------||-------+              ^ bias, range, power-down
                     coopif_feedback                        |
-     iref, fast, pd -------------------------> coopif_bias --+
+     iref, fast, pd, agc --------------------> coopif_bias --+
 
 Pins
 ----
@@ -56,12 +64,13 @@ outp, outn output     differential output about a common mode of 0.33 to 0.43 V
 iref       input      5 uA reference current sunk into the pin from vdd
 fast       input      high selects the fast range, low the slow range
 pd         input      high powers the amplifier down
+agc        input      high selects low gain (8 dB), low full gain (20 dB)
 =========  =========  =====================================================
 
-fast and pd are CMOS inputs that switch at about half the supply. In
+fast, pd and agc are CMOS inputs that switch at about half the supply. In
 power-down the bias mirrors are cut off, iref is pulled to vss (the
-reference source keeps its 5 uA flowing into the pin) and both outputs rest
-at vss.
+reference source keeps its 5 uA flowing into the pin), both outputs rest at
+vss and the gain switches hold full gain.
 
 Operating conditions
 --------------------
@@ -162,6 +171,23 @@ Total                                    83.58
 Before the CMFB was scaled with the range the slow range drew 103.75 uA, of
 which 18.70 uA in the error pair, 4.38 uA in its offset and 3.98 uA in the
 tail diode.
+
+Low gain
+--------
+
+With agc high the gain from the EMF is 8 dB in both ranges. The rows are the
+project's own, from the same run (``signoff run signoff/coopif.toml``,
+extracted core, bias block and feedback network on the schematic). The
+output noise stays about as in full gain, so the input-referred noise rises
+by about the 12 dB step. The gain steps run under a 0.8 Vppd tone (200 kHz
+fast, 20 kHz slow), and settling is to 1% of the new amplitude about the new
+steady tone. The kick holds a part that no circuit can remove: the output lags
+the source by a few degrees, so at the edge the old and the new tone differ
+by about 10 mV (fast) and 17 mV (slow) at tt.
+
+.. begin characteristics_low
+
+.. end characteristics_low
 
 Over mismatch
 -------------
@@ -325,6 +351,12 @@ ff_hot   -88.7   -76.7  -69.7  -64.7  -60.9  -57.8  -55.1  -52.9  -50.9  -49.1  
 
 .. end hd3_fast
 
+Fast range in low gain, 500 kHz:
+
+.. begin hd3_low_fast
+
+.. end hd3_low_fast
+
 Slow range, 50 kHz:
 
 .. begin hd3_slow
@@ -371,16 +403,21 @@ ff_hot   204                   20.5                 139                   14.8
 Curves
 ------
 
-Gain from the source EMF at the five corners, fast range solid and slow
-range dashed (ac testbench of ``signoff run signoff/coopif.toml``, extracted
-core):
+Gain from the source EMF at the five corners in full gain and in low gain,
+fast range solid and slow range dashed (ac testbench of ``signoff run
+signoff/coopif.toml``, extracted core):
 
 .. image:: coopif_gain.png
 
-Input-referred noise density (noise testbench of the same run, extracted
-core):
+Input-referred noise density in full gain and, fast range only, in low gain
+(noise testbench of the same run, extracted core):
 
 .. image:: coopif_noise.png
+
+The gain steps at tt, to low gain and back under a 0.8 Vppd tone (agc_step
+testbench of the same run, extracted core):
+
+.. image:: coopif_agc_step.png
 
 HD3 against output amplitude, from the model (``make sweeps``); the cross is
 the specification's limit at 0.8 Vppd in the fast range:
@@ -422,6 +459,17 @@ Application notes
   mismatch samples at tt, because nine tenths of each input NMOS are switched
   off in the slow range. A receiver that removes the offset should do so
   again after a change of range.
-- coopif has no logic. Range and power-down go straight into transistor
-  inverters, so no logic testbench, reset test, OpenROAD flow or logic fault
-  applies.
+- The gain step belongs at the start of an AGC loop, ahead of the
+  harmonic-reject mixer, whose linear input range is limited. Switch to low
+  gain once the output nears 0.8 Vppd and back to full gain only about 14 dB
+  below that, so that the loop does not toggle on a signal at the threshold.
+  The step settles within 0.3 us in the fast range and 5 us in the slow range,
+  so it can be taken between symbols. The input-referred noise rises by about
+  the step (58 nV/rtHz at 1 MHz at ss_hot), which is tolerable because low
+  gain is used only with signals at least 12 dB above sensitivity.
+- The step to low gain turns the full-gain switches off slowly (about 0.3 us)
+  to keep their channel charge from pulling the output common mode down.
+  agc should not toggle faster than every few microseconds.
+- coopif has no logic. Range, power-down and gain go straight into
+  transistor inverters, so no logic testbench, reset test, OpenROAD flow or
+  logic fault applies.

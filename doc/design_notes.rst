@@ -12,7 +12,7 @@ from the PMOS (op testbench at tt on the schematic, before the core was
 drawn). The output stage is a common-source NMOS driven by o1, with
 a PMOS whose gate follows o1 through a 2 pF coupling capacitor above about
 330 kHz and takes its DC level from a range mirror through 240 kohm of rppd.
-The gain is set by rppd resistors, 2.9 kohm in and twelve units (34.8 kohm)
+The gain is set by rppd resistors, 2.85 kohm in and twelve units (34.8 kohm)
 back. With the 500 ohm source that is 10.24, or 20.2 dB, which centres the
 gain once the finite loop gain has taken its share (25 to 30 dB of loop gain
 at low frequency over the corners, loop testbench in ``signoff run
@@ -64,7 +64,8 @@ Changes from the plan
   Miller capacitance on o1 the gain-bandwidth is lower than planned, so the
   loop sets most of the fast band, and at ss_hot it needed the smaller Cf.
   The slow range adds 4.7 pF (a 56 um MIM square).
-- The input resistor is 2.9 kohm, not 2.5 kohm, to centre the gain (see
+- The input resistor is 2.9 kohm less the full-gain switch (2.85 kohm drawn),
+  not 2.5 kohm, to centre the gain (see
   above). It stays under the 3 kohm that the noise allows.
 - The NMOS pair is 20/2 um a side, in ten 2 um fingers. Its Vgs puts Vocm
   between 0.33 V (ff_hot) and 0.42 V (ss_cold), from the table below.

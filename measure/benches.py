@@ -152,8 +152,11 @@ def differential_hd3(raw, tone, periods):
 
 
 def hd3(folder):
-    return [("hd3_dbc", differential_hd3(folder / "hd3.raw", HD3_TONE_HZ, HD3_PERIODS)),
-            ("hd3_low_dbc", differential_hd3(folder / "hd3_low.raw", HD3_TONE_HZ, HD3_PERIODS))]
+    return [("hd3_dbc", differential_hd3(folder / "hd3.raw", HD3_TONE_HZ, HD3_PERIODS))]
+
+
+def hd3_low(folder):
+    return [("hd3_low_dbc", differential_hd3(folder / "hd3_low.raw", HD3_TONE_HZ, HD3_PERIODS))]
 
 
 def hd3_slow(folder):
@@ -282,6 +285,7 @@ BENCHES = {
     "noise": noise,
     "loop": loop,
     "hd3": hd3,
+    "hd3_low": hd3_low,
     "hd3_slow": hd3_slow,
     "function": function,
     "startup": startup,

@@ -271,7 +271,7 @@ def hd3_record(path, a3, name="hd3"):
 def test_hd3_bench_of_known_cubic(tmp_path):
     hd3_record(tmp_path, 0.1)
     hd3_record(tmp_path, 0.01, "hd3_low")
-    figures = dict(benches.hd3(tmp_path))
+    figures = dict(benches.hd3(tmp_path)) | dict(benches.hd3_low(tmp_path))
     for name, a3 in (("hd3_dbc", 0.1), ("hd3_low_dbc", 0.01)):
         expected = 20 * math.log10((a3 * 0.4 ** 3 / 4) / (0.4 + 3 * a3 * 0.4 ** 3 / 4))
         assert figures[name] == pytest.approx(expected, abs=0.2)

@@ -68,6 +68,55 @@ CHARACTERISTICS = (
      1),
 )
 
+# The low-gain mode's rows, every one the project's own
+CHARACTERISTICS_LOW = (
+    ("Gain from the EMF, fast range, 200 kHz", "ac.gain_fast_low_db", "dB", "7.4 to 8.6", 2),
+    ("Gain from the EMF, slow range, 20 kHz", "ac.gain_slow_low_db", "dB", "7.4 to 8.6", 2),
+    ("-3 dB bandwidth, fast range", "ac.bw_fast_low_mhz", "MHz", "2.5 to 8", 2),
+    ("-3 dB bandwidth, slow range", "ac.bw_slow_low_khz", "kHz", "250 to 1000", 0),
+    ("Input-referred noise, 1 MHz, fast range", "noise.noise_fast_low_nv", "nV/rtHz", "64 max",
+     1),
+    ("HD3, 0.8 Vppd output, 500 kHz, fast range", "hd3_low.hd3_low_dbc", "dBc", "-45 max", 1),
+    ("Differential phase margin, fast range", "loop.pm_dm_fast_low_deg", "deg", "55 min", 1),
+    ("Differential phase margin, slow range", "loop.pm_dm_slow_low_deg", "deg", "55 min", 1),
+    ("Common-mode phase margin, fast range", "loop.pm_cm_fast_low_deg", "deg", "45 min", 1),
+    ("Common-mode phase margin, slow range", "loop.pm_cm_slow_low_deg", "deg", "45 min", 1),
+    ("Output common mode, fast range", "op.vocm_fast_low_v", "V", "0.30 to 0.54", 3),
+    ("Output common mode, slow range", "op.vocm_slow_low_v", "V", "0.30 to 0.54", 3),
+    ("Supply current above full gain, fast range", "current.idd_fast_low_excess_ua", "uA",
+     "0 max", 2),
+    ("Supply current above full gain, slow range", "current.idd_slow_low_excess_ua", "uA",
+     "0 max", 2),
+    ("Gain in the function testbench, fast range", "function.gain_low_db", "dB", "7.4 to 8.6",
+     2),
+    ("Step to low gain, settling to 1%, fast range", "agc_step.settle_fast_to_low_us", "us",
+     "10 max", 2),
+    ("Step to full gain, settling to 1%, fast range", "agc_step.settle_fast_to_full_us", "us",
+     "10 max", 2),
+    ("Step to low gain, settling to 1%, slow range", "agc_step.settle_slow_to_low_us", "us",
+     "50 max", 2),
+    ("Step to full gain, settling to 1%, slow range", "agc_step.settle_slow_to_full_us", "us",
+     "50 max", 2),
+    ("Step to low gain, differential kick, fast range", "agc_step.kick_fast_to_low_mv", "mV",
+     "50 max", 1),
+    ("Step to full gain, differential kick, fast range", "agc_step.kick_fast_to_full_mv", "mV",
+     "50 max", 1),
+    ("Step to low gain, differential kick, slow range", "agc_step.kick_slow_to_low_mv", "mV",
+     "50 max", 1),
+    ("Step to full gain, differential kick, slow range", "agc_step.kick_slow_to_full_mv", "mV",
+     "50 max", 1),
+    ("Output common mode during the steps, fast, least", "agc_step.vocm_min_fast_v", "V",
+     "0.30 min", 3),
+    ("Output common mode during the steps, fast, most", "agc_step.vocm_max_fast_v", "V",
+     "0.54 max", 3),
+    ("Output common mode during the steps, slow, least", "agc_step.vocm_min_slow_v", "V",
+     "0.30 min", 3),
+    ("Output common mode during the steps, slow, most", "agc_step.vocm_max_slow_v", "V",
+     "0.54 max", 3),
+    ("Model fast-range bandwidth against the transistors", "model.bw_low_error_pct", "%",
+     "10 max", 1),
+)
+
 # Parameter, bench.figure, unit, limit, digits: the mismatch samples at tt
 MISMATCH = (
     ("Output offset, fast range", "op.offset_fast_mv", "mV", "-50 to 50 (project)", 1),
@@ -80,6 +129,18 @@ MISMATCH = (
     ("Common-mode rejection, fast range, 1.75 MHz", "rejection.cmrr_fast_db", "dB",
      "40 min (project)", 1),
     ("Common-mode rejection, slow range, 100 kHz", "rejection.cmrr_slow_db", "dB",
+     "40 min (project)", 1),
+    ("Output offset, low gain, fast range", "op.offset_fast_low_mv", "mV",
+     "-50 to 50 (project)", 1),
+    ("Output offset, low gain, slow range", "op.offset_slow_low_mv", "mV",
+     "-50 to 50 (project)", 1),
+    ("Supply rejection, low gain, fast range, 1.75 MHz", "rejection.psrr_fast_low_db", "dB",
+     "40 min (project)", 1),
+    ("Supply rejection, low gain, slow range, 100 kHz", "rejection.psrr_slow_low_db", "dB",
+     "40 min (project)", 1),
+    ("Common-mode rejection, low gain, fast range, 1.75 MHz", "rejection.cmrr_fast_low_db", "dB",
+     "40 min (project)", 1),
+    ("Common-mode rejection, low gain, slow range, 100 kHz", "rejection.cmrr_slow_low_db", "dB",
      "40 min (project)", 1),
 )
 
@@ -130,9 +191,9 @@ def rst_table(header, rows):
     return "\n".join(lines)
 
 
-def characteristics_table(figures):
+def characteristics_table(figures, rows_wanted=CHARACTERISTICS):
     rows = []
-    for label, key, unit, limit, digits in CHARACTERISTICS:
+    for label, key, unit, limit, digits in rows_wanted:
         values = corner_values(figures, key)
         if not values:
             rows.append((label, "not run", "", "", limit or "none", unit))
@@ -188,15 +249,15 @@ def model_card(run):
     return "::\n\n" + "\n".join(f"    {line}" for line in lines)
 
 
-def hd3_table(sweeps, span):
+def hd3_table(sweeps, span, gain="hd3"):
     amplitudes = [f"{0.1 * step:.1f}" for step in range(1, 13)]
     rows = []
     for corner in CORNERS:
         result = sweeps.get(corner, {})
-        if "error" in result or "hd3" not in result:
+        if "error" in result or gain not in result:
             rows.append((corner, f"failed: {result.get('error', 'not run')}") + ("",) * 11)
             continue
-        rows.append((corner,) + tuple(number(hd3, 1) for _, hd3 in result["hd3"][span]))
+        rows.append((corner,) + tuple(number(hd3, 1) for _, hd3 in result[gain][span]))
     return rst_table(("Corner",) + tuple(amplitudes), rows)
 
 
@@ -221,33 +282,59 @@ def _hd3_at(result, span, vppd):
     return float(np.interp(vppd, amplitudes, hd3))
 
 
-def plot_corners(run, bench, vector, ylabel, path, to_value, log_y=False):
-    """One curve a corner and range from the raw files of a bench's runs."""
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    draw = axes.loglog if log_y else axes.semilogx
-    for index, corner in enumerate(CORNERS):
-        for span, style in (("fast", "-"), ("slow", "--")):
-            raw = run / "spec" / bench / corner / f"{bench}_{span}.raw"
-            plot = read_raw(raw).only("frequency")
-            draw(plot.scale.real, to_value(plot[vector]), style, color=f"C{index}",
-                 label=f"{corner} {span}")
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel(ylabel)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=6, ncol=2)
-    return figure, axes
+def plot_corners(run, bench, vector, ylabel, to_value, panels, log_y=False):
+    """Full gain beside low gain: one curve a corner and range from a bench's raw files.
+
+    panels holds each panel's title and the ranges it draws."""
+    figure, panes = plt.subplots(1, 2, figsize=(9.6, 3.6), dpi=100, sharey=True)
+    for axes, (title, suffix, spans) in zip(panes, panels):
+        draw = axes.loglog if log_y else axes.semilogx
+        for index, corner in enumerate(CORNERS):
+            for span, style in (("fast", "-"), ("slow", "--")):
+                if span not in spans:
+                    continue
+                raw = run / "spec" / bench / corner / f"{bench}_{span}{suffix}.raw"
+                plot = read_raw(raw).only("frequency")
+                draw(plot.scale.real, to_value(plot[vector]), style, color=f"C{index}",
+                     label=f"{corner} {span}")
+        axes.set_title(title, fontsize=9)
+        axes.set_xlabel("Frequency (Hz)")
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(fontsize=6, ncol=2)
+    panes[0].set_ylabel(ylabel)
+    return figure, panes
 
 
 def plot_gain(run, path):
-    figure, axes = plot_corners(run, "ac", "out", "Gain from the EMF (dB)", path,
-                                lambda gain: 20 * np.log10(np.abs(gain)))
-    axes.set_ylim(-10, 25)
+    panels = (("Full gain", "", ("fast", "slow")), ("Low gain", "_low", ("fast", "slow")))
+    figure, panes = plot_corners(run, "ac", "out", "Gain from the EMF (dB)",
+                                 lambda gain: 20 * np.log10(np.abs(gain)), panels)
+    panes[0].set_ylim(-10, 25)
     save(figure, path)
 
 
 def plot_noise(run, path):
+    panels = (("Full gain", "", ("fast", "slow")), ("Low gain", "_low", ("fast",)))
     figure, _ = plot_corners(run, "noise", "inoise_spectrum", "Input-referred noise (nV/rtHz)",
-                             path, lambda density: np.abs(density) * 1e9, log_y=True)
+                             lambda density: np.abs(density) * 1e9, panels, log_y=True)
+    save(figure, path)
+
+
+def plot_agc_step(run, path):
+    """The typical corner's gain steps, each range in its own panel."""
+    figure, panes = plt.subplots(1, 2, figsize=(9.6, 3.6), dpi=100)
+    for axes, span in zip(panes, ("fast", "slow")):
+        plot = read_raw(run / "spec" / "agc_step" / "tt" / f"agc_step_{span}.raw").only("time")
+        time = plot.scale.real * 1e6
+        axes.plot(time, plot["v(outp)"].real - plot["v(outn)"].real, lw=0.8,
+                  label="differential")
+        axes.plot(time, (plot["v(outp)"].real + plot["v(outn)"].real) / 2, lw=0.8,
+                  label="common mode")
+        axes.set_title(f"{span} range, tt", fontsize=9)
+        axes.set_xlabel("Time (us)")
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=6)
+    panes[0].set_ylabel("Output (V)")
     save(figure, path)
 
 
@@ -296,6 +383,8 @@ def main(run, sweeps_file, core_run):
             ("model", model_table(figures, sweeps)),
             ("hd3_fast", hd3_table(sweeps, "fast")),
             ("hd3_slow", hd3_table(sweeps, "slow")),
+            ("hd3_low_fast", hd3_table(sweeps, "fast", "hd3_low")),
+            ("characteristics_low", characteristics_table(figures, CHARACTERISTICS_LOW)),
             ("noise", noise_table(sweeps)),
             ("model_card", model_card(run)),
             ("area", f"The drawn core is {area:,.0f} um2.")):
@@ -305,6 +394,7 @@ def main(run, sweeps_file, core_run):
     plot_gain(run, ROOT / "doc" / "coopif_gain.png")
     plot_noise(run, ROOT / "doc" / "coopif_noise.png")
     plot_hd3(sweeps, ROOT / "doc" / "coopif_hd3.png")
+    plot_agc_step(run, ROOT / "doc" / "coopif_agc_step.png")
 
 
 if __name__ == "__main__":

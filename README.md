@@ -17,7 +17,7 @@ noise is 16 nV/rtHz or less at 1 MHz.
         Rin    |                         |       | CMFB: sense R, replica, error pair  |
            +-------/\/\/\-------||-------+       +-------------------------------------+
               coopif_feedback                        ^ bias currents, range, power-down
-  iref, fast, pd --> coopif_bias ------------------------+
+  iref, fast, pd, agc --> coopif_bias -------------------+
 ```
 
 ## Results
@@ -135,8 +135,8 @@ corners.
 
 ## Logic
 
-coopif has no logic. The range and power-down pins drive transistor-level
-inverters in the bias block, so the verification's logic parts (a
+coopif has no logic. The range, power-down and gain pins drive
+transistor-level inverters and one NAND in the bias block, so the verification's logic parts (a
 self-checking testbench, a reset test in Icarus, the OpenROAD flow and a
 logic fault) do not apply.
 
@@ -210,3 +210,4 @@ and then runs `make check`.
 | iref | input | 5 uA sunk into the pin from a source on vdd |
 | fast | input | 1 selects the fast range, 0 the slow range |
 | pd | input | 1 powers the amplifier down |
+| agc | input | 1 selects low gain (8 dB), 0 full gain (20 dB) |
