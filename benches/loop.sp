@@ -51,6 +51,7 @@ Iprobe_n 0 outn dc 0 ac {iac_n}
 + v(xfb.fp11)={op_out} v(xfb.fn11)={op_out}
 + v(xfb.ga_p)={op_out} v(xfb.ga_n)={op_out} v(xfb.sa_p1)={op_out} v(xfb.sa_n1)={op_out} v(xfb.sa_p2)={op_out} v(xfb.sa_n2)={op_out}
 + v(xfb.sa_p3)={op_out} v(xfb.sa_n3)={op_out} v(xfb.da_p)={op_out} v(xfb.da_n)={op_out} v(xfb.dm_p)={op_out} v(xfb.dm_n)={op_out}
++ v(agc_l)={vdd*(1-agcsel)} v(agc_h)={vdd*agcsel} v(fast_l)={vdd*(1-fastsel)} v(fast_h)={vdd*fastsel}
 + v(xcore.xop.cz)={op_o1} v(xcore.xon.cz)={op_o1} v(xcore.xop.cx)={op_o1} v(xcore.xon.cx)={op_o1}
 
 Cl_p outp 0 2p

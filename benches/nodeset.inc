@@ -21,4 +21,5 @@
 + v(xdut.xfb.fn11)={op_out}
 + v(xdut.xfb.ga_p)={op_out} v(xdut.xfb.ga_n)={op_out} v(xdut.xfb.sa_p1)={op_out} v(xdut.xfb.sa_n1)={op_out} v(xdut.xfb.sa_p2)={op_out} v(xdut.xfb.sa_n2)={op_out}
 + v(xdut.xfb.sa_p3)={op_out} v(xdut.xfb.sa_n3)={op_out} v(xdut.xfb.da_p)={op_out} v(xdut.xfb.da_n)={op_out} v(xdut.xfb.dm_p)={op_out} v(xdut.xfb.dm_n)={op_out}
++ v(xdut.agc_l)={vdd*(1-agcsel)} v(xdut.agc_h)={vdd*agcsel} v(xdut.fast_l)={vdd*(1-fastsel)} v(xdut.fast_h)={vdd*fastsel}
 + v(xdut.xcore.xop_cz)={op_o1} v(xdut.xcore.xon_cz)={op_o1} v(xdut.xcore.xop_cx)={op_o1} v(xdut.xcore.xon_cx)={op_o1}
