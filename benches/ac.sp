@@ -37,6 +37,8 @@ let out = v(outp) - v(outn)
 meas ac gain_fast_db find vdb(out) at=200k
 meas ac gain_if_fast_db find vdb(out) at=1.75Meg
 write ac_fast.raw out
+let idd = -@vdd[i]
+set idd_fast = "$&idd"
 
 alterparam fastsel=0
 reset
@@ -45,6 +47,8 @@ let out = v(outp) - v(outn)
 meas ac gain_slow_db find vdb(out) at=20k
 meas ac gain_if_slow_db find vdb(out) at=100k
 write ac_slow.raw out
+let idd = -@vdd[i]
+set idd_slow = "$&idd"
 
 * low gain, both ranges
 alterparam agcsel=1
@@ -53,11 +57,21 @@ ac dec 40 1k 10Meg
 let out = v(outp) - v(outn)
 meas ac gain_slow_low_db find vdb(out) at=20k
 write ac_slow_low.raw out
+let idd = -@vdd[i]
+set idd_slow_low = "$&idd"
 alterparam fastsel=1
 reset
 ac dec 40 10k 100Meg
 let out = v(outp) - v(outn)
 meas ac gain_fast_low_db find vdb(out) at=200k
 write ac_fast_low.raw out
+let idd = -@vdd[i]
+set idd_fast_low = "$&idd"
+
+* supply current of low gain above full gain, at each range's operating point
+let excess = ($idd_fast_low - $idd_fast) * 1e6
+echo "idd_fast_low_excess_ua = $&excess"
+let excess = ($idd_slow_low - $idd_slow) * 1e6
+echo "idd_slow_low_excess_ua = $&excess"
 .endc
 .end

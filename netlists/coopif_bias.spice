@@ -11,17 +11,21 @@ XMi3p pd_l pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMi4n pd_h pd_l vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMi4p pd_h pd_l vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * gain control: agc_l = not (agc and not pd), so power-down holds full gain
-* The pull-down is 12 um long, so agc_l falls over about 0.3 us. Turning off,
+XMi5n agc_n agc ag vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMi5m ag pd_l vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMi5p agc_n agc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMi5q agc_n pd_l vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMi6n agc_x agc_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMi6p agc_x agc_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* The pull-down is 24 um long, so agc_l falls in about 0.1 us. Turning off,
 * the full-gain switches drop their channel charge into the inputs' floating
 * common mode, and with a fast edge the output common mode dipped to 0.29 V at
 * ff_hot. The pull-up stays fast, because a slow change to full gain shows as
 * a kick of up to 70 mV on a running tone.
-XMi5n agc_l agc ag vss sg13_lv_nmos w=0.5u l=12u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMi5m ag pd_l vss vss sg13_lv_nmos w=0.5u l=12u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMi5p agc_l agc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMi5q agc_l pd_l vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMi6n agc_h agc_l vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMi6p agc_h agc_l vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMi7n agc_l agc_x vss vss sg13_lv_nmos w=0.5u l=24u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMi7p agc_l agc_x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMi8n agc_h agc_l vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMi8p agc_h agc_l vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * reference, 5 uA in, 1 uA into the PMOS master
 XMn0 iref iref vss vss sg13_lv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
