@@ -467,7 +467,7 @@ Application notes
   so it can be taken between symbols. The input-referred noise rises by about
   the step (58 nV/rtHz at 1 MHz at ss_hot), which is tolerable because low
   gain is used only with signals at least 12 dB above sensitivity.
-- The step to low gain turns the full-gain switches off slowly (about 0.3 us)
+- The step to low gain turns the full-gain switches off slowly (in about 0.1 us)
   to keep their channel charge from pulling the output common mode down.
   agc should not toggle faster than every few microseconds.
 - coopif has no logic. Range, power-down and gain go straight into

@@ -7,8 +7,9 @@ by hand and reported only faults they could show. A second reading of the plan
 added three more cases (C1 to C3). A third reading, of the circuit as built and
 of the layout plan, added R8 to R14, each checked by a run or against the
 kit's files. A fourth reading, of the plan beyond the specification against
-the circuit as built, added R15, checked against the netlists and the last
-sign-off run. Each row gives the failing case, how bad it was, what was done,
+the circuit as built, added R15 to R19, checked against the netlists and the
+last sign-off run. R19 concerns the drawn top level and is not in the table
+until that level is drawn. Each row gives the failing case, how bad it was, what was done,
 the run that covers it and where it stands now.
 
 .. list-table::
@@ -180,3 +181,35 @@ the run that covers it and where it stands now.
      - idd_slow 83.6 uA, missed, on the pending list; slow-range HD3 met at
        every corner (-50.0 dBc at 20 kHz, ss_cold; -48.9 dBc at 100 kHz,
        ff_hot), and the fault caught
+   * - R16
+     - Tapping Rf for the low gain would make the outputs drive 8.7 kohm
+       instead of 34.8 kohm, which doubles their peak current at 0.8 Vppd and
+       takes HD3 at ff_hot to about -38 dBc.
+     - blocking
+     - The low gain raises the input resistance instead: a 10.15 kohm series
+       section on each input, shorted by an NMOS in full gain, and an 8.7 kohm
+       pad between gp and gn, so the outputs see the same network in both
+       gains.
+     - hd3_low, gain_fast_low, gain_slow_low, bw_fast_low and bw_slow_low at
+       every corner
+     - met (HD3_LOW dBc worst in low gain)
+   * - R17
+     - A model with only its network values switched cannot follow a
+       low-gain core.
+     - serious
+     - The model testbench characterises the core in low gain too, and the
+       model blends the four parameter sets with the range and gain pins.
+     - model_bw_low, model_bw_fast_low and model_bw_slow_low at every corner
+     - met (MODEL_LOW % worst)
+   * - R18
+     - A wide 1 um gain switch would put about 0.7 pC into the floating
+       input common mode on a gain step and throw the amplifier toward its
+       low latched state.
+     - serious
+     - The gain switches have 0.13 um channels. With those the output common
+       mode still dipped to 0.29 V at ff_hot on the step to low gain, so
+       agc_l now falls in about 0.1 us
+       (90 to 10%, 63 to 124 ns over the corners).
+     - the gain-step rows (settling, kick, output common mode throughout) at
+       every corner
+     - met (VOCM_STEP V least)

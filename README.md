@@ -6,7 +6,8 @@ floating output of a passive mixer and gives 20 dB of closed-loop gain from the
 source EMF, in a fast range for a 1.75 MHz IF or a slow range for a 100 kHz IF,
 chosen by a pin. The input stage reuses its current: each input drives a
 stacked NMOS and PMOS, so one tail current gives gmn + gmp. The input-referred
-noise is 16 nV/rtHz or less at 1 MHz.
+noise is 16 nV/rtHz or less at 1 MHz. A third pin drops the gain by 12 dB, to
+8 dB, for the AGC step of the receiver.
 
 ```
               Rf (12 units) || Cf, + Cs through a switch in the slow range
@@ -70,14 +71,34 @@ them are met at every corner.
 errors in the kit's KLayout DRC, an LVS match, and the noise row on the
 extracted core at every corner (13.9 nV/rtHz worst, ss_hot).
 
-Four planted faults are caught, each a patch in `tests/faults/` applied to a
+Five planted faults are caught, each a patch in `tests/faults/` applied to a
 copy: the CMFB error pair with swapped inputs (the output common-mode row
 fails), the range switches on the wrong polarity (two entries: the fast
 bandwidth fails on the transistors, and the model's own fast bandwidth fails
 too, because the model takes its feedback values from the same network), the
 output PMOS gate's bias resistor in rhigh instead of rppd (the slow-range HD3
-at 20 kHz fails), and one finger of the input pair drawn to the wrong side
-(LVS fails).
+at 20 kHz fails), the gain switches on the wrong polarity of agc (the
+low-gain gain row fails), and one finger of the input pair drawn to the wrong
+side (LVS fails).
+
+## Low gain
+
+With agc high the gain from the EMF is 8 dB in both ranges. Each input
+resistor gets a series section of 10.15 kohm on its amplifier side, which an
+80/0.13 um NMOS shorts in full gain, and a pad of 8.7 kohm joins gp and gn in
+low gain. The core then sees about the same source resistance in both gains,
+so both loops and both bands stay as they are and the outputs drive the same
+network. The project's rows in low gain are in `signoff/coopif.toml`: the
+gain at 200 kHz and 20 kHz (8 dB +-0.6 dB), the band edges in the
+specification's windows, both loops' phase margins, HD3 at 0.8 Vppd and
+500 kHz, the noise at 1 MHz (64 nV/rtHz, the full-gain limit times the
+step), the supply current against full gain, a step to low gain and back
+under a running tone in each range (settling to 1%, kick, output common mode
+throughout), the model's low-gain band, and the offset, common-mode window
+and rejection over the same mismatch samples as in full gain. The datasheet
+gives their figures. Every one is met at every corner except the slow
+range's common-mode rejection over mismatch (35.3 dB against 40 dB at one tt
+sample), which is on the pending list.
 
 ## Slow-range current
 
@@ -113,9 +134,10 @@ ss_cold, and its 100 kHz tone, where the stage needs some of the PMOS's push.
 ## Pending
 
 The pending list (`signoff/pending`) holds every row and part not met or not
-built yet, and CI prints it: the stretch row on the slow-range current, and
-the project's aim of 52 degrees for the fast range's common-mode margin over
-mismatch at its weakest crossing (`make crossed`).
+built yet, and CI prints it: the stretch row on the slow-range current, the
+project's aim of 52 degrees for the fast range's common-mode margin over
+mismatch at its weakest crossing (`make crossed`), and the slow range's
+common-mode rejection in low gain over mismatch.
 
 ## Model
 
