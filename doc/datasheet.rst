@@ -115,31 +115,31 @@ asymmetry.
 ==================================================  =====  =====  =====  ======================  =======
 Parameter                                           Min    Typ    Max    Limit                   Unit
 ==================================================  =====  =====  =====  ======================  =======
-Gain from the EMF, fast range, 200 kHz              19.79  19.98  20.12  19.4 to 20.6            dB
-Gain from the EMF, fast range, 1.75 MHz             20.09  20.28  20.28  none                    dB
-Gain from the EMF, slow range, 20 kHz               19.70  19.94  20.07  19.4 to 20.6            dB
-Gain from the EMF, slow range, 100 kHz              19.19  19.50  19.62  none                    dB
--3 dB bandwidth, fast range                         3.20   4.45   6.26   2.5 to 8                MHz
--3 dB bandwidth, slow range                         329    472    664    250 to 1000             kHz
-Input-referred noise, 1 MHz, fast range             10.3   11.9   13.9   16 max                  nV/rtHz
-Input-referred noise, 100 kHz, slow range           19.3   23.6   29.5   40 max (stretch)        nV/rtHz
-HD3, 0.8 Vppd output, 500 kHz, fast range           -70.6  -67.9  -52.5  -45 max                 dBc
-HD3, 0.8 Vppd output, 20 kHz, slow range            -64.2  -60.3  -50.0  -45 max (project)       dBc
-HD3, 0.8 Vppd output, 100 kHz, slow range           -57.9  -56.8  -48.9  -45 max (project)       dBc
-Differential phase margin, fast range               79.4   87.7   95.6   55 min                  deg
-Differential phase margin, slow range               107.1  110.5  113.9  55 min                  deg
-Common-mode phase margin, fast range                63.1   77.3   85.2   45 min                  deg
-Common-mode phase margin, slow range                71.0   76.7   82.1   45 min                  deg
-Output common mode, fast range                      0.330  0.379  0.425  0.30 to 0.54 (project)  V
+Gain from the EMF, fast range, 200 kHz              19.89  20.06  20.09  19.4 to 20.6            dB
+Gain from the EMF, fast range, 1.75 MHz             20.13  20.38  20.38  none                    dB
+Gain from the EMF, slow range, 20 kHz               19.79  20.02  20.02  19.4 to 20.6            dB
+Gain from the EMF, slow range, 100 kHz              19.19  19.58  19.71  none                    dB
+-3 dB bandwidth, fast range                         3.21   4.46   6.28   2.5 to 8                MHz
+-3 dB bandwidth, slow range                         328    470    661    250 to 1000             kHz
+Input-referred noise, 1 MHz, fast range             10.2   11.9   13.9   16 max                  nV/rtHz
+Input-referred noise, 100 kHz, slow range           19.2   23.6   29.3   40 max (stretch)        nV/rtHz
+HD3, 0.8 Vppd output, 500 kHz, fast range           -70.3  -67.5  -51.9  -45 max                 dBc
+HD3, 0.8 Vppd output, 20 kHz, slow range            -64.0  -59.9  -50.0  -45 max (project)       dBc
+HD3, 0.8 Vppd output, 100 kHz, slow range           -57.6  -56.6  -48.4  -45 max (project)       dBc
+Differential phase margin, fast range               78.5   86.6   94.6   55 min                  deg
+Differential phase margin, slow range               106.9  110.3  113.7  55 min                  deg
+Common-mode phase margin, fast range                65.1   78.6   88.6   45 min                  deg
+Common-mode phase margin, slow range                71.0   76.8   82.3   45 min                  deg
+Output common mode, fast range                      0.331  0.379  0.425  0.30 to 0.54 (project)  V
 Output common mode, slow range                      0.329  0.376  0.419  0.30 to 0.54 (project)  V
 Supply current, fast range, tt only                 198    198    198    240 max                 uA
 Supply current, slow range, tt only                 84     84     84     50 max (stretch)        uA
-Supply current in power-down                        0.000  0.007  0.264  1 max (project)         uA
-Start-up from power-down, worst starting state      0.8    1.1    2.0    20 max                  us
+Supply current in power-down                        0.001  0.013  0.331  1 max (project)         uA
+Start-up from power-down, worst starting state      0.8    1.2    2.1    20 max                  us
 Settling after a change to the slow range           0.00   0.00   0.00   20 max (project)        us
-Settling after a change to the fast range           0.04   0.05   0.05   20 max (project)        us
-Whole circuit, worst gain error of the ranges       0.07   0.07   0.32   0.6 max                 dB
-Model fast-range bandwidth against the transistors  0.2    3.5    7.2    10 max                  %
+Settling after a change to the fast range           0.04   0.04   0.05   20 max (project)        us
+Whole circuit, worst gain error of the ranges       0.06   0.06   0.23   0.6 max                 dB
+Model fast-range bandwidth against the transistors  0.7    4.5    7.6    10 max                  %
 ==================================================  =====  =====  =====  ======================  =======
 
 .. end characteristics
@@ -179,13 +179,48 @@ With agc high the gain from the EMF is 8 dB in both ranges. The rows are the
 project's own, from the same run (``signoff run signoff/coopif.toml``,
 extracted core, bias block and feedback network on the schematic). The
 output noise stays about as in full gain, so the input-referred noise rises
-by about the 12 dB step. The gain steps run under a 0.8 Vppd tone (200 kHz
+by about the 12 dB step. The slow range's supply current in low gain is
+3.3 nA above full gain at ss_hot, and its common-mode rejection falls to
+37.8 dB in one of 16 mismatch samples; both stand on the pending list. The gain steps run under a 0.8 Vppd tone (200 kHz
 fast, 20 kHz slow), and settling is to 1% of the new amplitude about the new
 steady tone. The kick holds a part that no circuit can remove: the output lags
 the source by a few degrees, so at the edge the old and the new tone differ
 by about 10 mV (fast) and 17 mV (slow) at tt.
 
 .. begin characteristics_low
+
+==================================================  ======  ======  ======  ============  =======
+Parameter                                           Min     Typ     Max     Limit         Unit
+==================================================  ======  ======  ======  ============  =======
+Gain from the EMF, fast range, 200 kHz              7.90    8.01    8.07    7.4 to 8.6    dB
+Gain from the EMF, slow range, 20 kHz               7.80    7.96    8.02    7.4 to 8.6    dB
+-3 dB bandwidth, fast range                         3.22    4.40    6.08    2.5 to 8      MHz
+-3 dB bandwidth, slow range                         331     466     649     250 to 1000   kHz
+Input-referred noise, 1 MHz, fast range             43.6    50.4    58.2    64 max        nV/rtHz
+HD3, 0.8 Vppd output, 500 kHz, fast range           -70.2   -67.5   -51.4   -45 max       dBc
+Differential phase margin, fast range               79.3    87.6    96.0    55 min        deg
+Differential phase margin, slow range               107.3   110.5   114.0   55 min        deg
+Common-mode phase margin, fast range                64.1    77.9    87.3    45 min        deg
+Common-mode phase margin, slow range                71.0    76.7    82.2    45 min        deg
+Output common mode, fast range                      0.330   0.379   0.425   0.30 to 0.54  V
+Output common mode, slow range                      0.329   0.376   0.419   0.30 to 0.54  V
+Supply current above full gain, fast range          -0.621  -0.425  -0.264  0 max         uA
+Supply current above full gain, slow range          -0.013  -0.004  0.003   0 max         uA
+Gain in the function testbench, fast range          7.90    8.01    8.07    7.4 to 8.6    dB
+Step to low gain, settling to 1%, fast range        0.14    0.20    0.28    10 max        us
+Step to full gain, settling to 1%, fast range       0.01    0.02    0.04    10 max        us
+Step to low gain, settling to 1%, slow range        1.33    2.46    4.13    50 max        us
+Step to full gain, settling to 1%, slow range       0.39    0.85    1.87    50 max        us
+Step to low gain, differential kick, fast range     7.4     10.4    14.6    50 max        mV
+Step to full gain, differential kick, fast range    7.4     10.4    14.5    50 max        mV
+Step to low gain, differential kick, slow range     12.0    17.5    25.5    50 max        mV
+Step to full gain, differential kick, slow range    12.0    17.5    25.6    50 max        mV
+Output common mode during the steps, fast, least    0.315   0.364   0.409   0.30 min      V
+Output common mode during the steps, fast, most     0.382   0.432   0.476   0.54 max      V
+Output common mode during the steps, slow, least    0.326   0.373   0.417   0.30 min      V
+Output common mode during the steps, slow, most     0.350   0.392   0.432   0.54 max      V
+Model fast-range bandwidth against the transistors  0.2     4.4     7.6     10 max        %
+==================================================  ======  ======  ======  ============  =======
 
 .. end characteristics_low
 
@@ -197,17 +232,23 @@ same run (``signoff run signoff/coopif.toml``, extracted core).
 
 .. begin mismatch
 
-===========================================  =======  =====  =====  =====  =====  ===================  ====
-Parameter                                    Samples  Min    Mean   Max    Sigma  Limit                Unit
-===========================================  =======  =====  =====  =====  =====  ===================  ====
-Output offset, fast range                    16       -4.4   -0.1   6.4    2.9    -50 to 50 (project)  mV
-Output offset, slow range                    16       -20.4  1.7    16.1   9.9    -50 to 50 (project)  mV
-HD3, 0.8 Vppd output, 500 kHz, fast range    16       -70.2  -68.0  -66.6  0.9    -45 max              dBc
-Supply rejection, fast range, 1.75 MHz       16       62.4   71.8   82.7   5.3    40 min (project)     dB
-Supply rejection, slow range, 100 kHz        16       61.8   70.5   80.7   5.3    40 min (project)     dB
-Common-mode rejection, fast range, 1.75 MHz  16       63.4   67.4   72.0   2.7    40 min (project)     dB
-Common-mode rejection, slow range, 100 kHz   16       45.5   56.7   73.0   8.3    40 min (project)     dB
-===========================================  =======  =====  =====  =====  =====  ===================  ====
+=====================================================  =======  =====  =====  =====  =====  ===================  ====
+Parameter                                              Samples  Min    Mean   Max    Sigma  Limit                Unit
+=====================================================  =======  =====  =====  =====  =====  ===================  ====
+Output offset, fast range                              16       -5.7   0.5    6.6    3.9    -50 to 50 (project)  mV
+Output offset, slow range                              16       -11.7  -0.4   6.1    5.3    -50 to 50 (project)  mV
+HD3, 0.8 Vppd output, 500 kHz, fast range              16       -69.6  -67.4  -65.3  1.2    -45 max              dBc
+Supply rejection, fast range, 1.75 MHz                 16       61.5   69.8   79.2   5.0    40 min (project)     dB
+Supply rejection, slow range, 100 kHz                  16       64.6   73.8   84.3   4.5    40 min (project)     dB
+Common-mode rejection, fast range, 1.75 MHz            16       59.6   67.8   86.6   6.3    40 min (project)     dB
+Common-mode rejection, slow range, 100 kHz             16       48.3   63.5   81.0   10.4   40 min (project)     dB
+Output offset, low gain, fast range                    16       -5.7   0.5    6.6    3.9    -50 to 50 (project)  mV
+Output offset, low gain, slow range                    16       -11.8  -0.4   6.1    5.3    -50 to 50 (project)  mV
+Supply rejection, low gain, fast range, 1.75 MHz       16       51.0   58.5   71.9   6.5    40 min (project)     dB
+Supply rejection, low gain, slow range, 100 kHz        16       52.0   61.4   72.4   4.6    40 min (project)     dB
+Common-mode rejection, low gain, fast range, 1.75 MHz  16       48.0   56.6   67.8   5.6    40 min (project)     dB
+Common-mode rejection, low gain, slow range, 100 kHz   16       37.8   52.7   70.6   10.3   40 min (project)     dB
+=====================================================  =======  =====  =====  =====  =====  ===================  ====
 
 .. end mismatch
 
@@ -269,32 +310,56 @@ run, is:
 ::
 
     .model coopif_model coopif
-    + a0_fast=408.226
-    + a0_slow=410.76
-    + c3_fast=0.000962243
-    + c3_slow=0.00178131
+    + a0_fast=408.228
+    + a0_fast_low=408.226
+    + a0_slow=410.772
+    + a0_slow_low=410.761
+    + c3_fast=0.000868446
+    + c3_fast_low=0.000855828
+    + c3_slow=0.00165955
+    + c3_slow_low=0.00180648
     + cf_fast=1.40911e-13
     + cf_slow=4.85384e-12
-    + cin_fast=2.06436e-12
-    + cin_slow=1.06075e-12
-    + f1_fast=132051
-    + f1_slow=19606.8
-    + f2_fast=1.17229e+11
-    + f2_slow=1.88329e+06
-    + fz_fast=4.15366e+07
-    + fz_slow=8.28688e+06
-    + idd_fast=0.000198054
-    + idd_slow=8.35841e-05
-    + kf_fast=3.65389e-12
-    + kf_slow=1.0754e-11
-    + rcin_fast=5898.97
-    + rcin_slow=82889.9
+    + cin_fast=2.06836e-12
+    + cin_fast_low=2.0222e-12
+    + cin_slow=1.06266e-12
+    + cin_slow_low=1.04196e-12
+    + f1_fast=132108
+    + f1_fast_low=131443
+    + f1_slow=19603.9
+    + f1_slow_low=19742.8
+    + f2_fast=1.16222e+11
+    + f2_fast_low=1.26013e+08
+    + f2_slow=1.88576e+06
+    + f2_slow_low=1.77681e+06
+    + fz_fast=4.16519e+07
+    + fz_fast_low=2.81984e+07
+    + fz_slow=8.31446e+06
+    + fz_slow_low=6.93567e+06
+    + idd_fast=0.000198069
+    + idd_fast_low=0.000198061
+    + idd_slow=8.3586e-05
+    + idd_slow_low=8.35905e-05
+    + kf_fast=3.6537e-12
+    + kf_fast_low=3.654e-12
+    + kf_slow=1.07537e-11
+    + kf_slow_low=1.07542e-11
+    + rcin_fast=5976.12
+    + rcin_fast_low=5026.73
+    + rcin_slow=84123
+    + rcin_slow_low=69970.5
     + rf=34690.4
-    + rin=2890.87
-    + sw_fast=2.55125e-17
-    + sw_slow=3.01208e-16
-    + vocm_fast=0.378809
-    + vocm_slow=0.375679
+    + rin=2858.41
+    + rpad=8826.74
+    + rser=10098.8
+    + sw_fast=2.55163e-17
+    + sw_fast_low=2.55073e-17
+    + sw_slow=3.0116e-16
+    + sw_slow_low=3.01184e-16
+    + vocm_fast=0.378814
+    + vocm_fast_low=0.378809
+    + vocm_slow=0.375682
+    + vocm_slow_low=0.375679
 
 .. end model_card
 
@@ -316,11 +381,11 @@ input-referred noise (1 MHz fast, 100 kHz slow) from the noise testbench and
 =======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
 Corner   BW fast (MHz)  model  BW slow (kHz)  model  HD3 (dBc)  model  Noise fast (nV/rtHz)  model  Noise slow (nV/rtHz)  model
 =======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
-tt       4.45           4.29   472            474    -67.9      -67.9  11.9                  11.9   23.6                  24.5
-ss_cold  4.12           4.11   421            423    -70.0      -70.3  11.2                  11.3   22.1                  22.8
-ss_hot   3.20           2.97   329            334    -63.5      -66.6  13.9                  13.9   29.5                  30.4
-ff_cold  6.26           6.21   664            663    -70.6      -68.1  10.3                  10.3   19.3                  20.0
-ff_hot   4.67           4.74   523            526    -52.5      -52.5  12.7                  12.8   25.5                  26.6
+tt       4.46           4.26   470            471    -67.5      -68.7  11.9                  11.9   23.6                  24.4
+ss_cold  4.17           4.13   423            424    -70.3      -70.3  11.3                  11.3   22.1                  22.8
+ss_hot   3.21           2.97   328            333    -63.4      -66.6  13.9                  14.0   29.3                  30.2
+ff_cold  6.28           6.16   661            660    -70.1      -67.6  10.2                  10.2   19.2                  19.9
+ff_hot   4.68           4.71   521            523    -51.9      -52.1  12.7                  12.7   25.5                  26.5
 =======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
 
 .. end model
@@ -342,11 +407,11 @@ Fast range, 500 kHz:
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Corner   0.1     0.2    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tt       -104.2  -92.1  -85.1  -80.1  -76.2  -73.1  -70.4  -68.1  -66.0  -64.2  -62.6  -61.1
-ss_cold  -106.3  -94.2  -87.2  -82.2  -78.3  -75.2  -72.5  -70.2  -68.1  -66.3  -64.7  -63.2
-ss_hot   -102.8  -90.8  -83.7  -78.8  -74.9  -71.7  -69.1  -66.8  -64.7  -62.9  -61.3  -59.8
-ff_cold  -104.5  -92.5  -85.4  -80.4  -76.6  -73.4  -70.7  -68.4  -66.4  -64.6  -62.9  -61.4
-ff_hot   -88.7   -76.7  -69.7  -64.7  -60.9  -57.8  -55.1  -52.9  -50.9  -49.1  -47.5  -46.1
+tt       -104.8  -92.8  -85.7  -80.7  -76.9  -73.7  -71.0  -68.7  -66.7  -64.9  -63.2  -61.8
+ss_cold  -106.4  -94.4  -87.4  -82.4  -78.5  -75.3  -72.7  -70.4  -68.3  -66.5  -64.9  -63.4
+ss_hot   -102.8  -90.8  -83.7  -78.7  -74.9  -71.7  -69.0  -66.7  -64.7  -62.9  -61.2  -59.7
+ff_cold  -103.8  -91.8  -84.7  -79.7  -75.9  -72.7  -70.0  -67.7  -65.7  -63.9  -62.2  -60.7
+ff_hot   -88.1   -76.1  -69.1  -64.1  -60.3  -57.1  -54.5  -52.3  -50.3  -48.5  -46.9  -45.5
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 .. end hd3_fast
@@ -354,6 +419,16 @@ ff_hot   -88.7   -76.7  -69.7  -64.7  -60.9  -57.8  -55.1  -52.9  -50.9  -49.1  
 Fast range in low gain, 500 kHz:
 
 .. begin hd3_low_fast
+
+=======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Corner   0.1     0.2    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2
+=======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+tt       -105.0  -92.9  -85.9  -80.9  -77.0  -73.9  -71.2  -68.9  -66.8  -65.0  -63.4  -61.9
+ss_cold  -106.6  -94.5  -87.5  -82.5  -78.6  -75.5  -72.8  -70.5  -68.5  -66.6  -65.0  -63.5
+ss_hot   -102.3  -90.3  -83.3  -78.3  -74.4  -71.2  -68.6  -66.3  -64.2  -62.4  -60.8  -59.3
+ff_cold  -103.2  -91.1  -84.1  -79.1  -75.3  -72.1  -69.4  -67.1  -65.1  -63.3  -61.6  -60.1
+ff_hot   -87.7   -75.6  -68.6  -63.7  -59.8  -56.7  -54.1  -51.8  -49.8  -48.1  -46.5  -45.1
+=======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 .. end hd3_low_fast
 
@@ -364,11 +439,11 @@ Slow range, 50 kHz:
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Corner   0.1     0.2    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tt       -98.8   -86.8  -79.8  -74.8  -70.9  -67.8  -65.1  -62.8  -60.8  -59.0  -57.3  -55.9
-ss_cold  -96.4   -84.4  -77.4  -72.4  -68.5  -65.4  -62.7  -60.4  -58.4  -56.6  -55.0  -53.5
-ss_hot   -94.6   -82.5  -75.5  -70.5  -66.7  -63.5  -60.9  -58.6  -56.6  -54.8  -53.1  -51.7
-ff_cold  -102.1  -90.1  -83.0  -78.1  -74.2  -71.0  -68.4  -66.1  -64.0  -62.2  -60.6  -59.1
-ff_hot   -85.6   -73.6  -66.5  -61.6  -57.8  -54.7  -52.0  -49.8  -47.8  -46.1  -44.6  -43.2
+tt       -99.2   -87.2  -80.1  -75.2  -71.3  -68.1  -65.5  -63.2  -61.2  -59.3  -57.7  -56.2
+ss_cold  -95.6   -83.5  -76.5  -71.5  -67.7  -64.5  -61.9  -59.6  -57.5  -55.7  -54.1  -52.6
+ss_hot   -94.6   -82.5  -75.5  -70.5  -66.6  -63.5  -60.8  -58.6  -56.5  -54.8  -53.1  -51.7
+ff_cold  -101.6  -89.6  -82.5  -77.5  -73.7  -70.5  -67.9  -65.5  -63.5  -61.7  -60.1  -58.6
+ff_hot   -86.3   -74.3  -67.2  -62.3  -58.5  -55.3  -52.7  -50.5  -48.5  -46.8  -45.2  -43.8
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 .. end hd3_slow
@@ -391,11 +466,11 @@ allows. The input figure is referred to the source EMF.
 =======  ====================  ===================  ====================  ===================
 Corner   Fast, output (uVrms)  Fast, input (uVrms)  Slow, output (uVrms)  Slow, input (uVrms)
 =======  ====================  ===================  ====================  ===================
-tt       183                   19.2                 133                   13.7
-ss_cold  174                   18.1                 125                   12.8
-ss_hot   207                   22.4                 159                   16.8
-ff_cold  159                   16.5                 110                   11.3
-ff_hot   204                   20.5                 139                   14.8
+tt       184                   19.1                 134                   13.7
+ss_cold  174                   18.2                 124                   12.8
+ss_hot   207                   22.4                 158                   16.7
+ff_cold  160                   16.4                 111                   11.3
+ff_hot   205                   20.4                 140                   14.7
 =======  ====================  ===================  ====================  ===================
 
 .. end noise
@@ -452,10 +527,10 @@ Application notes
 
 - The inputs must float. coopif sets its own input common mode through the
   feedback resistors, equal to the output common mode.
-- Start-up from power-down takes at most about 5 us (ss_cold). A change of
+- Start-up from power-down takes at most about 2 us (ss_cold). A change of
   range needs no wait: the outputs stay within 5 mV (differential) and 30 mV
   (common mode) of their final values, or settle within 0.1 us.
-- The output offset changes with the range, by -10 to +14 mV over the 16
+- The output offset changes with the range, by -15.8 to +6.3 mV over the 16
   mismatch samples at tt, because nine tenths of each input NMOS are switched
   off in the slow range. A receiver that removes the offset should do so
   again after a change of range.

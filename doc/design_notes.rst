@@ -189,7 +189,8 @@ Design failures while drawing
   it rarer but did not remove it. Fix: the AC testbenches start
   from one shared set of node values for each range and each kind of
   silicon (``benches/operating_point.inc``), and the transient ones start
-  from power-down. No run or sample uses the fallback now.
+  from power-down. No run or sample used the fallback then (see Low gain
+  for an AGC step for the runs that use it now).
 - Larger CMFB mirrors (2 um channels, four times the area) were tried against
   the bw_fast spread at ss_hot. The spread fell only from 0.18 to 0.17 MHz and
   the common-mode margin at ff_hot fell by 9 degrees, so they were dropped.
@@ -395,9 +396,9 @@ ways:
   about 240 kohm and a corner near 330 kHz at tt, keeps the corner in the
   window at every corner.
 
-On the extracted core the slow-range HD3 is now -50.0 dBc at 20 kHz
-(ss_cold) and -48.9 dBc at 100 kHz (ff_hot), and at least -48.0 dBc at the
-crossings (``make crossed``). The fast range's HD3 moved by 0.2 dB, the
+On the extracted core the slow-range HD3 became -50.0 dBc at 20 kHz
+(ss_cold) and -48.9 dBc at 100 kHz (ff_hot), before the low gain was added,
+and at least -48.0 dBc at the crossings (``make crossed``). The fast range's HD3 moved by 0.2 dB, the
 slow band edge fell from 387 to 329 kHz at ss_hot, the worst start-up fell
 from 4.9 to 2.0 us, and the model's fast bandwidth error rose from 4.8 to
 7.2% at ss_hot (``signoff run signoff/coopif.toml``). The resistor is drawn
@@ -405,6 +406,78 @@ as thirteen 36 um segments under Ccp. The planted fault
 fault_coupling_resistor draws and netlists it in rhigh at the same length,
 about six times the resistance, and the 20 kHz row then fails at every
 corner (-13.2 dBc at ss_cold).
+
+Low gain for an AGC step
+------------------------
+
+The low gain raises the input resistance and leaves the feedback network and
+the outputs alone. Each input resistor gets a series section of 3.5 units
+(10.15 kohm, three units and a pair in parallel) on its amplifier side, which
+an 80/0.13 um NMOS shorts in full gain. A pad of 1.5 units a side, with a
+10/0.13 um NMOS at its middle, joins gp and gn in low gain. Each core input
+then sees 13.55 kohm in parallel with 4.35 kohm, 3.3 kohm against 3.4 kohm in
+full gain, so the noise gain, both loops and both bands move by a few
+percent at most. The full-gain switch's channel rests at Vocm. At 40 um it
+had 160 ohm at ss_cold, so it is 80 um (80 ohm at ss_cold, 20 ohm at tt),
+and the input resistor is drawn 2.85 kohm instead of 2.9 kohm to take up
+about its typical resistance. The gain control is a NAND of agc and pd_l,
+so power-down holds full gain.
+
+On the extracted core, with the bias block and the network on the schematic
+(``signoff run signoff/coopif.toml``), low gain gives 7.90 to 8.07 dB in the
+fast range and 7.80 to 8.02 dB in the slow range, band edges of 3.22 to
+6.08 MHz and 331 to 649 kHz, phase margins of at least 79.3 deg
+(differential) and 64.1 deg (common mode), HD3 of -51.4 dBc at ff_hot and
+58.2 nV/rtHz at 1 MHz at ss_hot. A step to low gain and back under a
+0.8 Vppd tone settles to 1% within 0.28 us (fast) and 4.13 us (slow), with
+kicks of at most 25.6 mV and the output common mode between 0.315 and
+0.476 V. The model's low-gain fast band is within 7.6% of the transistors'.
+Every full-gain row stays met. The largest moves are the slow range's
+common-mode margin over the ff_hot samples (68.7 to 66.2 deg), the fast
+range's HD3 at ff_hot (-52.5 to -51.9 dBc) and the model's fast band error
+at ss_hot (7.2 to 7.6%).
+
+Two rows are missed. The slow range's common-mode rejection at 100 kHz falls
+to 37.8 dB in one of the 16 samples at tt (48.3 dB in full gain over the
+same samples). The pad holds the noise gain, so a conversion of input common
+mode to a differential output inside the core stays about as in full gain
+while the signal gain falls by 12 dB. No attempt at it has been made yet.
+The slow range in low gain also draws 3.3 nA more than in full gain at
+ss_hot, from operating points that ngspice reached only by its transient
+fallback there, against 4 to 13 nA less at the other corners. Both are on
+the pending list.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+- With the gain switches driven straight from the NAND, the step to low gain
+  pulled the output common mode down to 0.291 V at ff_hot (window 0.30 V)
+  for about 10 ns, from the full-gain switches' channel charge. A slow
+  pull-down on agc_l fixed it, and a slow pull-up as well made the step to
+  full gain show kicks of 67 to 70 mV at ss_cold and ss_hot, so only the fall
+  is slow. agc_l now falls in 63 to 124 ns (90 to 10%, over the corners) and
+  the common mode keeps 0.315 V at ff_hot.
+- That pull-down was first the NAND's own stack of two 12 um NMOS. The slow
+  range's transient in the gain-step testbench then took 530 s at ss_hot
+  against 25 s at the other corners, with few time points. A third stage
+  whose single NMOS is 24 um long gives the same edge at 25 to 45 s.
+- The supply current in low gain was first read from the transient of the
+  current testbench, 10 us after each change. It came out 0.49 uA above full
+  gain at ss_cold, while the operating points differ by -0.36 uA there. The
+  rows now read the ac testbench's operating points.
+- The feedback network's new nodes started at 0 V, and the slow range's
+  operating point at ss_hot was then reached only by the transient fallback
+  in the ac, noise and loop testbenches. Start values for those nodes and
+  for the range and gain lines cleared it in the loop testbench, but the ac
+  testbench at ss_hot (and one of its ss_hot samples) and the noise
+  testbench at ss_hot still use the fallback, and a change of the slow
+  range's start value for vb_out moved the failures between samples without
+  removing them (0.591, 0.62 and 0.64 V tried over five samples at ss_cold
+  and ss_hot). Their figures agree with the neighbouring corners and
+  samples.
+- A low-gain pass in the HD3 testbench ran over its 16 mismatch samples too,
+  for 2100 s of simulation that no row reads. Low-gain HD3 is now a
+  testbench of its own.
 
 The model
 ---------
