@@ -123,26 +123,18 @@ def probe_loop_gain(voltage_raw, current_raw, mode, nodes=LOOP_NODES, probes=LOO
 
 def loop(folder):
     figures = []
-    for span in ("fast", "slow"):
-        for mode in ("dm", "cm"):
-            freq, loop_gain = probe_loop_gain(folder / f"loop_{span}_{mode}_v.raw",
-                                              folder / f"loop_{span}_{mode}_i.raw", mode)
-            margin, crossover = phase_margin(freq, loop_gain)
-            figures.append((f"pm_{mode}_{span}_deg", margin))
-            figures.append((f"fc_{mode}_{span}_mhz", crossover * 1e-6))
-            if mode == "cm":
-                lowest = loop_gain[0]
-                figures.append((f"cm_lf_gain_{span}_db", 20 * math.log10(abs(lowest))))
-                figures.append((f"cm_lf_phase_{span}_deg", math.degrees(np.angle(lowest))))
-
-    # low gain
-    for span in ("fast", "slow"):
-        for mode in ("dm", "cm"):
-            freq, loop_gain = probe_loop_gain(folder / f"loop_{span}_low_{mode}_v.raw",
-                                              folder / f"loop_{span}_low_{mode}_i.raw", mode)
-            margin, crossover = phase_margin(freq, loop_gain)
-            figures.append((f"pm_{mode}_{span}_low_deg", margin))
-            figures.append((f"fc_{mode}_{span}_low_mhz", crossover * 1e-6))
+    for tag in ("", "_low"):
+        for span in ("fast", "slow"):
+            for mode in ("dm", "cm"):
+                freq, loop_gain = probe_loop_gain(folder / f"loop_{span}{tag}_{mode}_v.raw",
+                                                  folder / f"loop_{span}{tag}_{mode}_i.raw", mode)
+                margin, crossover = phase_margin(freq, loop_gain)
+                figures.append((f"pm_{mode}_{span}{tag}_deg", margin))
+                figures.append((f"fc_{mode}_{span}{tag}_mhz", crossover * 1e-6))
+                if mode == "cm" and not tag:
+                    lowest = loop_gain[0]
+                    figures.append((f"cm_lf_gain_{span}_db", 20 * math.log10(abs(lowest))))
+                    figures.append((f"cm_lf_phase_{span}_deg", math.degrees(np.angle(lowest))))
     return figures
 
 
