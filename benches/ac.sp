@@ -13,7 +13,10 @@ Rfast fast_s fast 1k
 Vpd pd_s 0 0
 Rpd pd_s pd 1k
 .param agcsel=0
-Vagc agc_s 0 {vdd*agcsel}
+* agc through a gain of vdd, so that a sweep of Vagc from -0.125 to 1 passes
+* through the full-gain level (0) and ends at the low-gain level (vdd)
+Vagc agc_u 0 {agcsel}
+Eagc agc_s 0 agc_u 0 {vdd}
 Ragc agc_s agc 1k
 
 Vemf emf_p emf_n dc 0 ac 1
@@ -31,14 +34,21 @@ Xdut vdd 0 inp inn outp outn iref fast pd agc coopif
 .include $ROOT/benches/nodeset.inc
 
 .control
-save outp outn
+save outp outn vdd#branch
 ac dec 40 10k 100Meg
 let out = v(outp) - v(outn)
 meas ac gain_fast_db find vdb(out) at=200k
 meas ac gain_if_fast_db find vdb(out) at=1.75Meg
 write ac_fast.raw out
-let idd = -@vdd[i]
-set idd_fast = "$&idd"
+* Supply current in full and low gain from one sweep of the agc level, after
+* the sweep of full gain (a reset follows it): both points then come from
+* Newton's method continued from the point before, where separate operating
+* points could come one from Newton and one from ngspice's transient fallback,
+* which differ by about 4 nA at ss_hot.
+dc vagc -0.125 1 0.125
+let idd = -vdd#branch
+let excess = (idd[9] - idd[1]) * 1e6
+set excess_fast = "$&excess"
 
 alterparam fastsel=0
 reset
@@ -47,8 +57,10 @@ let out = v(outp) - v(outn)
 meas ac gain_slow_db find vdb(out) at=20k
 meas ac gain_if_slow_db find vdb(out) at=100k
 write ac_slow.raw out
-let idd = -@vdd[i]
-set idd_slow = "$&idd"
+dc vagc -0.125 1 0.125
+let idd = -vdd#branch
+let excess = (idd[9] - idd[1]) * 1e6
+set excess_slow = "$&excess"
 
 * low gain, both ranges
 alterparam agcsel=1
@@ -57,21 +69,15 @@ ac dec 40 1k 10Meg
 let out = v(outp) - v(outn)
 meas ac gain_slow_low_db find vdb(out) at=20k
 write ac_slow_low.raw out
-let idd = -@vdd[i]
-set idd_slow_low = "$&idd"
 alterparam fastsel=1
 reset
 ac dec 40 10k 100Meg
 let out = v(outp) - v(outn)
 meas ac gain_fast_low_db find vdb(out) at=200k
 write ac_fast_low.raw out
-let idd = -@vdd[i]
-set idd_fast_low = "$&idd"
 
-* supply current of low gain above full gain, at each range's operating point
-let excess = ($idd_fast_low - $idd_fast) * 1e6
-echo "idd_fast_low_excess_ua = $&excess"
-let excess = ($idd_slow_low - $idd_slow) * 1e6
-echo "idd_slow_low_excess_ua = $&excess"
+* supply current of low gain above full gain, in each range
+echo "idd_fast_low_excess_ua = $excess_fast"
+echo "idd_slow_low_excess_ua = $excess_slow"
 .endc
 .end
