@@ -18,6 +18,10 @@ PORT_HEIGHT = 2.0
 PTAP_LOW, PTAP_HIGH = 3.0, 17.5
 NMOS_ROW = (7.3, 12.2)
 NMOS_GATES = {"gp": 10.35, "gn": 11.05, "fast_h": 11.75}
+# NMOS pair rows, left to right (see draw_nmos), and the slot pitch of a unit and of a wide finger pair
+NMOS_ROWS = ("DABAaRbBABD", "DBABABADBABABAD")
+WIDE = ("a", "b")
+UNIT_PITCH, WIDE_PITCH = 3.0, 9.38
 NMOS_CHANNEL = {"o1p": 0.6, "o1n": 1.3, "sw_p": 2.0, "sw_n": 2.7}
 TAIL_ROW = 22.3
 TAIL_GATES = {"vtailx": 21.2, "vtail": 20.5}
@@ -28,13 +32,28 @@ PAIR_GATES = {"gp": 45.85, "gn": 46.55}
 PAIR_TRACKS = {"tail": (1.6, 2.0), "o1p": (3.8, 1.2), "o1n": (5.8, 1.2), "tail2": (8.2, 2.0)}
 WELL = (19.6, 59.7)
 TOP = 62.5
-HALF_WIDTH = 23.0
+HALF_WIDTH = 26.4
+
+
+
+def slots(pattern):
+    """(kind, centre x) of each device of an NMOS row, centred on x = 0."""
+    pitches = [WIDE_PITCH if kind in WIDE else UNIT_PITCH for kind in pattern]
+    x, placed = -sum(pitches) / 2, []
+    for kind, pitch in zip(pattern, pitches):
+        placed.append((kind, x + pitch / 2))
+        x += pitch
+    return placed
+
+
+# x of the range switches' gate contact, where the fast_h trunk lands
+SWITCH_GATE = max(abs(x) + UNIT_PITCH / 2 for pattern in NMOS_ROWS for _, x in slots(pattern)) + 0.7 + 1.17
 
 # Metal3 verticals as (x, width), with the p side or the left copy at x < 0
 TRUNK = {
     "vrep": (0.0, 0.5), "vtail": (1.75, 0.5), "gp": (-3.5, 0.5), "gn": (3.5, 0.5),
     "o1p": (-5.25, 0.5), "o1n": (5.25, 0.5), "vss": (8.0, 2.0), "vdd": (11.5, 2.0),
-    "fast_l": (-17.495, 0.5), "fast_h": (21.37, 0.5),
+    "fast_l": (-17.495, 0.5), "fast_h": (SWITCH_GATE, 0.5),
 }
 TAIL_TRUNKS = [(0.0, 0.8), (6.25, 0.5), (9.75, 0.5), (14.0, 0.8)]
 
@@ -140,36 +159,43 @@ def draw_taps(cell, library):
     for y, tap in ((PTAP_LOW, ptap), (PTAP_HIGH, ptap), (NTAP_LOW, ntap), (NTAP_HIGH, ntap)):
         kit.place(cell, tap, -HALF_WIDTH, y)
         track(cell, "Metal2", -HALF_WIDTH + 0.2, HALF_WIDTH - 0.2, y + 0.5, 0.8)
-        for i in range(45):
-            via12(cell, library, -22.0 + i, y + 0.5)
+        for i in range(int(2 * HALF_WIDTH) - 1):
+            via12(cell, library, -HALF_WIDTH + 1.0 + i, y + 0.5)
     kit.rect(cell, "NWell", -HALF_WIDTH - 0.3, WELL[0], HALF_WIDTH + 0.3, WELL[1])
 
 
 def draw_nmos(cell, library):
-    """Two rows of 2/2 um fingers, with the always-on fingers and the replica in the middle of row one."""
-    # A and B switched, a and b always on, R replica, D dummy; slots -5 to 5
-    rows = ("ABABaRbABAB", "BABABDABABA")
+    """Two rows of 2/2 um fingers, with the always-on pair and the replica in the middle of row one."""
+    # A and B switched, a and b always on, R replica, D dummy. a and b are two
+    # 1.7 um fingers 4 um long: one unit's current at 3.4 times the area.
     nets = {
         "A": ("gp", "o1p", "sw_p"), "a": ("gp", "o1p", "vss"),
         "B": ("gn", "o1n", "sw_n"), "b": ("gn", "o1n", "vss"),
     }
-    reach = [
-        {"o1p": (-16.5, 16.5), "o1n": (-16.5, 16.5), "sw_p": (-22.1, 16.5), "sw_n": (-16.5, 22.1)},
-        {"o1p": (-16.5, 16.5), "o1n": (-16.5, 16.5), "sw_p": (-20.1, 16.5), "sw_n": (-16.5, 20.1)},
+    rows = [slots(pattern) for pattern in NMOS_ROWS]
+    reach = max(abs(x) + (WIDE_PITCH if kind in WIDE else UNIT_PITCH) / 2
+                for row in rows for kind, x in row if kind != "D")
+    switch_x0 = max(abs(x) + UNIT_PITCH / 2 for row in rows for _, x in row) + 0.7
+    sw_trunk = switch_x0 - 0.4
+    ends = [
+        {"o1p": (-reach, reach), "o1n": (-reach, reach),
+         "sw_p": (-switch_x0 - 1.9, reach), "sw_n": (-reach, switch_x0 + 1.9)},
+        {"o1p": (-reach, reach), "o1n": (-reach, reach),
+         "sw_p": (-sw_trunk - 0.3, reach), "sw_n": (-reach, sw_trunk + 0.3)},
     ]
 
-    for row, (y, pattern) in enumerate(zip(NMOS_ROW, rows)):
+    for row, (y, placed) in enumerate(zip(NMOS_ROW, rows)):
         low = row == 0
         channel = {net: (y - offset if low else y + 2.0 + offset) for net, offset in NMOS_CHANNEL.items()}
         tap = PTAP_LOW + 0.9 if low else PTAP_HIGH + 0.1
-        for slot in range(-6, 7):
-            kind = "D" if abs(slot) == 6 else pattern[slot + 5]
-            centre = 3.0 * slot
-            device = transistor(cell, library, "nmos", centre - 1.34, y, 2, 2)
+        for kind, centre in placed:
+            if kind in WIDE:
+                device = transistor(cell, library, "nmos", centre - 4.53, y, 3.4, 4, 2)
+            else:
+                device = transistor(cell, library, "nmos", centre - 1.34, y, 2, 2)
             edge = device.bottom if low else device.top
             bar = gate_bar(cell, device, "top" if low else "bottom")
-            side = 1 if slot >= 0 else -1
-            inner, outer = device.strips if slot > 0 else device.strips[::-1]
+            side = 1 if centre >= 0 else -1
 
             if kind == "D":
                 tie_dummy(cell, device, bar)
@@ -179,6 +205,7 @@ def draw_nmos(cell, library):
 
             if kind == "R":
                 # Diode: the drain joins the gate bar, and vrep leaves from the bar
+                inner, outer = device.strips[::-1]
                 kit.rect(cell, "Metal1", bar[0], bar[1], inner + 0.08, bar[3])
                 strip(cell, inner, device.top, bar[1])
                 via13(cell, library, 0.0, (bar[1] + bar[3]) / 2)
@@ -186,24 +213,32 @@ def draw_nmos(cell, library):
                 continue
 
             gate, drain, source = nets[kind]
-            strip_to(cell, library, inner, edge, channel[drain])
-            if source == "vss":
-                strip(cell, outer, edge, tap)
+            if kind in WIDE:
+                # drain in the middle, both outer strips to vss
+                strip_to(cell, library, device.strips[1], edge, channel[drain])
+                for x in device.strips[::2]:
+                    strip(cell, x, edge, tap)
+                stub = sum(device.gates[0 if side > 0 else 1]) / 2
             else:
-                strip_to(cell, library, outer, edge, channel[source])
-            stub = centre - 0.45 * side if low else centre + 0.45 * side
+                inner, outer = device.strips if centre > 0 else device.strips[::-1]
+                strip_to(cell, library, inner, edge, channel[drain])
+                if source == "vss":
+                    strip(cell, outer, edge, tap)
+                else:
+                    strip_to(cell, library, outer, edge, channel[source])
+                stub = centre - 0.45 * side if low else centre + 0.45 * side
             gate_stub(cell, library, stub, bar, NMOS_GATES[gate])
 
-        for net, centre in channel.items():
-            track(cell, "Metal2", *reach[row][net], centre, 0.4)
+        for net, level in channel.items():
+            track(cell, "Metal2", *ends[row][net], level, 0.4)
 
-    track(cell, "Metal2", -16.5, 16.5, NMOS_GATES["gp"], 0.4)
-    track(cell, "Metal2", -16.5, 16.5, NMOS_GATES["gn"], 0.4)
-    track(cell, "Metal2", -21.6, 21.6, NMOS_GATES["fast_h"], 0.4)
+    track(cell, "Metal2", -reach, reach, NMOS_GATES["gp"], 0.4)
+    track(cell, "Metal2", -reach, reach, NMOS_GATES["gn"], 0.4)
+    track(cell, "Metal2", -SWITCH_GATE - 0.23, SWITCH_GATE + 0.23, NMOS_GATES["fast_h"], 0.4)
 
     # Range switches, sw_p on the left
     for side, net in ((-1, "sw_p"), (1, "sw_n")):
-        x0 = 20.2 if side > 0 else mirrored(20.2, 2.34)
+        x0 = switch_x0 if side > 0 else mirrored(switch_x0, 2.34)
         device = transistor(cell, library, "nmos", x0, NMOS_ROW[0], 20, 0.13, 4)
         low, high = NMOS_ROW[0] - NMOS_CHANNEL[net], NMOS_ROW[1] + 2.0 + NMOS_CHANNEL[net]
         for i, x in enumerate(device.strips):
@@ -217,7 +252,7 @@ def draw_nmos(cell, library):
         kit.rect(cell, "Metal2", centre - 0.2, NMOS_GATES["fast_h"], centre + 0.2, middle + 0.1)
 
         # sw_p and sw_n tracks of the two rows
-        x = 19.8 * side
+        x = sw_trunk * side
         trunk(cell, x, 0.5, low - 0.2, high + 0.2)
         via23(cell, library, x, low)
         via23(cell, library, x, high)

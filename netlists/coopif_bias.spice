@@ -17,12 +17,16 @@ XMi5p agc_n agc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6
 XMi5q agc_n pd_l vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMi6n agc_x agc_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMi6p agc_x agc_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* The pull-down is 24 um long, so agc_l falls in about 0.1 us. Turning off,
-* the full-gain switches drop their channel charge into the inputs' floating
-* common mode, and with a fast edge the output common mode dipped to 0.29 V at
-* ff_hot. The pull-up stays fast, because a slow change to full gain shows as
-* a kick of up to 70 mV on a running tone.
-XMi7n agc_l agc_x vss vss sg13_lv_nmos w=0.5u l=24u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* The pull-down is a minimum NMOS behind 100 um of rhigh, so agc_l falls in
+* 0.1 to 0.2 us. Turning off, the full-gain switches drop their channel
+* charge into the inputs' floating common mode, and with a fast edge the
+* output common mode dipped to 0.29 V at ff_hot. The pull-up stays fast,
+* because a slow change to full gain shows as a kick of up to 70 mV on a
+* running tone. A resistor sets the edge rather than a long channel: a
+* 0.5/24 um NMOS, whose gate sits at vdd in low gain, leaked about 1.2 nA
+* there at ss_hot, so that low gain drew more supply current than full gain.
+XMi7n agc_l agc_x pdr vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.9u pd=0.9u
+XRi7 pdr vss vss rhigh w=0.5u l=100u
 XMi7p agc_l agc_x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMi8n agc_h agc_l vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMi8p agc_h agc_l vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u

@@ -20,8 +20,13 @@ XMp_n o1n gn tail vdd sg13_lv_pmos w=400u l=0.5u ng=40 as=68p ad=68p ps=480u pd=
 * NMOS pair, sources at vss
 * The slow range opens nine tenths of each pair, so the active part keeps the
 * fast range's current density and Vocm does not move with the range.
-XMn_p o1p gp vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMn_n o1n gn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* The always-on part carries one 2/2 um unit's current at 3.4 times its area
+* (its W/L is 15% lower, since at 4 um the channel conducts 20% more at the
+* same Vgs): in the slow range it alone takes the input common mode, and as
+* one unit its mismatch let the common-mode rejection in low gain fall to
+* 37.8 dB.
+XMn_p o1p gp vss vss sg13_lv_nmos w=3.4u l=4u ng=2 as=0.77p ad=0.77p ps=6.3u pd=6.3u
+XMn_n o1n gn vss vss sg13_lv_nmos w=3.4u l=4u ng=2 as=0.77p ad=0.77p ps=6.3u pd=6.3u
 XMnx_p o1p gp sw_p vss sg13_lv_nmos w=18u l=2u ng=9 as=3.4p ad=3.4p ps=26u pd=26u
 XMnx_n o1n gn sw_n vss sg13_lv_nmos w=18u l=2u ng=9 as=3.4p ad=3.4p ps=26u pd=26u
 XMsw_p sw_p fast_h vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4p ad=4p ps=30u pd=30u
