@@ -32,7 +32,7 @@ Xdut vdd 0 inp inn outp outn iref fast pd agc coopif
 
 .control
 save outp outn emf_p emf_n
-tran 20n 330u 0 20n
+tran 20n 330u 0 50n
 write function.raw v(outp) v(outn) v(emf_p) v(emf_n)
 .endc
 .end

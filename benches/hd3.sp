@@ -30,7 +30,7 @@ Xdut vdd 0 inp inn outp outn iref fast pd agc coopif
 
 .control
 save outp outn
-tran 5n 30u 0 5n
+tran 10n 30u 0 10n
 write hd3.raw v(outp) v(outn)
 .endc
 .end

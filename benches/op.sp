@@ -32,7 +32,7 @@ Xdut vdd 0 inp inn outp outn iref fast pd agc coopif
 .control
 * Nets inside the core's blocks take the flat names of the extracted core.
 save vdd outp outn xdut.xcore.xcm_vrep xdut.xcore.xin_tail xdut.gp
-tran 10n 80u 0 50n
+tran 10n 80u 0 200n
 let vocm = (v(outp) + v(outn))/2
 let offset = (v(outp) - v(outn))*1e3
 let tail_vds = v(vdd) - v(xdut.xcore.xin_tail)

@@ -28,7 +28,7 @@ Xdut vdd 0 inp inn outp outn iref fast pd agc coopif
 
 .control
 save outp outn i(vdd)
-tran 10n 150u 0 20n
+tran 10n 150u 0 50n
 write range.raw v(outp) v(outn)
 
 * power-down current

@@ -53,7 +53,7 @@ foreach range $ranges
       alterparam ramp=1
     end
     reset
-    tran 10n 40u 0 20n
+    tran 10n 40u 0 50n
     let vrep = v(xdut.xcore.xcm_vrep)
     write startup_{$case}_{$range}.raw v(outp) v(outn) vrep
     alterparam hold=0
