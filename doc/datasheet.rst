@@ -115,31 +115,31 @@ asymmetry.
 ==================================================  =====  =====  =====  ======================  =======
 Parameter                                           Min    Typ    Max    Limit                   Unit
 ==================================================  =====  =====  =====  ======================  =======
-Gain from the EMF, fast range, 200 kHz              19.89  20.06  20.09  19.4 to 20.6            dB
-Gain from the EMF, fast range, 1.75 MHz             20.13  20.38  20.38  none                    dB
-Gain from the EMF, slow range, 20 kHz               19.79  20.02  20.02  19.4 to 20.6            dB
-Gain from the EMF, slow range, 100 kHz              19.19  19.58  19.71  none                    dB
--3 dB bandwidth, fast range                         3.21   4.46   6.28   2.5 to 8                MHz
--3 dB bandwidth, slow range                         328    470    661    250 to 1000             kHz
+Gain from the EMF, fast range, 200 kHz              19.89  20.07  20.09  19.4 to 20.6            dB
+Gain from the EMF, fast range, 1.75 MHz             20.15  20.39  20.39  none                    dB
+Gain from the EMF, slow range, 20 kHz               19.83  20.06  20.06  19.4 to 20.6            dB
+Gain from the EMF, slow range, 100 kHz              19.24  19.61  19.73  none                    dB
+-3 dB bandwidth, fast range                         3.22   4.48   6.30   2.5 to 8                MHz
+-3 dB bandwidth, slow range                         326    464    651    250 to 1000             kHz
 Input-referred noise, 1 MHz, fast range             10.2   11.9   13.9   16 max                  nV/rtHz
-Input-referred noise, 100 kHz, slow range           19.2   23.6   29.3   40 max (stretch)        nV/rtHz
-HD3, 0.8 Vppd output, 500 kHz, fast range           -70.3  -67.5  -51.9  -45 max                 dBc
-HD3, 0.8 Vppd output, 20 kHz, slow range            -64.0  -59.9  -50.0  -45 max (project)       dBc
-HD3, 0.8 Vppd output, 100 kHz, slow range           -57.6  -56.6  -48.4  -45 max (project)       dBc
-Differential phase margin, fast range               78.5   86.6   94.6   55 min                  deg
-Differential phase margin, slow range               106.9  110.3  113.7  55 min                  deg
-Common-mode phase margin, fast range                65.1   78.6   88.6   45 min                  deg
-Common-mode phase margin, slow range                71.0   76.8   82.3   45 min                  deg
-Output common mode, fast range                      0.331  0.379  0.425  0.30 to 0.54 (project)  V
-Output common mode, slow range                      0.329  0.376  0.419  0.30 to 0.54 (project)  V
+Input-referred noise, 100 kHz, slow range           17.9   22.0   27.7   40 max (stretch)        nV/rtHz
+HD3, 0.8 Vppd output, 500 kHz, fast range           -70.3  -67.5  -51.8  -45 max                 dBc
+HD3, 0.8 Vppd output, 20 kHz, slow range            -65.0  -60.2  -49.6  -45 max (project)       dBc
+HD3, 0.8 Vppd output, 100 kHz, slow range           -57.4  -56.5  -47.8  -45 max (project)       dBc
+Differential phase margin, fast range               78.0   86.2   94.3   55 min                  deg
+Differential phase margin, slow range               106.6  109.9  114.1  55 min                  deg
+Common-mode phase margin, fast range                65.4   78.7   89.5   45 min                  deg
+Common-mode phase margin, slow range                70.6   77.0   83.1   45 min                  deg
+Output common mode, fast range                      0.330  0.379  0.425  0.30 to 0.54 (project)  V
+Output common mode, slow range                      0.328  0.376  0.421  0.30 to 0.54 (project)  V
 Supply current, fast range, tt only                 198    198    198    240 max                 uA
 Supply current, slow range, tt only                 84     84     84     50 max (stretch)        uA
-Supply current in power-down                        0.001  0.013  0.331  1 max (project)         uA
+Supply current in power-down                        0.001  0.012  0.331  1 max (project)         uA
 Start-up from power-down, worst starting state      0.8    1.2    2.1    20 max                  us
 Settling after a change to the slow range           0.00   0.00   0.00   20 max (project)        us
 Settling after a change to the fast range           0.04   0.04   0.05   20 max (project)        us
-Whole circuit, worst gain error of the ranges       0.06   0.06   0.23   0.6 max                 dB
-Model fast-range bandwidth against the transistors  0.7    4.5    7.6    10 max                  %
+Whole circuit, worst gain error of the ranges       0.04   0.06   0.19   0.6 max                 dB
+Model fast-range bandwidth against the transistors  0.6    4.5    7.6    10 max                  %
 ==================================================  =====  =====  =====  ======================  =======
 
 .. end characteristics
@@ -179,9 +179,11 @@ With agc high the gain from the EMF is 8 dB in both ranges. The rows are the
 project's own, from the same run (``signoff run signoff/coopif.toml``,
 extracted core, bias block and feedback network on the schematic). The
 output noise stays about as in full gain, so the input-referred noise rises
-by about the 12 dB step. The slow range's supply current in low gain is
-3.3 nA above full gain at ss_hot, and its common-mode rejection falls to
-37.8 dB in one of 16 mismatch samples; both stand on the pending list. The gain steps run under a 0.8 Vppd tone (200 kHz
+by about the 12 dB step. Low gain draws no more supply current than full
+gain, though at ss_cold (fast range) and ss_hot (slow range) only by leakage
+currents under 1 nA. The slow range's common-mode rejection is lowest in low
+gain, because the noise gain stays while the signal gain falls. The gain
+steps run under a 0.8 Vppd tone (200 kHz
 fast, 20 kHz slow), and settling is to 1% of the new amplitude about the new
 steady tone. The kick holds a part that no circuit can remove: the output lags
 the source by a few degrees, so at the edge the old and the new tone differ
@@ -192,34 +194,34 @@ by about 10 mV (fast) and 17 mV (slow) at tt.
 ==================================================  ======  ======  ======  ============  =======
 Parameter                                           Min     Typ     Max     Limit         Unit
 ==================================================  ======  ======  ======  ============  =======
-Gain from the EMF, fast range, 200 kHz              7.90    8.01    8.07    7.4 to 8.6    dB
-Gain from the EMF, slow range, 20 kHz               7.80    7.96    8.02    7.4 to 8.6    dB
--3 dB bandwidth, fast range                         3.22    4.40    6.08    2.5 to 8      MHz
--3 dB bandwidth, slow range                         331     466     649     250 to 1000   kHz
-Input-referred noise, 1 MHz, fast range             43.6    50.4    58.2    64 max        nV/rtHz
-HD3, 0.8 Vppd output, 500 kHz, fast range           -70.2   -67.5   -51.4   -45 max       dBc
-Differential phase margin, fast range               79.3    87.6    96.0    55 min        deg
-Differential phase margin, slow range               107.3   110.5   114.0   55 min        deg
-Common-mode phase margin, fast range                64.1    77.9    87.3    45 min        deg
-Common-mode phase margin, slow range                71.0    76.7    82.2    45 min        deg
+Gain from the EMF, fast range, 200 kHz              7.91    8.01    8.08    7.4 to 8.6    dB
+Gain from the EMF, slow range, 20 kHz               7.85    8.00    8.06    7.4 to 8.6    dB
+-3 dB bandwidth, fast range                         3.23    4.41    6.10    2.5 to 8      MHz
+-3 dB bandwidth, slow range                         328     460     640     250 to 1000   kHz
+Input-referred noise, 1 MHz, fast range             43.6    50.4    58.1    64 max        nV/rtHz
+HD3, 0.8 Vppd output, 500 kHz, fast range           -70.2   -67.5   -51.3   -45 max       dBc
+Differential phase margin, fast range               78.8    87.1    95.7    55 min        deg
+Differential phase margin, slow range               106.9   110.2   114.4   55 min        deg
+Common-mode phase margin, fast range                64.4    78.3    88.3    45 min        deg
+Common-mode phase margin, slow range                70.6    76.9    83.0    45 min        deg
 Output common mode, fast range                      0.330   0.379   0.425   0.30 to 0.54  V
-Output common mode, slow range                      0.329   0.376   0.419   0.30 to 0.54  V
-Supply current above full gain, fast range          -0.621  -0.425  -0.264  0 max         uA
-Supply current above full gain, slow range          -0.013  -0.004  0.003   0 max         uA
-Gain in the function testbench, fast range          7.90    8.01    8.07    7.4 to 8.6    dB
-Step to low gain, settling to 1%, fast range        0.14    0.20    0.28    10 max        us
+Output common mode, slow range                      0.328   0.376   0.421   0.30 to 0.54  V
+Supply current above full gain, fast range          -0.168  -0.013  -0.001  0 max         uA
+Supply current above full gain, slow range          -0.019  -0.002  -0.000  0 max         uA
+Gain in the function testbench, fast range          7.91    8.01    8.08    7.4 to 8.6    dB
+Step to low gain, settling to 1%, fast range        0.16    0.20    0.28    10 max        us
 Step to full gain, settling to 1%, fast range       0.01    0.02    0.04    10 max        us
-Step to low gain, settling to 1%, slow range        1.33    2.46    4.13    50 max        us
-Step to full gain, settling to 1%, slow range       0.39    0.85    1.87    50 max        us
-Step to low gain, differential kick, fast range     7.4     10.4    14.6    50 max        mV
-Step to full gain, differential kick, fast range    7.4     10.4    14.5    50 max        mV
-Step to low gain, differential kick, slow range     12.0    17.5    25.5    50 max        mV
-Step to full gain, differential kick, slow range    12.0    17.5    25.6    50 max        mV
-Output common mode during the steps, fast, least    0.315   0.364   0.409   0.30 min      V
-Output common mode during the steps, fast, most     0.382   0.432   0.476   0.54 max      V
-Output common mode during the steps, slow, least    0.326   0.373   0.417   0.30 min      V
-Output common mode during the steps, slow, most     0.350   0.392   0.432   0.54 max      V
-Model fast-range bandwidth against the transistors  0.2     4.4     7.6     10 max        %
+Step to low gain, settling to 1%, slow range        1.39    2.52    4.20    50 max        us
+Step to full gain, settling to 1%, slow range       0.41    0.88    1.92    50 max        us
+Step to low gain, differential kick, fast range     10.0    10.4    14.6    50 max        mV
+Step to full gain, differential kick, fast range    7.4     10.4    14.6    50 max        mV
+Step to low gain, differential kick, slow range     12.2    17.9    26.0    50 max        mV
+Step to full gain, differential kick, slow range    12.2    17.9    26.1    50 max        mV
+Output common mode during the steps, fast, least    0.315   0.369   0.416   0.30 min      V
+Output common mode during the steps, fast, most     0.379   0.428   0.472   0.54 max      V
+Output common mode during the steps, slow, least    0.325   0.374   0.420   0.30 min      V
+Output common mode during the steps, slow, most     0.348   0.392   0.433   0.54 max      V
+Model fast-range bandwidth against the transistors  0.0     4.4     7.5     10 max        %
 ==================================================  ======  ======  ======  ============  =======
 
 .. end characteristics_low
@@ -235,19 +237,19 @@ same run (``signoff run signoff/coopif.toml``, extracted core).
 =====================================================  =======  =====  =====  =====  =====  ===================  ====
 Parameter                                              Samples  Min    Mean   Max    Sigma  Limit                Unit
 =====================================================  =======  =====  =====  =====  =====  ===================  ====
-Output offset, fast range                              16       -5.7   0.5    6.6    3.9    -50 to 50 (project)  mV
-Output offset, slow range                              16       -11.7  -0.4   6.1    5.3    -50 to 50 (project)  mV
-HD3, 0.8 Vppd output, 500 kHz, fast range              16       -69.6  -67.4  -65.3  1.2    -45 max              dBc
-Supply rejection, fast range, 1.75 MHz                 16       61.5   69.8   79.2   5.0    40 min (project)     dB
-Supply rejection, slow range, 100 kHz                  16       64.6   73.8   84.3   4.5    40 min (project)     dB
-Common-mode rejection, fast range, 1.75 MHz            16       59.6   67.8   86.6   6.3    40 min (project)     dB
-Common-mode rejection, slow range, 100 kHz             16       48.3   63.5   81.0   10.4   40 min (project)     dB
-Output offset, low gain, fast range                    16       -5.7   0.5    6.6    3.9    -50 to 50 (project)  mV
-Output offset, low gain, slow range                    16       -11.8  -0.4   6.1    5.3    -50 to 50 (project)  mV
-Supply rejection, low gain, fast range, 1.75 MHz       16       51.0   58.5   71.9   6.5    40 min (project)     dB
-Supply rejection, low gain, slow range, 100 kHz        16       52.0   61.4   72.4   4.6    40 min (project)     dB
-Common-mode rejection, low gain, fast range, 1.75 MHz  16       48.0   56.6   67.8   5.6    40 min (project)     dB
-Common-mode rejection, low gain, slow range, 100 kHz   16       37.8   52.7   70.6   10.3   40 min (project)     dB
+Output offset, fast range                              16       -5.2   -0.1   5.7    3.4    -50 to 50 (project)  mV
+Output offset, slow range                              16       -7.9   0.5    9.1    4.7    -50 to 50 (project)  mV
+HD3, 0.8 Vppd output, 500 kHz, fast range              16       -68.9  -66.9  -64.7  1.2    -45 max              dBc
+Supply rejection, fast range, 1.75 MHz                 16       60.8   72.5   83.9   7.4    40 min (project)     dB
+Supply rejection, slow range, 100 kHz                  16       65.2   75.2   91.6   6.5    40 min (project)     dB
+Common-mode rejection, fast range, 1.75 MHz            16       58.8   67.8   82.8   7.5    40 min (project)     dB
+Common-mode rejection, slow range, 100 kHz             16       53.1   63.0   81.0   7.7    40 min (project)     dB
+Output offset, low gain, fast range                    16       -5.2   -0.1   5.8    3.4    -50 to 50 (project)  mV
+Output offset, low gain, slow range                    16       -8.0   0.5    9.2    4.7    -50 to 50 (project)  mV
+Supply rejection, low gain, fast range, 1.75 MHz       16       49.4   59.4   68.1   6.1    40 min (project)     dB
+Supply rejection, low gain, slow range, 100 kHz        16       52.6   63.0   82.6   7.1    40 min (project)     dB
+Common-mode rejection, low gain, fast range, 1.75 MHz  16       48.5   57.5   72.6   7.3    40 min (project)     dB
+Common-mode rejection, low gain, slow range, 100 kHz   16       42.8   53.3   81.5   9.7    40 min (project)     dB
 =====================================================  =======  =====  =====  =====  =====  ===================  ====
 
 .. end mismatch
@@ -310,56 +312,56 @@ run, is:
 ::
 
     .model coopif_model coopif
-    + a0_fast=408.228
-    + a0_fast_low=408.226
-    + a0_slow=410.772
-    + a0_slow_low=410.761
-    + c3_fast=0.000868446
-    + c3_fast_low=0.000855828
-    + c3_slow=0.00165955
-    + c3_slow_low=0.00180648
+    + a0_fast=414.529
+    + a0_fast_low=414.527
+    + a0_slow=497.253
+    + a0_slow_low=497.24
+    + c3_fast=0.000855784
+    + c3_fast_low=0.000843257
+    + c3_slow=0.00137738
+    + c3_slow_low=0.00137291
     + cf_fast=1.40911e-13
     + cf_slow=4.85384e-12
-    + cin_fast=2.06836e-12
-    + cin_fast_low=2.0222e-12
-    + cin_slow=1.06266e-12
-    + cin_slow_low=1.04196e-12
-    + f1_fast=132108
-    + f1_fast_low=131443
-    + f1_slow=19603.9
-    + f1_slow_low=19742.8
-    + f2_fast=1.16222e+11
-    + f2_fast_low=1.26013e+08
-    + f2_slow=1.88576e+06
-    + f2_slow_low=1.77681e+06
-    + fz_fast=4.16519e+07
-    + fz_fast_low=2.81984e+07
-    + fz_slow=8.31446e+06
-    + fz_slow_low=6.93567e+06
-    + idd_fast=0.000198069
-    + idd_fast_low=0.000198061
-    + idd_slow=8.3586e-05
-    + idd_slow_low=8.35905e-05
-    + kf_fast=3.6537e-12
-    + kf_fast_low=3.654e-12
-    + kf_slow=1.07537e-11
-    + kf_slow_low=1.07542e-11
-    + rcin_fast=5976.12
-    + rcin_fast_low=5026.73
-    + rcin_slow=84123
-    + rcin_slow_low=69970.5
+    + cin_fast=2.14111e-12
+    + cin_fast_low=2.09561e-12
+    + cin_slow=1.12901e-12
+    + cin_slow_low=1.10968e-12
+    + f1_fast=129964
+    + f1_fast_low=129299
+    + f1_slow=16006.8
+    + f1_slow_low=16123.2
+    + f2_fast=1.16107e+11
+    + f2_fast_low=1.2341e+08
+    + f2_slow=1.91147e+06
+    + f2_slow_low=1.7974e+06
+    + fz_fast=4.20185e+07
+    + fz_fast_low=2.8223e+07
+    + fz_slow=8.69802e+06
+    + fz_slow_low=7.16794e+06
+    + idd_fast=0.00019807
+    + idd_fast_low=0.000198057
+    + idd_slow=8.36317e-05
+    + idd_slow_low=8.36302e-05
+    + kf_fast=3.58004e-12
+    + kf_fast_low=3.58035e-12
+    + kf_slow=4.85408e-12
+    + kf_slow_low=4.85418e-12
+    + rcin_fast=5591.46
+    + rcin_fast_low=4697.63
+    + rcin_slow=74320.9
+    + rcin_slow_low=61609
     + rf=34690.4
     + rin=2858.41
     + rpad=8826.74
     + rser=10098.8
-    + sw_fast=2.55163e-17
-    + sw_fast_low=2.55073e-17
-    + sw_slow=3.0116e-16
-    + sw_slow_low=3.01184e-16
-    + vocm_fast=0.378814
-    + vocm_fast_low=0.378809
-    + vocm_slow=0.375682
-    + vocm_slow_low=0.375679
+    + sw_fast=2.55662e-17
+    + sw_fast_low=2.55567e-17
+    + sw_slow=2.89987e-16
+    + sw_slow_low=2.90009e-16
+    + vocm_fast=0.378815
+    + vocm_fast_low=0.37881
+    + vocm_slow=0.375774
+    + vocm_slow_low=0.375772
 
 .. end model_card
 
@@ -381,11 +383,11 @@ input-referred noise (1 MHz fast, 100 kHz slow) from the noise testbench and
 =======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
 Corner   BW fast (MHz)  model  BW slow (kHz)  model  HD3 (dBc)  model  Noise fast (nV/rtHz)  model  Noise slow (nV/rtHz)  model
 =======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
-tt       4.46           4.26   470            471    -67.5      -68.7  11.9                  11.9   23.6                  24.4
-ss_cold  4.17           4.13   423            424    -70.3      -70.3  11.3                  11.3   22.1                  22.8
-ss_hot   3.21           2.97   328            333    -63.4      -66.6  13.9                  14.0   29.3                  30.2
-ff_cold  6.28           6.16   661            660    -70.1      -67.6  10.2                  10.2   19.2                  19.9
-ff_hot   4.68           4.71   521            523    -51.9      -52.1  12.7                  12.7   25.5                  26.5
+tt       4.48           4.28   464            466    -67.5      -68.8  11.9                  11.9   22.0                  22.6
+ss_cold  4.21           4.18   440            441    -70.3      -70.4  11.3                  11.3   20.0                  20.4
+ss_hot   3.22           2.98   326            331    -63.3      -66.7  13.9                  13.9   27.7                  28.2
+ff_cold  6.30           6.18   651            651    -70.0      -67.7  10.2                  10.2   17.9                  18.5
+ff_hot   4.67           4.70   494            498    -51.8      -52.1  12.7                  12.7   24.5                  25.3
 =======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
 
 .. end model
@@ -407,11 +409,11 @@ Fast range, 500 kHz:
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Corner   0.1     0.2    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tt       -104.8  -92.8  -85.7  -80.7  -76.9  -73.7  -71.0  -68.7  -66.7  -64.9  -63.2  -61.8
-ss_cold  -106.4  -94.4  -87.4  -82.4  -78.5  -75.3  -72.7  -70.4  -68.3  -66.5  -64.9  -63.4
-ss_hot   -102.8  -90.8  -83.7  -78.7  -74.9  -71.7  -69.0  -66.7  -64.7  -62.9  -61.2  -59.7
-ff_cold  -103.8  -91.8  -84.7  -79.7  -75.9  -72.7  -70.0  -67.7  -65.7  -63.9  -62.2  -60.7
-ff_hot   -88.1   -76.1  -69.1  -64.1  -60.3  -57.1  -54.5  -52.3  -50.3  -48.5  -46.9  -45.5
+tt       -104.9  -92.9  -85.8  -80.9  -77.0  -73.8  -71.2  -68.8  -66.8  -65.0  -63.4  -61.9
+ss_cold  -106.5  -94.5  -87.5  -82.5  -78.6  -75.4  -72.8  -70.5  -68.4  -66.6  -65.0  -63.5
+ss_hot   -102.9  -90.9  -83.8  -78.8  -75.0  -71.8  -69.1  -66.8  -64.8  -63.0  -61.4  -59.9
+ff_cold  -103.9  -91.9  -84.8  -79.8  -76.0  -72.8  -70.1  -67.8  -65.8  -64.0  -62.3  -60.8
+ff_hot   -88.1   -76.1  -69.1  -64.1  -60.3  -57.2  -54.5  -52.3  -50.3  -48.5  -46.9  -45.5
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 .. end hd3_fast
@@ -423,10 +425,10 @@ Fast range in low gain, 500 kHz:
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Corner   0.1     0.2    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tt       -105.0  -92.9  -85.9  -80.9  -77.0  -73.9  -71.2  -68.9  -66.8  -65.0  -63.4  -61.9
-ss_cold  -106.6  -94.5  -87.5  -82.5  -78.6  -75.5  -72.8  -70.5  -68.5  -66.6  -65.0  -63.5
-ss_hot   -102.3  -90.3  -83.3  -78.3  -74.4  -71.2  -68.6  -66.3  -64.2  -62.4  -60.8  -59.3
-ff_cold  -103.2  -91.1  -84.1  -79.1  -75.3  -72.1  -69.4  -67.1  -65.1  -63.3  -61.6  -60.1
+tt       -105.1  -93.0  -86.0  -81.0  -77.1  -74.0  -71.3  -69.0  -66.9  -65.1  -63.5  -62.0
+ss_cold  -106.7  -94.7  -87.6  -82.6  -78.7  -75.6  -72.9  -70.6  -68.6  -66.8  -65.1  -63.6
+ss_hot   -102.4  -90.4  -83.4  -78.4  -74.5  -71.4  -68.7  -66.4  -64.3  -62.5  -60.9  -59.4
+ff_cold  -103.3  -91.2  -84.2  -79.2  -75.3  -72.2  -69.5  -67.2  -65.2  -63.4  -61.7  -60.2
 ff_hot   -87.7   -75.6  -68.6  -63.7  -59.8  -56.7  -54.1  -51.8  -49.8  -48.1  -46.5  -45.1
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
@@ -439,11 +441,11 @@ Slow range, 50 kHz:
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Corner   0.1     0.2    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tt       -99.2   -87.2  -80.1  -75.2  -71.3  -68.1  -65.5  -63.2  -61.2  -59.3  -57.7  -56.2
-ss_cold  -95.6   -83.5  -76.5  -71.5  -67.7  -64.5  -61.9  -59.6  -57.5  -55.7  -54.1  -52.6
-ss_hot   -94.6   -82.5  -75.5  -70.5  -66.6  -63.5  -60.8  -58.6  -56.5  -54.8  -53.1  -51.7
-ff_cold  -101.6  -89.6  -82.5  -77.5  -73.7  -70.5  -67.9  -65.5  -63.5  -61.7  -60.1  -58.6
-ff_hot   -86.3   -74.3  -67.2  -62.3  -58.5  -55.3  -52.7  -50.5  -48.5  -46.8  -45.2  -43.8
+tt       -100.7  -88.7  -81.7  -76.7  -72.8  -69.6  -67.0  -64.7  -62.6  -60.8  -59.2  -57.7
+ss_cold  -98.2   -86.1  -79.1  -74.1  -70.3  -67.1  -64.5  -62.2  -60.1  -58.3  -56.7  -55.2
+ss_hot   -96.6   -84.5  -77.5  -72.5  -68.7  -65.5  -62.9  -60.6  -58.5  -56.7  -55.1  -53.6
+ff_cold  -103.0  -91.0  -84.0  -79.0  -75.1  -71.9  -69.3  -67.0  -64.9  -63.1  -61.5  -60.0
+ff_hot   -85.6   -73.6  -66.6  -61.6  -57.8  -54.7  -52.1  -49.8  -47.9  -46.2  -44.6  -43.2
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 .. end hd3_slow
@@ -466,11 +468,11 @@ allows. The input figure is referred to the source EMF.
 =======  ====================  ===================  ====================  ===================
 Corner   Fast, output (uVrms)  Fast, input (uVrms)  Slow, output (uVrms)  Slow, input (uVrms)
 =======  ====================  ===================  ====================  ===================
-tt       184                   19.1                 134                   13.7
-ss_cold  174                   18.2                 124                   12.8
-ss_hot   207                   22.4                 158                   16.7
-ff_cold  160                   16.4                 111                   11.3
-ff_hot   205                   20.4                 140                   14.7
+tt       184                   19.1                 118                   12.1
+ss_cold  174                   18.1                 106                   10.9
+ss_hot   207                   22.4                 140                   14.9
+ff_cold  160                   16.4                 97                    9.9
+ff_hot   205                   20.4                 128                   13.4
 =======  ====================  ===================  ====================  ===================
 
 .. end noise

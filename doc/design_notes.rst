@@ -145,9 +145,11 @@ Matching follows the floorplan of the plan:
 
 - The input PMOS pair is eight pieces of ten 10 um fingers, ABBA over BAAB,
   with two-finger dummies at the row ends.
-- The input NMOS pair is two rows of single 2/2 um fingers with both sides'
-  centroid at the centre. The always-on fingers flank the replica NMOS on the
-  centre line, so the slow range and the replica share the pair's centroid.
+- The input NMOS pair is two rows of 2/2 um fingers, the switched nine of
+  each side placed so that both sides' centroids lie within 0.8 um of the
+  centre. The always-on devices (two 1.7 um fingers 4 um long each side) flank
+  the replica NMOS on the centre line, so the slow range and the replica
+  share the pair's centroid.
 - The tail mirror is one row with the diode's two fingers beside its centre.
   The twelve fingers around the diode follow it in both ranges, and the
   outer nine of each half join them in the fast range only.
@@ -424,28 +426,19 @@ about its typical resistance. The gain control is a NAND of agc and pd_l,
 so power-down holds full gain.
 
 On the extracted core, with the bias block and the network on the schematic
-(``signoff run signoff/coopif.toml``), low gain gives 7.90 to 8.07 dB in the
-fast range and 7.80 to 8.02 dB in the slow range, band edges of 3.22 to
-6.08 MHz and 331 to 649 kHz, phase margins of at least 79.3 deg
-(differential) and 64.1 deg (common mode), HD3 of -51.4 dBc at ff_hot and
+(``signoff run signoff/coopif.toml``), low gain gives 7.91 to 8.08 dB in the
+fast range and 7.85 to 8.06 dB in the slow range, band edges of 3.23 to
+6.10 MHz and 328 to 640 kHz, phase margins of at least 78.8 deg
+(differential) and 64.4 deg (common mode), HD3 of -51.3 dBc at ff_hot and
 58.2 nV/rtHz at 1 MHz at ss_hot. A step to low gain and back under a
-0.8 Vppd tone settles to 1% within 0.28 us (fast) and 4.13 us (slow), with
-kicks of at most 25.6 mV and the output common mode between 0.315 and
-0.476 V. The model's low-gain fast band is within 7.6% of the transistors'.
-Every full-gain row stays met. The largest moves are the slow range's
-common-mode margin over the ff_hot samples (68.7 to 66.2 deg), the fast
-range's HD3 at ff_hot (-52.5 to -51.9 dBc) and the model's fast band error
-at ss_hot (7.2 to 7.6%).
-
-Two rows are missed. The slow range's common-mode rejection at 100 kHz falls
-to 37.8 dB in one of the 16 samples at tt (48.3 dB in full gain over the
-same samples). The pad holds the noise gain, so a conversion of input common
-mode to a differential output inside the core stays about as in full gain
-while the signal gain falls by 12 dB. No attempt at it has been made yet.
-The slow range in low gain also draws 3.3 nA more than in full gain at
-ss_hot, from operating points that ngspice reached only by its transient
-fallback there, against 4 to 13 nA less at the other corners. Both are on
-the pending list.
+0.8 Vppd tone settles to 1% within 0.28 us (fast) and 4.21 us (slow), with
+kicks of at most 26.1 mV and the output common mode between 0.315 and
+0.472 V. The model's low-gain fast band is within 7.6% of the transistors'.
+Over the 16 samples at tt the slow range's common-mode rejection is at
+least 42.8 dB in low gain and 53.1 dB in full gain. Low gain draws less
+supply current than full gain at every corner, but at ss_cold (fast range,
+0.9 nA) and ss_hot (slow range, 0.07 nA) only by leakage currents. Every
+full-gain row stays met.
 
 Design failures
 ~~~~~~~~~~~~~~~
@@ -455,8 +448,9 @@ Design failures
   for about 10 ns, from the full-gain switches' channel charge. A slow
   pull-down on agc_l fixed it, and a slow pull-up as well made the step to
   full gain show kicks of 67 to 70 mV at ss_cold and ss_hot, so only the fall
-  is slow. agc_l now falls in 63 to 124 ns (90 to 10%, over the corners) and
-  the common mode keeps 0.315 V at ff_hot.
+  is slow. agc_l then fell in 63 to 124 ns (90 to 10%, over the corners),
+  and the common mode kept 0.315 V at ff_hot. With the resistor pull-down
+  below it falls in 101 to 214 ns, and the common mode keeps 0.315 V.
 - That pull-down was first the NAND's own stack of two 12 um NMOS. The slow
   range's transient in the gain-step testbench then took 530 s at ss_hot
   against 25 s at the other corners, with few time points. A third stage
@@ -464,7 +458,44 @@ Design failures
 - The supply current in low gain was first read from the transient of the
   current testbench, 10 us after each change. It came out 0.49 uA above full
   gain at ss_cold, while the operating points differ by -0.36 uA there. The
-  rows now read the ac testbench's operating points.
+  rows then read ``@vdd[i]`` after each ac sweep of the ac testbench, which
+  is not the operating point's current but the supply's small-signal current
+  at the sweep's last frequency (0.30 uA against 184.87 uA in the fast range
+  at ss_hot), so the figures compared two small-signal currents.
+- Read from separate operating points instead, the two gains' currents came
+  one from Newton's method and one from ngspice's transient fallback in the
+  slow range at ss_hot, and those two methods land 4.4 nA apart at the same
+  point (78.1761 and 78.1805 uA in full gain), more than the whole
+  difference between the gains. Fix: after each range's full-gain sweep the
+  testbench sweeps the agc level from -vdd/8 to vdd in eighths, and the row
+  takes the points at 0 and vdd, both from Newton's method continued from
+  the point before.
+- Read that way, low gain still drew more than full gain in the slow range:
+  1.1 nA at ss_hot. A supply split off the gain-control PMOS showed the
+  cause: the 0.5/24 um pull-down on agc_l holds its 12 um2 gate at vdd in low
+  gain, and its gate current was about 1.2 nA there. A narrow pull-down with
+  the same edge (0.2/10.6 um) still left 0.2 nA, and a 0.15/8 um one stopped
+  the gain-step testbench at ss_hot with a time step too small. Fix: a
+  minimum NMOS behind 100 um of rhigh sets the edge (agc_l falls in 101 to
+  214 ns over the corners, 67 to 124 ns before), and its gate leaks next to
+  nothing.
+- The operating point's transient fallback runs 10 us by default. In the slow
+  range at ss_hot that left the point unsettled: 75.77 uA of supply current
+  against 78.18 uA from a fallback of 50 us or longer. Fix: the models
+  configuration sets the fallback to 50 us (``optran`` in its ``[spice]``
+  init).
+- The slow range's common-mode rejection in low gain was 37.8 dB in one of
+  16 samples at tt. In the slow range the always-on NMOS of each side alone
+  takes the input common mode, with its sources at vss, so its mismatch turns
+  common mode into a differential current; the pad holds the noise gain, so
+  that error stays while the signal gain falls by 12 dB. In that sample the
+  figure was 42.2 dB with ideal resistors and 66.6 dB with ideal transistors.
+  Fix: a larger always-on device. At 4/4 um (two 2 um fingers, four times a
+  unit's area at its W/L) the same sample gave 44.4 dB, but the 4 um channel
+  conducts 20% more than a 2 um one at the same Vgs, which raised the slow
+  range's current by 2.2 uA and its band at ss_hot from 329 to 382 kHz. It
+  is now 3.4/4 um (3.4 times a unit's area), which carries a unit's current
+  within 5% at tt and ss_hot.
 - The feedback network's new nodes started at 0 V, and the slow range's
   operating point at ss_hot was then reached only by the transient fallback
   in the ac, noise and loop testbenches. Start values for those nodes and
@@ -474,10 +505,23 @@ Design failures
   range's start value for vb_out moved the failures between samples without
   removing them (0.591, 0.62 and 0.64 V tried over five samples at ss_cold
   and ss_hot). Their figures agree with the neighbouring corners and
-  samples.
+  samples. After the later changes below, four ss_hot samples of the ac
+  testbench and the loop testbench's slow range in low gain at tt take the
+  fallback, which now runs 50 us.
 - A low-gain pass in the HD3 testbench ran over its 16 mismatch samples too,
   for 2100 s of simulation that no row reads. Low-gain HD3 is now a
   testbench of its own.
+- With the low-gain passes, ``signoff run signoff/coopif.toml`` took 23 min
+  on eight cores, about 7900 s of simulation. The transient testbenches now
+  take larger largest steps: op 200 ns (was 50), hd3 and hd3_low 10 ns (5),
+  function, startup and range 50 ns (20). All but range were run both ways
+  at one corner first: HD3 -67.795 and -67.771 dBc at tt, -52.131 and
+  -52.114 dBc at ff_hot; the function testbench's gain error 0.086825 and
+  0.086846 dB at ss_hot; start-up 1.3890 and 1.3911 us at ss_hot; the op
+  testbench's common mode equal to 0.01 mV at tt. The range testbench was
+  only set against the sign-off run before it (0.047 and 0.043 us to settle
+  into the fast range at ss_hot, with the input NMOS changed in between).
+  The configuration then ran in 12 min.
 
 The model
 ---------

@@ -192,7 +192,7 @@ the run that covers it and where it stands now.
        gains.
      - hd3_low, gain_fast_low, gain_slow_low, bw_fast_low and bw_slow_low at
        every corner
-     - met (HD3_LOW dBc worst in low gain)
+     - met (-51.3 dBc worst in low gain, ff_hot)
    * - R17
      - A model with only its network values switched cannot follow a
        low-gain core.
@@ -200,7 +200,7 @@ the run that covers it and where it stands now.
      - The model testbench characterises the core in low gain too, and the
        model blends the four parameter sets with the range and gain pins.
      - model_bw_low, model_bw_fast_low and model_bw_slow_low at every corner
-     - met (MODEL_LOW % worst)
+     - met (7.5% worst, ss_hot)
    * - R18
      - A wide 1 um gain switch would put about 0.7 pC into the floating
        input common mode on a gain step and throw the amplifier toward its
@@ -208,8 +208,8 @@ the run that covers it and where it stands now.
      - serious
      - The gain switches have 0.13 um channels. With those the output common
        mode still dipped to 0.29 V at ff_hot on the step to low gain, so
-       agc_l now falls in about 0.1 us
-       (90 to 10%, 63 to 124 ns over the corners).
+       agc_l now falls in 0.1 to 0.2 us
+       (90 to 10%, 101 to 214 ns over the corners).
      - the gain-step rows (settling, kick, output common mode throughout) at
        every corner
-     - met (VOCM_STEP V least)
+     - met (0.315 V least, ff_hot)

@@ -35,20 +35,20 @@ model's sweeps.
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Gain from the EMF, fast range, 200 kHz | 19.4 to 20.6 dB | 19.89 to 20.09 dB | ff_hot, ss_hot |
-| Gain from the EMF, slow range, 20 kHz | 19.4 to 20.6 dB | 19.79 to 20.02 dB | ff_hot, ss_cold |
-| Fast-range -3 dB bandwidth | 2.5 to 8 MHz | 3.22 to 6.28 MHz | ss_hot, ff_cold |
-| Fast-range bandwidth, 16 mismatch samples | 2.5 to 8 MHz | 3.00 MHz | ss_hot |
-| Slow-range -3 dB bandwidth | 250 to 1000 kHz | 328 to 661 kHz | ss_hot, ff_cold |
+| Gain from the EMF, slow range, 20 kHz | 19.4 to 20.6 dB | 19.83 to 20.06 dB | ff_hot, tt |
+| Fast-range -3 dB bandwidth | 2.5 to 8 MHz | 3.22 to 6.30 MHz | ss_hot, ff_cold |
+| Fast-range bandwidth, 16 mismatch samples | 2.5 to 8 MHz | 3.08 MHz | ss_hot |
+| Slow-range -3 dB bandwidth | 250 to 1000 kHz | 326 to 652 kHz | ss_hot, ff_cold |
 | Input-referred noise, 1 MHz, fast | 16 nV/rtHz | 13.9 nV/rtHz | ss_hot |
-| Input-referred noise, 100 kHz, slow (stretch) | 40 nV/rtHz | 29.3 nV/rtHz | ss_hot |
-| Differential phase margin, fast / slow | 55 deg | 78.5 / 106.9 deg | ff_hot |
-| Common-mode phase margin, fast / slow | 45 deg | 65.1 / 71.0 deg | ff_hot |
-| Common-mode phase margin, 16 samples, fast / slow | 45 deg | 58.7 / 66.2 deg | ff_hot |
-| HD3, 0.8 Vppd, 500 kHz, fast | -45 dBc | -51.9 dBc | ff_hot |
-| HD3, 16 mismatch samples | -45 dBc | -65.3 dBc | tt |
+| Input-referred noise, 100 kHz, slow (stretch) | 40 nV/rtHz | 27.7 nV/rtHz | ss_hot |
+| Differential phase margin, fast / slow | 55 deg | 78.0 / 106.6 deg | ff_hot |
+| Common-mode phase margin, fast / slow | 45 deg | 65.4 / 70.6 deg | ff_hot |
+| Common-mode phase margin, 16 samples, fast / slow | 45 deg | 62.4 / 69.4 deg | ff_hot |
+| HD3, 0.8 Vppd, 500 kHz, fast | -45 dBc | -51.8 dBc | ff_hot |
+| HD3, 16 mismatch samples | -45 dBc | -64.7 dBc | tt |
 | Supply current, fast, tt | 240 uA | 198 uA | tt |
 | Supply current, slow, tt (stretch) | 50 uA | 83.6 uA, missed | tt |
-| Whole circuit, worst gain error | 0.6 dB | 0.23 dB | ff_hot |
+| Whole circuit, worst gain error | 0.6 dB | 0.19 dB | ff_hot |
 | Start-up, worst case | 20 us | 2.1 us | ss_cold |
 | Model bandwidth against transistors | 10 % | 7.6 % | ss_hot |
 
@@ -60,8 +60,8 @@ range, settling after a change of range (20 us), the power-down current
 (1 uA), and over 16 samples at tt the output offset (50 mV) and the supply and
 common-mode rejection at each range's IF (40 dB). The model's own fast and
 slow bandwidths are held to the specification's windows, and HD3 at 0.8 Vppd
-in the slow range at 20 kHz and at 100 kHz (-45 dBc at every corner; -50.0 dBc
-at 20 kHz, ss_cold, and -48.5 dBc at 100 kHz, ff_hot). In
+in the slow range at 20 kHz and at 100 kHz (-45 dBc at every corner; -49.6 dBc
+at 20 kHz and -47.8 dBc at 100 kHz, both at ff_hot). In
 `signoff/coopif_schematic.toml`, on the schematic because they read devices
 by name: the saturation of the stack devices in both ranges and the recovery
 sinks idle at the operating point (over 16 samples at ff_hot as well). All of
@@ -96,10 +96,11 @@ step), the supply current against full gain, a step to low gain and back
 under a running tone in each range (settling to 1%, kick, output common mode
 throughout), the model's low-gain band, and the offset, common-mode window
 and rejection over the same mismatch samples as in full gain. The datasheet
-gives their figures. Every one is met at every corner except the slow
-range's common-mode rejection over mismatch (37.8 dB against 40 dB at one tt
-sample) and its supply current, 3.3 nA above full gain at ss_hot, both on
-the pending list.
+gives their figures. Every one is met at every corner and over its samples.
+The closest are the supply current against full gain (by 0.9 nA at ss_cold
+in the fast range and 0.07 nA at ss_hot in the slow range, leakage currents
+alone) and the slow range's common-mode rejection (42.8 dB at one tt
+sample).
 
 ## Slow-range current
 
