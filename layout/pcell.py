@@ -3,12 +3,19 @@
 usage: $PYTHON_EXE layout/pcell.py OUT.gds PCELL NAME=VALUE ...
 """
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db
 
 # The kit's PCell code imports pya, which the standalone module stands in for
 sys.modules["pya"] = klayout.db
+
+# The kit writes preprocessed modules under fixed names in the temporary folder
+# and deletes them after import, so two of these processes at once (two builds
+# on one machine) broke each other. Each process gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pcell-")
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
 
@@ -35,4 +42,7 @@ def main(out, pcell, *pairs):
 if __name__ == "__main__":
     if len(sys.argv) < 3:
         sys.exit(__doc__.strip())
-    main(*sys.argv[1:])
+    try:
+        main(*sys.argv[1:])
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
