@@ -34,11 +34,14 @@ characterise: layout model $(VENV)/bin/python
 
 check: layout model test signoff
 
-# Core layout from the kit's PCells, one device at a time, placed and wired by gdstk
-layout: build/layout/coopif_core.gds
+# Core and bias block layouts from the kit's PCells, one device at a time, placed and wired by gdstk
+layout: build/layout/coopif_core.gds build/layout/coopif_bias.gds
 
 build/layout/coopif_core.gds: $(wildcard layout/*.py) $(VENV)/bin/python | kit-python
 	python layout/coopif_core.py
+
+build/layout/coopif_bias.gds: $(wildcard layout/*.py) $(VENV)/bin/python | kit-python
+	python layout/coopif_bias.py
 
 kit-python:
 	@"$(PYTHON_EXE)" -c 'import klayout.db' 2>/dev/null || { echo "make: $(PYTHON_EXE) has no klayout module; set PYTHON_EXE to a Python that has it" >&2; exit 1; }

@@ -65,18 +65,4 @@ XMos0 vb_out iref vss vss sg13_lv_nmos w=1.04u l=4u as=0.31p ad=0.31p ps=2.7u pd
 XMos1 o_f iref vss vss sg13_lv_nmos w=0.4u l=4u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XSo vb_out fast_h o_f vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* estimated wire loads to the core's pins
-* The block sits below the CMFB, 90 to 160 um from the core's pins, at about
-* 0.1 fF/um.
-Xw1 vb_out vss cparasitic c=16f
-Xw2 pd_h vss cparasitic c=16f
-Xw3 pd_l vss cparasitic c=13f
-Xw4 fast_h vss cparasitic c=10f
-Xw5 fast_l vss cparasitic c=10f
-Xw6 ib_rep vss cparasitic c=9f
-Xw7 ib_cmt vss cparasitic c=9f
-Xw8 ib_zero vss cparasitic c=9f
-Xw9 ib_bleed vss cparasitic c=11f
-Xw10 agc_h vss cparasitic c=15f
-Xw11 agc_l vss cparasitic c=15f
 .ends coopif_bias
