@@ -34,11 +34,14 @@ characterise: layout model $(VENV)/bin/python
 
 check: layout model test signoff
 
-# Core and bias block layouts from the kit's PCells, one device at a time, placed and wired by gdstk
-layout: build/layout/coopif_core.gds build/layout/coopif_bias.gds
+# Core, feedback network and bias block layouts from the kit's PCells, one device at a time, placed and wired by gdstk
+layout: build/layout/coopif_core.gds build/layout/coopif_feedback.gds build/layout/coopif_bias.gds
 
 build/layout/coopif_core.gds: $(wildcard layout/*.py) $(VENV)/bin/python | kit-python
 	python layout/coopif_core.py
+
+build/layout/coopif_feedback.gds: $(wildcard layout/*.py) $(VENV)/bin/python | kit-python
+	python layout/coopif_feedback.py
 
 build/layout/coopif_bias.gds: $(wildcard layout/*.py) $(VENV)/bin/python | kit-python
 	python layout/coopif_bias.py

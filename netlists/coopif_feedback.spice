@@ -78,12 +78,4 @@ XSs_n cs_n fast_l gn vss sg13_lv_nmos w=20u l=1u ng=4 as=4p ad=4p ps=30u pd=30u
 * level, so the change of range does not kick the amplifier's inputs.
 XSh_p cs_p fast_h outn vss sg13_lv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u
 XSh_n cs_n fast_h outp vss sg13_lv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u
-
-* estimated wire loads to the core's pins
-* The network sits in the free area beside the CMFB, 80 to 130 um from the
-* core's gp, gn, outp and outn pins, at about 0.1 fF/um.
-Xw1 gp vss cparasitic c=15f
-Xw2 gn vss cparasitic c=15f
-Xw3 outp vss cparasitic c=20f
-Xw4 outn vss cparasitic c=20f
 .ends coopif_feedback
