@@ -4,6 +4,7 @@
 .include netlists/coopif_bias.spice
 .include netlists/coopif_core.spice
 .include netlists/coopif_feedback.spice
+.include $ROOT/benches/wires.inc
 
 .param vac_p=1 vac_n=-1 iac_p=0 iac_n=0 fastsel=1
 
@@ -25,6 +26,7 @@ Cs inp inn 2p
 Xbias vdd 0 iref fast pd agc fast_h fast_l pd_h pd_l agc_h agc_l vb_out ib_rep ib_cmt ib_zero vtail coopif_bias
 Xcore vdd 0 gp gn dp dn outp outn fast_h fast_l pd_h pd_l vb_out ib_rep ib_cmt ib_zero vtail coopif_core
 Xfb 0 inp inn gp gn outp outn fast_h fast_l agc_h agc_l coopif_feedback
+Xwires 0 gp gn outp outn vb_out pd_h pd_l fast_h fast_l ib_rep ib_cmt ib_zero vtail agc_h agc_l coopif_wires
 
 * probes
 Vprobe_p outp dp dc 0 ac {vac_p}

@@ -5,6 +5,7 @@
 .include netlists/coopif_core.spice
 .include netlists/coopif_feedback.spice
 .include netlists/coopif.spice
+.include $ROOT/benches/wires.inc
 
 .param fastsel=1 hold=0 held=1 ramp=0
 
@@ -29,6 +30,8 @@ Rl_p outp 0 50k
 Rl_n outn 0 50k
 
 Xdut vdd 0 inp inn outp outn iref fast pd agc coopif
+Xwires 0 xdut.gp xdut.gn outp outn xdut.vb_out xdut.pd_h xdut.pd_l xdut.fast_h xdut.fast_l
++ xdut.ib_rep xdut.ib_cmt xdut.ib_zero xdut.vtail xdut.agc_h xdut.agc_l coopif_wires
 
 * output hold
 Vrail rail 0 {vdd*hold}
