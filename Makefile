@@ -1,6 +1,6 @@
 # coopif: characterisation, checks and design tables
 
-CONFIGS := signoff/coopif.toml signoff/coopif_schematic.toml signoff/coopif_core.toml signoff/coopif_feedback.toml signoff/coopif_bias.toml
+CONFIGS := signoff/coopif.toml signoff/coopif_schematic.toml signoff/coopif_core.toml signoff/coopif_feedback.toml signoff/coopif_bias.toml signoff/coopif_top.toml
 BENCHES := op ac noise loop current hd3 hd3_low hd3_slow function startup rejection range agc_step model
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CROSSINGS := ss_cold_hv,ss_cold_bcs,ss_hot_bcs,ff_hot_lv,ff_hot_lv_wcs,ff_cold_lv,ff_cold_wcs,sf_cold_lv,fs_cold_lv,sf_hot_hv,fs_hot_hv,sf_hot_lv,fs_hot_lv
@@ -34,8 +34,9 @@ characterise: layout model $(VENV)/bin/python
 
 check: layout model test signoff
 
-# Core, feedback network and bias block layouts from the kit's PCells, one device at a time, placed and wired by gdstk
-layout: build/layout/coopif_core.gds build/layout/coopif_feedback.gds build/layout/coopif_bias.gds
+# Core, feedback network and bias block layouts from the kit's PCells, one device at a time, placed and wired by gdstk,
+# then the whole amplifier from the three
+layout: build/layout/coopif_core.gds build/layout/coopif_feedback.gds build/layout/coopif_bias.gds build/layout/coopif.gds
 
 build/layout/coopif_core.gds: $(wildcard layout/*.py) $(VENV)/bin/python | kit-python
 	python layout/coopif_core.py
@@ -45,6 +46,9 @@ build/layout/coopif_feedback.gds: $(wildcard layout/*.py) $(VENV)/bin/python | k
 
 build/layout/coopif_bias.gds: $(wildcard layout/*.py) $(VENV)/bin/python | kit-python
 	python layout/coopif_bias.py
+
+build/layout/coopif.gds: layout/coopif.py layout/kit.py build/layout/coopif_core.gds build/layout/coopif_feedback.gds build/layout/coopif_bias.gds $(VENV)/bin/python | kit-python
+	python layout/coopif.py
 
 kit-python:
 	@"$(PYTHON_EXE)" -c 'import klayout.db' 2>/dev/null || { echo "make: $(PYTHON_EXE) has no klayout module; set PYTHON_EXE to a Python that has it" >&2; exit 1; }
@@ -82,8 +86,9 @@ datasheet: $(VENV)/bin/python
 	python -m pip install -q -r requirements-doc.txt
 	python tools/datasheet.py build/signoff/coopif build/sweeps/sweeps.json build/signoff/coopif_core
 
-picture: build/layout/coopif_core.gds | kit-python
-	"$(PYTHON_EXE)" tools/render_layout.py $< doc/coopif_core_layout.png
+picture: build/layout/coopif_core.gds build/layout/coopif.gds | kit-python
+	"$(PYTHON_EXE)" tools/render_layout.py build/layout/coopif_core.gds doc/coopif_core_layout.png
+	"$(PYTHON_EXE)" tools/render_layout.py build/layout/coopif.gds doc/coopif_layout.png
 
 test: $(VENV)/bin/python
 	python -m pytest -q tests

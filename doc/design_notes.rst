@@ -198,6 +198,124 @@ Design failures while drawing
   the common-mode margin at ff_hot fell by 9 degrees, so they were dropped.
   Lowering Cc and Cx to seven and six units did the job instead.
 
+The drawn amplifier
+-------------------
+
+``layout/coopif.py`` places the three drawn blocks and wires them together
+with fixed coordinates into ``build/layout/coopif.gds`` (cell ``coopif``).
+The feedback network fills the core's empty lower-right corner and the bias
+block its lower-left corner, both on the core's bottom edge, so the amplifier
+keeps the core's outline of 372.2 x 288.6 um (0.107 mm2).
+
+.. image:: coopif_layout.png
+   :width: 100%
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Origin in coopif (um)
+     - Occupies x, y (um)
+   * - coopif_core
+     - (0, 0)
+     - -186.1 to 186.1, -184.8 to 103.8
+   * - coopif_feedback
+     - (65.5, -184.8)
+     - 65.5 to 186.1, -184.8 to -74.6
+   * - coopif_bias
+     - (-186.49, -184.8)
+     - -186.1 to -84.5, -184.8 to -134.8
+
+The wires run as Metal4 columns in the two channels beside the core's lower
+middle, one between the bias block and the core (x from -81 to -57) and one
+between the core and the feedback network (x from 47 to 63), and as Metal5
+rows across the lower middle, where the core has no Metal5 above y = -165.
+A block pin is reached by a stub on its own layer. A core pin on Metal2 is
+raised to Metal5 by a via stack and joined to its row by a short Metal5 jog.
+The jogs from one row of pins are staggered so that no row crosses another
+net's jog, which is why fast_l leaves its pin upward for the feedback network
+and downward for the bias block. pd_h and vb_out drop from the core's upper
+half on Metal4 through the empty corner above the bias block. senp and senn
+are joined to the output columns below the columns' feet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Edge
+   * - inp, inn
+     - Metal2, on the feedback network's pins
+     - bottom
+   * - iref, fast, pd, agc
+     - Metal2, on the bias block's pins
+     - bottom
+   * - vdd, vss
+     - Metal4, 2 um straps in the bias channel
+     - bottom
+   * - outp, outn
+     - TopMetal2, 2 um straps over the capacitor arrays
+     - top
+
+Drawn length of each wire between the blocks (outp and outn without their
+163 um straps to the top edge), and the capacitance that the extraction of
+the whole amplifier adds to each net over the blocks' own extractions
+(straps included):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Length (um)
+     - Added (fF)
+   * - gp, gn
+     - 172, 150
+     - 16, 14
+   * - outp, outn
+     - 227, 137
+     - 39, 31
+   * - fast_h, fast_l
+     - 357, 341
+     - 32, 30
+   * - agc_h, agc_l
+     - 333, 354
+     - 28, 31
+   * - pd_h, pd_l
+     - 233, 165
+     - 18, 14
+   * - vb_out
+     - 169
+     - 11
+   * - ib_rep, ib_cmt, ib_zero
+     - 95, 95, 128
+     - 10, 9, 11
+   * - vtail
+     - 154
+     - 15
+
+``signoff run signoff/coopif_top.toml`` holds the whole amplifier to zero DRC
+errors, an LVS match against ``netlists/coopif.spice`` over the three block
+netlists, and the fast-range noise row at every corner on the fully extracted
+amplifier (13.92 nV/rtHz worst, ss_hot, as on the extracted core alone). At
+ff_cold its operating point converges only by ngspice's transient fallback,
+and lands on the same figure as the core's own run.
+
+Note that the extraction replaces Xdut as a whole, so the wires between the
+blocks are in it, while the testbenches still add the estimated loads of
+``benches/wires.inc`` (203 fF over the fifteen nets). Those loads count
+twice on this configuration. Without them the noise figures agree to
+0.001 nV/rtHz at every corner.
+
+Failures met while wiring the amplifier:
+
+- The first noise runs stopped on a node set syntax error. Cause: the nets
+  inside the feedback network's resistor strings (``fp1`` and the like) are
+  merged away in the LVS match, and the extraction names a net only from
+  labels in the top cell, so they came out unnamed and the node sets of
+  ``benches/nodeset.inc`` named nodes that did not exist. Fix: the top cell
+  carries copies of the blocks' inner labels under their flat names
+  (``xfb_fp1``).
+
 Schematic and extracted core
 ----------------------------
 

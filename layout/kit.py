@@ -15,6 +15,7 @@ LAYER = {
     "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "NWell": (31, 0), "MIM": (36, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "Vmim": (129, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
 PIN_DATATYPE, LABEL_DATATYPE = 2, 25
 

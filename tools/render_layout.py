@@ -1,4 +1,4 @@
-"""Renders the drawn core to a PNG for the documents.
+"""Renders a drawn layout to a PNG for the documents.
 
 usage: $PYTHON_EXE tools/render_layout.py build/layout/coopif_core.gds doc/coopif_core_layout.png
 """

@@ -174,6 +174,16 @@ layout`. No GDS is committed. The core is 372 x 289 um (0.107 mm2).
 
 ![coopif_core layout](doc/coopif_core_layout.png)
 
+`layout/coopif.py` places the core, the feedback network and the bias block
+and wires them into `build/layout/coopif.gds` (cell `coopif`), also by `make
+layout`. The feedback network and the bias block sit in the core's empty
+lower corners, so the whole amplifier keeps the core's outline. `signoff run
+signoff/coopif_top.toml` holds it to zero DRC errors, an LVS match and the
+fast-range noise row on the fully extracted amplifier (13.92 nV/rtHz worst,
+ss_hot).
+
+![coopif layout](doc/coopif_layout.png)
+
 ## Use
 
 On a fresh machine, with the tools below installed:
@@ -184,9 +194,9 @@ make check    # the layout, then the tests: pytest, then signoff run on each con
 ```
 
 `make headroom` writes the five-corner operating-point table into
-`doc/design_notes.rst`, and `make picture` renders the layout into
-`doc/coopif_core_layout.png`. `make sweeps` runs the model's sweeps (too long
-for CI). `make crossed` runs every testbench except rejection once at the
+`doc/design_notes.rst`, and `make picture` renders the core and the whole
+amplifier into `doc/coopif_core_layout.png` and `doc/coopif_layout.png`.
+`make sweeps` runs the model's sweeps (too long for CI). `make crossed` runs every testbench except rejection once at the
 thirteen crossings of supply, temperature and process in
 `crossed/corners.toml`, which the locked corners leave out, beside the locked
 corners, and writes the table into `doc/design_notes.rst`. Every row holds
