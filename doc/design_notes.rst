@@ -302,9 +302,10 @@ and lands on the same figure as the core's own run.
 
 Note that the extraction replaces Xdut as a whole, so the wires between the
 blocks are in it, while the testbenches still add the estimated loads of
-``benches/wires.inc`` (203 fF over the fifteen nets). Those loads count
-twice on this configuration. Without them the noise figures agree to
-0.001 nV/rtHz at every corner.
+``benches/wires.inc`` (the added capacitances of the table, 309 fF over the
+fifteen nets). Those loads count twice on this configuration. With the
+earlier estimates in the include (203 fF) and without them the noise
+figures agreed to 0.001 nV/rtHz at every corner.
 
 Failures met while wiring the amplifier:
 
