@@ -198,6 +198,118 @@ Design failures while drawing
   the common-mode margin at ff_hot fell by 9 degrees, so they were dropped.
   Lowering Cc and Cx to seven and six units did the job instead.
 
+The drawn feedback network and bias block
+-----------------------------------------
+
+``layout/coopif_feedback.py`` draws the feedback network, 120.6 x 110.2 um.
+Each side's rppd units (the input resistor, the series and pad units and the
+twelve feedback units, all 2 um wide) sit in two rows of 13 straight units at
+2.9 um pitch, and the two sides mirror about the block's centre line. The
+feedback string snakes through the outer columns, the input resistor sits in
+the middle of the bottom row with the series and pad units beside and above
+it, and dummies close both ends of both rows, each with both ends strapped to
+the vss tap row so that LVS drops it. The two Cs capacitors sit side by side
+on top and the Cf capacitors beside the arrays. The seven switches are in
+three rows beside the left edge, where the pins to the core are, so the
+negative side's wires cross the positive array to reach them and are longer.
+Labels on the inner nets of the strings keep their names in the extraction,
+because the testbenches' start values use them.
+
+``layout/coopif_bias.py`` draws the bias block, 101.6 x 50.0 um. Each mirror
+is one row with its reference device near the middle and dummies at both
+ends. No device is split beyond the fingers the netlist gives it, so the
+rows are not common-centroid. The control gates sit apart from the mirrors,
+and the 100 um rhigh of the gain-control pull-down runs straight along the
+bottom edge, which sets the block's width.
+
+Each block has an analog configuration: ``signoff/coopif_feedback.toml``
+with gain_fast (19.89 to 20.09 dB) and ``signoff/coopif_bias.toml`` with
+idd_fast (198.07 uA at tt), each with zero DRC errors, an LVS match and the
+row on the extracted block. The feedback network's configuration takes the
+core as drawn as well, because the testbenches' start values use the
+extracted core's flat names. Its planted fault, fault_feedback_unit, moves
+the gp end of the positive side's last feedback unit onto the negative
+side's track, and LVS fails (gp lacks one rppd end and gn has one too many).
+The models configuration now takes all three blocks as drawn and extracted,
+and the wires between them come from the extraction of the whole amplifier
+through a testbench include (``benches/wires.inc``), since the top-level
+netlist is the layout's LVS schematic and holds devices only.
+
+The drawn blocks move the amplifier little. Worst figures over the corners
+(or over the 16 samples) from ``signoff run signoff/coopif.toml``, first
+with the core drawn and the feedback network and the bias block on the
+schematic with estimated wire loads, then with all three drawn and the wires
+between them from the whole amplifier's extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic blocks
+     - Drawn blocks
+   * - Gain, fast range (dB)
+     - 19.89 to 20.09
+     - 19.89 to 20.09
+   * - Fast band, least (MHz)
+     - 3.22
+     - 3.22
+   * - Fast band over samples, least (MHz)
+     - 3.08
+     - 3.07
+   * - Noise at 1 MHz, fast (nV/rtHz)
+     - 13.92
+     - 13.92
+   * - Common-mode margin, fast (deg)
+     - 65.4
+     - 63.9
+   * - Common-mode margin over samples, fast / slow (deg)
+     - 62.4 / 69.4
+     - 60.6 / 68.3
+   * - HD3, fast / slow 20 kHz / slow 100 kHz (dBc)
+     - -51.8 / -49.6 / -47.8
+     - -51.8 / -49.6 / -47.8
+   * - Common-mode rejection over samples, slow, full / low gain (dB)
+     - 53.1 / 42.8
+     - 49.9 / 38.9
+   * - Model's fast band against the transistors (%)
+     - 7.6
+     - 7.8
+
+The samples of the two runs are not the same draws, because the extracted
+netlists draw their mismatch in another order. The testbenches also take
+longer on the drawn blocks: the feedback network's switches come out as one
+device a finger (16 for each gain switch), and the extraction adds 830
+coupling capacitances to the two blocks, so the specification check of
+``signoff run signoff/coopif.toml`` took 1672 s against 650 s before.
+
+Failures met while drawing them:
+
+- The kit's PCell loader writes preprocessed modules under fixed names in the
+  temporary folder and deletes them after import, so two builds at once on
+  one machine broke each other (``FileNotFoundError`` for
+  ``/tmp/rfcmim_code_pre.py``). Fix: ``layout/pcell.py`` gives each process
+  a temporary folder of its own.
+- Metal1 minimum area (M1.d) at the source strip of the 0.15 um wide
+  gain-control pull-down, whose strip with its via came under 0.09 um2. Fix:
+  a 0.29 x 0.53 um Metal1 pad.
+- Four control nets of the bias block were first run out to the right edge
+  from both routing channels, which gave each a second pin. This was found by
+  reading the labels, since DRC and LVS passed. Fix: each channel has its own
+  list of nets that leave at the edge.
+- The feedback network's first testbench runs stopped on a node set syntax
+  error with the core on the schematic, because the start values name the
+  extracted core's nets. Fix: its configuration takes the core as drawn too.
+- With the network drawn, the planted gain and range faults, which changed
+  only the netlist, no longer matched LVS, and their runs stopped on node set
+  errors. Fix: each patch swaps the network's two pin labels as well, so the
+  netlist and the drawn network change alike.
+- With all three blocks drawn, the slow range's common-mode rejection in low
+  gain came to 38.9 dB in one of the 16 samples at tt (the samples differ
+  from the earlier runs, since the extracted netlists draw their mismatch in
+  another order). In that sample the always-on input NMOS at four times its
+  present area gives 46.2 dB. That needs the input stage's NMOS rows redrawn,
+  and the row is on the pending list until then.
+
 The drawn amplifier
 -------------------
 

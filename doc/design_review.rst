@@ -8,8 +8,7 @@ added three more cases (C1 to C3). A third reading, of the circuit as built and
 of the layout plan, added R8 to R14, each checked by a run or against the
 kit's files. A fourth reading, of the plan beyond the specification against
 the circuit as built, added R15 to R19, checked against the netlists and the
-last sign-off run. R19 concerns the drawn top level and is not in the table
-until that level is drawn. Each row gives the failing case, how bad it was, what was done,
+last sign-off run. Each row gives the failing case, how bad it was, what was done,
 the run that covers it and where it stands now.
 
 .. list-table::
@@ -213,3 +212,15 @@ the run that covers it and where it stands now.
      - the gain-step rows (settling, kick, output common mode throughout) at
        every corner
      - met (0.315 V least, ff_hot)
+   * - R19
+     - Estimated wires between the blocks in the top-level netlist would
+       break the top level's LVS, since that netlist is its schematic, and
+       without them the models configuration has no wiring between blocks.
+     - serious
+     - The top-level netlist holds devices only. The wires between the blocks
+       are a testbench include (``benches/wires.inc``) with the capacitance
+       that the whole amplifier's extraction adds to each net, used by every
+       testbench of the models configuration.
+     - lvs of ``signoff/coopif_top.toml``, and every row of
+       ``signoff/coopif.toml`` with the include in place
+     - met (LVS match of 147 devices and 10 ports)

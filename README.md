@@ -24,11 +24,12 @@ noise is 16 nV/rtHz or less at 1 MHz. A third pin drops the gain by 12 dB, to
 ## Results
 
 The figures are from `signoff run signoff/coopif.toml`, the worst over the
-five corners unless a corner is named. They are simulated on the extracted
-core (the drawn layout with its capacitance, from Magic) inside the schematic
-bias block and feedback network (kit rppd, rhigh and cap_cmim, junction
-areas and estimated wire loads). The model row compares the Verilog-A model
-with those transistors at each corner. The datasheet, `doc/datasheet.rst`,
+five corners unless a corner is named. They are simulated on the three
+drawn blocks (core, feedback network and bias block), each extracted with
+its capacitance by Magic, with the wires between the blocks loaded as the
+extraction of the whole amplifier gives them (`benches/wires.inc`). The
+model row compares the Verilog-A model with those transistors at each
+corner. The datasheet, `doc/datasheet.rst`,
 gives the full table with typical values, the figures over mismatch, and the
 model's sweeps.
 
@@ -36,21 +37,21 @@ model's sweeps.
 |---|---|---|---|
 | Gain from the EMF, fast range, 200 kHz | 19.4 to 20.6 dB | 19.89 to 20.09 dB | ff_hot, ss_hot |
 | Gain from the EMF, slow range, 20 kHz | 19.4 to 20.6 dB | 19.83 to 20.06 dB | ff_hot, tt |
-| Fast-range -3 dB bandwidth | 2.5 to 8 MHz | 3.22 to 6.30 MHz | ss_hot, ff_cold |
-| Fast-range bandwidth, 16 mismatch samples | 2.5 to 8 MHz | 3.08 MHz | ss_hot |
+| Fast-range -3 dB bandwidth | 2.5 to 8 MHz | 3.22 to 6.29 MHz | ss_hot, ff_cold |
+| Fast-range bandwidth, 16 mismatch samples | 2.5 to 8 MHz | 3.07 MHz | ss_hot |
 | Slow-range -3 dB bandwidth | 250 to 1000 kHz | 326 to 652 kHz | ss_hot, ff_cold |
 | Input-referred noise, 1 MHz, fast | 16 nV/rtHz | 13.9 nV/rtHz | ss_hot |
 | Input-referred noise, 100 kHz, slow (stretch) | 40 nV/rtHz | 27.7 nV/rtHz | ss_hot |
-| Differential phase margin, fast / slow | 55 deg | 78.0 / 106.6 deg | ff_hot |
-| Common-mode phase margin, fast / slow | 45 deg | 65.4 / 70.6 deg | ff_hot |
-| Common-mode phase margin, 16 samples, fast / slow | 45 deg | 62.4 / 69.4 deg | ff_hot |
+| Differential phase margin, fast / slow | 55 deg | 77.8 / 106.5 deg | ff_hot |
+| Common-mode phase margin, fast / slow | 45 deg | 63.9 / 69.8 deg | ff_hot |
+| Common-mode phase margin, 16 samples, fast / slow | 45 deg | 60.6 / 68.3 deg | ff_hot |
 | HD3, 0.8 Vppd, 500 kHz, fast | -45 dBc | -51.8 dBc | ff_hot |
-| HD3, 16 mismatch samples | -45 dBc | -64.7 dBc | tt |
+| HD3, 16 mismatch samples | -45 dBc | -65.5 dBc | tt |
 | Supply current, fast, tt | 240 uA | 198 uA | tt |
 | Supply current, slow, tt (stretch) | 50 uA | 83.6 uA, missed | tt |
 | Whole circuit, worst gain error | 0.6 dB | 0.19 dB | ff_hot |
 | Start-up, worst case | 20 us | 2.1 us | ss_cold |
-| Model bandwidth against transistors | 10 % | 7.6 % | ss_hot |
+| Model bandwidth against transistors | 10 % | 7.8 % | ss_hot |
 
 The project adds rows of its own. In `signoff/coopif.toml`, on the extracted
 core: the output common mode in its 0.30 to 0.54 V window (over 16 samples
@@ -69,17 +70,23 @@ them are met at every corner.
 
 `signoff run signoff/coopif_core.toml` holds the drawn core alone: zero
 errors in the kit's KLayout DRC, an LVS match, and the noise row on the
-extracted core at every corner (13.9 nV/rtHz worst, ss_hot).
+extracted core at every corner (13.9 nV/rtHz worst, ss_hot). The feedback
+network and the bias block have configurations of their own in the same way
+(`signoff/coopif_feedback.toml` with the fast-range gain, 19.89 to
+20.09 dB, and `signoff/coopif_bias.toml` with the fast-range supply current,
+198 uA at tt), and so has the whole amplifier (see Layout).
 
-Five planted faults are caught, each a patch in `tests/faults/` applied to a
+Six planted faults are caught, each a patch in `tests/faults/` applied to a
 copy: the CMFB error pair with swapped inputs (the output common-mode row
 fails), the range switches on the wrong polarity (two entries: the fast
 bandwidth fails on the transistors, and the model's own fast bandwidth fails
 too, because the model takes its feedback values from the same network), the
 output PMOS gate's bias resistor in rhigh instead of rppd (the slow-range HD3
 at 20 kHz fails), the gain switches on the wrong polarity of agc (the
-low-gain gain row fails), and one finger of the input pair drawn to the wrong
-side (LVS fails).
+low-gain gain row fails), one finger of the input pair drawn to the wrong
+side (LVS of the core fails), and one feedback unit of the positive side
+wired into the negative side's string (LVS of the feedback network fails).
+The range and gain faults change the netlist and the drawn network alike.
 
 ## Low gain
 
@@ -96,11 +103,12 @@ step), the supply current against full gain, a step to low gain and back
 under a running tone in each range (settling to 1%, kick, output common mode
 throughout), the model's low-gain band, and the offset, common-mode window
 and rejection over the same mismatch samples as in full gain. The datasheet
-gives their figures. Every one is met at every corner and over its samples.
-The closest are the supply current against full gain (by 0.9 nA at ss_cold
-in the fast range and 0.07 nA at ss_hot in the slow range, leakage currents
-alone) and the slow range's common-mode rejection (42.8 dB at one tt
-sample).
+gives their figures. Every one is met at every corner and over its samples
+but one: the slow range's common-mode rejection over mismatch, 38.9 dB
+against 40 dB at one tt sample with the feedback network drawn (42.8 dB with
+it on the schematic), which is on the pending list. The supply current in
+low gain stays below full gain by 0.8 nA at ss_cold in the fast range and
+0.06 nA at ss_hot in the slow range, leakage currents alone.
 
 ## Slow-range current
 
@@ -138,9 +146,10 @@ ss_cold, and its 100 kHz tone, where the stage needs some of the PMOS's push.
 The pending list (`signoff/pending`) holds every row and part not met or not
 built yet, and CI prints it: the stretch row on the slow-range current, the
 project's aim of 52 degrees for the fast range's common-mode margin over
-mismatch at its weakest crossing (`make crossed`), and in low gain the slow
-range's common-mode rejection over mismatch and its supply current at
-ss_hot.
+mismatch at its weakest crossing (`make crossed`), the slow range's
+common-mode rejection over mismatch in low gain with the feedback network
+drawn (38.9 dB against 40 dB at one tt sample), and the compaction of the
+core.
 
 ## Model
 
@@ -167,10 +176,15 @@ logic fault) do not apply.
 
 ## Layout
 
-The core (both stages, the CMFB with its replica, the compensation) is drawn
-by `layout/coopif_core.py` with its three group modules, from the kit's
-KLayout PCells, and built into `build/layout/coopif_core.gds` by `make
-layout`. No GDS is committed. The core is 372 x 289 um (0.107 mm2).
+Each block is drawn by its own gdstk script from the kit's KLayout PCells and
+built into `build/layout/` by `make layout`. No GDS is committed.
+
+| Block | Script | Size | Area |
+|---|---|---|---|
+| coopif_core (both stages, CMFB, compensation) | `layout/coopif_core.py` and three group modules | 372.2 x 288.6 um | 0.107 mm2 |
+| coopif_feedback (resistors, capacitors, range and gain switches) | `layout/coopif_feedback.py` | 120.6 x 110.2 um | 0.013 mm2 |
+| coopif_bias (mirrors, control gates) | `layout/coopif_bias.py` | 101.6 x 50.0 um | 0.005 mm2 |
+| coopif, the whole amplifier | `layout/coopif.py` | 372.2 x 288.6 um | 0.107 mm2 |
 
 ![coopif_core layout](doc/coopif_core_layout.png)
 
@@ -226,7 +240,7 @@ and then runs `make check`.
 | Folder | Contents |
 |---|---|
 | `netlists/` | one SPICE subcircuit a file, named as its cell, and the top level `coopif.spice` |
-| `layout/` | the core's layout script, its group modules and the PCell generator |
+| `layout/` | the layout scripts of the core (with its group modules), the feedback network, the bias block and the whole amplifier, and the PCell generator |
 | `benches/` | ngspice testbenches, one for each group of rows, the shared starting node values, and in `benches/model/` the model testbench's decks |
 | `measure/` | Python that turns the testbenches' raw files into figures, fits the model and runs its sweeps |
 | `model/` | the Verilog-A model |
