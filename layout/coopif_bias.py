@@ -1,11 +1,11 @@
 """Draws the bias block coopif_bias into build/layout/coopif_bias.gds."""
 
 import math
-from dataclasses import dataclass
 
 import gdstk
 
 import kit
+from group_input import transistor
 
 OUT = kit.ROOT / "build" / "layout" / "coopif_bias.gds"
 
@@ -54,14 +54,6 @@ PMOS_ROW = [("dummy", 10, 1), ("cmx", 30, 3), ("ib_cmt", 10, 1), ("zs", 2.8, 1),
 PMOS_END = 61.0
 
 
-@dataclass
-class Device:
-    strips: list  # source and drain Metal1 centres, left to right
-    gates: list   # (x0, x1) of every poly finger
-    bottom: float
-    top: float
-
-
 class Channel:
     def __init__(self, bottom, order, pins):
         self.levels, self.taps, self.pins = {}, {}, pins
@@ -73,18 +65,6 @@ class Channel:
 
 
 drops = []
-
-
-def mos(cell, library, kind, x, y, width, length, fingers=1):
-    """A kit MOS with the lower left corner of its active area at (x, y)."""
-    kit.place(cell, kit.device(library, kind, w=f"{width:g}u", l=f"{length:g}u", ng=fingers), x, y)
-    # Fingers under 0.3 um are drawn as a dog bone, with the gate further from the contacts
-    offset = 0.34 if width / fingers >= 0.3 else 0.37
-    pitch = length + 2 * offset - 0.3
-    strips = [x + 0.15 + i * pitch for i in range(fingers + 1)]
-    gates = [(x + offset + i * pitch, x + offset + i * pitch + length) for i in range(fingers)]
-    height = max(width / fingers, 0.3)
-    return Device(strips, gates, y + (height - width / fingers) / 2, y + (height + width / fingers) / 2)
 
 
 def gate_bar(cell, gates, edge, upward, pads=()):
@@ -139,8 +119,8 @@ def jumper(cell, library, y, xs):
 def column(cell, library, x, width, link=True):
     """An NMOS under a 1/0.13 um PMOS on one poly line, contacted between them left of the gate."""
     short = width < 0.3
-    n = mos(cell, library, "nmos", x - (0.435 if short else 0.405), Y_LN, width, 0.13)
-    p = mos(cell, library, "pmos", x - 0.405, Y_LP, 1.0, 0.13)
+    n = transistor(cell, library, "nmos", x - (0.435 if short else 0.405), Y_LN, width, 0.13)
+    p = transistor(cell, library, "pmos", x - 0.405, Y_LP, 1.0, 0.13)
     kit.rect(cell, "GatPoly", x - 0.065, n.top + 0.18, x + 0.065, p.bottom - 0.18)
     kit.rect(cell, "GatPoly", x - 0.455, Y_GATE - 0.15, x + 0.065, Y_GATE + 0.15)
     kit.via(cell, library, x - 0.305, Y_GATE, "GatPoly", "Metal1")
@@ -204,7 +184,7 @@ def draw_nmos(cell, library, c2):
     active = []
     for index, (drain, width) in enumerate(NMOS_ROW):
         x = MIRROR_X + index * MIRROR_PITCH
-        device = mos(cell, library, "nmos", x, Y_MT - width, width, 4)
+        device = transistor(cell, library, "nmos", x, Y_MT - width, width, 4)
         source, drain_x = device.strips
         strip(cell, source, RAIL_Y + 0.5, device.bottom + 0.1)
         if drain == "dummy":
@@ -235,7 +215,7 @@ def draw_nmos(cell, library, c2):
 
     # Switches: source on the left strip, gate contacted left of the device
     for x, drain, gate, source in NMOS_SWITCHES:
-        device = mos(cell, library, "nmos", x, Y_MT - 1.0, 1.0, 0.13)
+        device = transistor(cell, library, "nmos", x, Y_MT - 1.0, 1.0, 0.13)
         pad = x - 0.45
         y = gate_bar(cell, device.gates, Y_MT + 0.18, True, pads=[pad])
         drop(cell, library, c2, gate, pad, y)
@@ -251,7 +231,7 @@ def draw_pmos(cell, library, c2):
     x, active = MIRROR_X, []
     rail = Y_PTAP + 0.5
     for drain, width, fingers in PMOS_ROW:
-        device = mos(cell, library, "pmos", x, Y_PB, width, 1, fingers)
+        device = transistor(cell, library, "pmos", x, Y_PB, width, 1, fingers)
         x = device.strips[-1] + 0.15 + 1.0
         for source in device.strips[0::2]:
             strip(cell, source, device.top - 0.1, rail)
@@ -273,12 +253,12 @@ def draw_pmos(cell, library, c2):
 
     # Power-down switches and the output bias diode
     for x, drain, gate in ((53.0, "pb", "pd_l"), (55.0, "vb_out", "pd_l")):
-        device = mos(cell, library, "pmos", x, Y_PB, 1.0, 0.13)
+        device = transistor(cell, library, "pmos", x, Y_PB, 1.0, 0.13)
         y = gate_bar(cell, device.gates, Y_PB - 0.18, False, pads=[x - 0.45])
         drop(cell, library, c2, gate, x - 0.45, y)
         drop(cell, library, c2, drain, device.strips[1], Y_PB + 0.3)
         strip(cell, device.strips[0], device.top - 0.1, rail)
-    device = mos(cell, library, "pmos", 57.0, Y_PB, 2.4, 0.3)
+    device = transistor(cell, library, "pmos", 57.0, Y_PB, 2.4, 0.3)
     y = gate_bar(cell, device.gates, Y_PB - 0.18, False)
     kit.rect(cell, "Metal1", device.gates[0][0], y - 0.13, device.strips[1] + 0.08, y + 0.13)
     strip(cell, device.strips[1], y, Y_PB + 0.1)
@@ -286,7 +266,7 @@ def draw_pmos(cell, library, c2):
     strip(cell, device.strips[0], device.top - 0.1, rail)
 
     # XScm: cmx in the middle, ib_cmt on both outer strips
-    device = mos(cell, library, "pmos", 59.5, Y_PB, 10, 0.13, 2)
+    device = transistor(cell, library, "pmos", 59.5, Y_PB, 10, 0.13, 2)
     y = gate_bar(cell, device.gates, Y_PB - 0.18, False, pads=[59.05])
     drop(cell, library, c2, "fast_l", 59.05, y)
     for x_strip, net in zip(device.strips, ("ib_cmt", "cmx", "ib_cmt")):

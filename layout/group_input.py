@@ -62,10 +62,13 @@ def transistor(cell, library, kind, x, y, width, length, fingers=1):
     """A kit MOS with the lower left corner of its active area at (x, y)."""
     device = kit.device(library, kind, w=f"{width:g}u", l=f"{length:g}u", ng=fingers)
     kit.place(cell, device, x, y)
-    pitch = length + 0.38
+    # Fingers under 0.3 um are drawn as a dog bone, with the gate further from the contacts
+    offset = 0.34 if width / fingers >= 0.3 else 0.37
+    pitch = length + 2 * offset - 0.3
     strips = [x + 0.15 + i * pitch for i in range(fingers + 1)]
-    gates = [(x + 0.34 + i * pitch, x + 0.34 + i * pitch + length) for i in range(fingers)]
-    return Device(strips, gates, y, y + width / fingers)
+    gates = [(x + offset + i * pitch, x + offset + i * pitch + length) for i in range(fingers)]
+    height = max(width / fingers, 0.3)
+    return Device(strips, gates, y + (height - width / fingers) / 2, y + (height + width / fingers) / 2)
 
 
 def gate_bar(cell, device, side, first=0, last=None):
