@@ -23,7 +23,7 @@
 .param op_ib_zero = {fastsel ? (op_ss ? 0.360 : op_ff ? 0.237 : 0.286) : (op_ss ? 0.282 : op_ff ? 0.183 : 0.230)}
 .param op_vb_out = {fastsel ? (op_ss ? 0.557 : op_ff ? 0.908 : 0.737) : (op_ss ? 0.62 : op_ff ? 0.931 : 0.758)}
 .param op_pb = {op_ss ? 0.585 : op_ff ? 0.928 : 0.760}
-.param op_o_f = {op_ss ? 0.488 : op_ff ? 0.830 : 0.666}
+.param op_o_f = {fastsel ? (op_ss ? 0.488 : op_ff ? 0.830 : 0.666) : 0}
 .param op_iref = {op_ss ? 0.495 : op_ff ? 0.416 : 0.456}
 .param op_dr = {fastsel ? (op_ss ? 0.423 : op_ff ? 0.304 : 0.355) : (op_ss ? 0.331 : op_ff ? 0.219 : 0.273)}
 .param op_ds = {fastsel ? (op_ss ? 0.401 : op_ff ? 0.324 : 0.357) : (op_ss ? 0.321 : op_ff ? 0.241 : 0.280)}
