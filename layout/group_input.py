@@ -15,14 +15,16 @@ class Device:
 
 # Rows, from the bottom edge up
 PORT_HEIGHT = 2.0
-PTAP_LOW, PTAP_HIGH = 3.0, 17.5
+PTAP_LOW, PTAP_HIGH = 2.4, 18.1
 NMOS_ROW = (7.3, 12.2)
 NMOS_GATES = {"gp": 10.35, "gn": 11.05, "fast_h": 11.75}
-# NMOS pair rows, left to right (see draw_nmos), and the slot pitch of a unit and of a wide finger pair
-NMOS_ROWS = ("DABAaRbBABD", "DBABABADBABABAD")
+# NMOS pair rows, left to right (see draw_nmos), and the slot pitch of a unit and of a wide device
+NMOS_ROWS = ("DABABaRbAABBD", "DAABBBbDaAAABBD")
 WIDE = ("a", "b")
-UNIT_PITCH, WIDE_PITCH = 3.0, 9.38
-NMOS_CHANNEL = {"o1p": 0.6, "o1n": 1.3, "sw_p": 2.0, "sw_n": 2.7}
+UNIT_PITCH, WIDE_PITCH = 3.0, 18.14
+# Metal2 tracks under row 0 and over row 1, as distance from the row
+NMOS_CHANNEL = {"o1p": 0.6, "o1n": 1.2, "sw_p": 1.8, "sw_n": 2.4, "st_p": 3.0, "st_n": 3.6}
+CHANNEL_WIDTH = 0.3
 TAIL_ROW = 22.3
 TAIL_GATES = {"vtailx": 21.2, "vtail": 20.5}
 TAIL_TRACKS = {"vdd": (1.5, 1.8), "tail": (3.9, 1.8), "vtail": (5.8, 0.8), "tail2": (8.5, 1.8)}
@@ -33,6 +35,8 @@ PAIR_TRACKS = {"tail": (1.6, 2.0), "o1p": (3.8, 1.2), "o1n": (5.8, 1.2), "tail2"
 WELL = (19.6, 59.7)
 TOP = 62.5
 HALF_WIDTH = 26.4
+# The ptap rows reach past the range switches at the NMOS row ends
+PTAP_HALF_WIDTH = 41.2
 
 
 
@@ -46,15 +50,15 @@ def slots(pattern):
     return placed
 
 
-# x of the range switches' gate contact, where the fast_h trunk lands
-SWITCH_GATE = max(abs(x) + UNIT_PITCH / 2 for pattern in NMOS_ROWS for _, x in slots(pattern)) + 0.7 + 1.17
-
-# Metal3 verticals as (x, width), with the p side or the left copy at x < 0
+# Metal3 verticals as (x, width), with the p side or the left copy at x < 0. The fast_h
+# trunk stays under the core's fast_h port and meets the fast_h track short of the row ends.
 TRUNK = {
     "vrep": (0.0, 0.5), "vtail": (1.75, 0.5), "gp": (-3.5, 0.5), "gn": (3.5, 0.5),
     "o1p": (-5.25, 0.5), "o1n": (5.25, 0.5), "vss": (8.0, 2.0), "vdd": (11.5, 2.0),
-    "fast_l": (-17.495, 0.5), "fast_h": (SWITCH_GATE, 0.5),
+    "fast_l": (-17.495, 0.5), "fast_h": (24.75, 0.5),
 }
+# Metal3 risers of the stacks' middle nodes, from the track under row 0 to the track over row 1
+STACK_RISERS = {"st_p": -14.5, "st_n": 14.5}
 TAIL_TRUNKS = [(0.0, 0.8), (6.25, 0.5), (9.75, 0.5), (14.0, 0.8)]
 
 
@@ -156,29 +160,43 @@ def mirrored(x0, width):
     return -(x0 + width)
 
 
+def riser(cell, library, net, x):
+    """Metal3 from a net's channel track under NMOS row 0 to its track over row 1."""
+    low, high = NMOS_ROW[0] - NMOS_CHANNEL[net], NMOS_ROW[1] + 2.0 + NMOS_CHANNEL[net]
+    trunk(cell, x, 0.5, low - 0.2, high + 0.2)
+    via23(cell, library, x, low)
+    via23(cell, library, x, high)
+
+
 def draw_taps(cell, library):
-    ptap = kit.device(library, "ptap1", w=f"{2 * HALF_WIDTH:g}u", l="1u")
-    ntap = kit.device(library, "ntap1", w=f"{2 * HALF_WIDTH:g}u", l="1u")
-    for y, tap in ((PTAP_LOW, ptap), (PTAP_HIGH, ptap), (NTAP_LOW, ntap), (NTAP_HIGH, ntap)):
-        kit.place(cell, tap, -HALF_WIDTH, y)
-        track(cell, "Metal2", -HALF_WIDTH + 0.2, HALF_WIDTH - 0.2, y + 0.5, 0.8)
-        for i in range(int(2 * HALF_WIDTH) - 1):
-            via12(cell, library, -HALF_WIDTH + 1.0 + i, y + 0.5)
+    rows = ((PTAP_LOW, "ptap1", PTAP_HALF_WIDTH), (PTAP_HIGH, "ptap1", PTAP_HALF_WIDTH),
+            (NTAP_LOW, "ntap1", HALF_WIDTH), (NTAP_HIGH, "ntap1", HALF_WIDTH))
+    for y, kind, half in rows:
+        tap = kit.device(library, kind, w=f"{2 * half:g}u", l="1u")
+        kit.place(cell, tap, -half, y)
+        track(cell, "Metal2", -half + 0.2, half - 0.2, y + 0.5, 0.8)
+        for i in range(int(2 * half) - 1):
+            via12(cell, library, -half + 1.0 + i, y + 0.5)
     kit.rect(cell, "NWell", -HALF_WIDTH - 0.3, WELL[0], HALF_WIDTH + 0.3, WELL[1])
 
 
 def draw_nmos(cell, library):
-    """Two rows of 2/2 um fingers, with the always-on pair and the replica in the middle of row one."""
-    # A and B switched, a and b always on, R replica, D dummy. a and b are two
-    # 1.7 um fingers 4 um long: one unit's current at 3.4 times the area.
-    nets = {
-        "A": ("gp", "o1p", "sw_p"), "a": ("gp", "o1p", "vss"),
-        "B": ("gn", "o1n", "sw_n"), "b": ("gn", "o1n", "vss"),
+    """Two rows of 2/2 um fingers about the replica, with each side's always-on stack over both rows."""
+    # A and B switched, a and b always on, R replica, D dummy. Each of a and b is
+    # a stack of two 6.8/4 um devices of four 1.7 um fingers: the upper one, from
+    # o1p or o1n to the middle node, in row 0, and the lower one, from the middle
+    # node to vss, in row 1. The two rows cross, so that each side's stack has
+    # its centroid on the centre line with the replica.
+    nets = {"A": ("gp", "o1p", "sw_p"), "B": ("gn", "o1n", "sw_n")}
+    stacks = {
+        "a": (("gp", "o1p", "st_p"), ("gp", "st_p", "vss")),
+        "b": (("gn", "o1n", "st_n"), ("gn", "st_n", "vss")),
     }
     rows = [slots(pattern) for pattern in NMOS_ROWS]
     reach = max(abs(x) + (WIDE_PITCH if kind in WIDE else UNIT_PITCH) / 2
                 for row in rows for kind, x in row if kind != "D")
     switch_x0 = max(abs(x) + UNIT_PITCH / 2 for row in rows for _, x in row) + 0.7
+    switch_gate = switch_x0 + 1.17
     sw_trunk = switch_x0 - 0.4
     ends = [
         {"o1p": (-reach, reach), "o1n": (-reach, reach),
@@ -191,9 +209,11 @@ def draw_nmos(cell, library):
         low = row == 0
         channel = {net: (y - offset if low else y + 2.0 + offset) for net, offset in NMOS_CHANNEL.items()}
         tap = PTAP_LOW + 0.9 if low else PTAP_HIGH + 0.1
+        # Strips on each stack's middle node, and its riser
+        stack_nodes = {net: [x] for net, x in STACK_RISERS.items()}
         for kind, centre in placed:
             if kind in WIDE:
-                device = transistor(cell, library, "nmos", centre - 4.53, y, 3.4, 4, 2)
+                device = transistor(cell, library, "nmos", centre - 8.91, y, 6.8, 4, 4)
             else:
                 device = transistor(cell, library, "nmos", centre - 1.34, y, 2, 2)
             edge = device.bottom if low else device.top
@@ -215,50 +235,54 @@ def draw_nmos(cell, library):
                 strip(cell, outer, tap, edge)
                 continue
 
-            gate, drain, source = nets[kind]
             if kind in WIDE:
-                # drain in the middle, both outer strips to vss
-                strip_to(cell, library, device.strips[1], edge, channel[drain])
-                for x in device.strips[::2]:
-                    strip(cell, x, edge, tap)
-                stub = sum(device.gates[0 if side > 0 else 1]) / 2
+                # Drains on the second and fourth strip
+                gate, drain, source = stacks[kind][row]
+                strip_nets = [drain if i % 2 else source for i in range(len(device.strips))]
+                # Row 1 takes its stub one finger further out, clear of row 0's stub to the other gate track
+                fingers = device.gates if side > 0 else device.gates[::-1]
+                stub = sum(fingers[0 if low else 1]) / 2
             else:
-                inner, outer = device.strips if centre > 0 else device.strips[::-1]
-                strip_to(cell, library, inner, edge, channel[drain])
-                if source == "vss":
-                    strip(cell, outer, edge, tap)
-                else:
-                    strip_to(cell, library, outer, edge, channel[source])
+                # Drain on the inner strip
+                gate, drain, source = nets[kind]
+                strip_nets = [drain, source] if side > 0 else [source, drain]
                 stub = centre - 0.45 * side if low else centre + 0.45 * side
+            for x, net in zip(device.strips, strip_nets):
+                if net == "vss":
+                    strip(cell, x, edge, tap)
+                    continue
+                strip_to(cell, library, x, edge, channel[net])
+                if net in stack_nodes:
+                    stack_nodes[net].append(x)
             gate_stub(cell, library, stub, bar, NMOS_GATES[gate])
 
-        for net, level in channel.items():
-            track(cell, "Metal2", *ends[row][net], level, 0.4)
+        for net, (x0, x1) in ends[row].items():
+            track(cell, "Metal2", x0, x1, channel[net], CHANNEL_WIDTH)
+        for net, xs in stack_nodes.items():
+            track(cell, "Metal2", min(xs) - 0.3, max(xs) + 0.3, channel[net], CHANNEL_WIDTH)
 
     track(cell, "Metal2", -reach, reach, NMOS_GATES["gp"], 0.4)
     track(cell, "Metal2", -reach, reach, NMOS_GATES["gn"], 0.4)
-    track(cell, "Metal2", -SWITCH_GATE - 0.23, SWITCH_GATE + 0.23, NMOS_GATES["fast_h"], 0.4)
+    track(cell, "Metal2", -switch_gate - 0.23, switch_gate + 0.23, NMOS_GATES["fast_h"], 0.4)
+    for net, x in STACK_RISERS.items():
+        riser(cell, library, net, x)
 
     # Range switches, sw_p on the left
     for side, net in ((-1, "sw_p"), (1, "sw_n")):
         x0 = switch_x0 if side > 0 else mirrored(switch_x0, 2.34)
         device = transistor(cell, library, "nmos", x0, NMOS_ROW[0], 20, 0.13, 4)
-        low, high = NMOS_ROW[0] - NMOS_CHANNEL[net], NMOS_ROW[1] + 2.0 + NMOS_CHANNEL[net]
         for i, x in enumerate(device.strips):
             if i % 2:
-                strip_to(cell, library, x, device.bottom, low)
+                strip_to(cell, library, x, device.bottom, NMOS_ROW[0] - NMOS_CHANNEL[net])
             else:
                 strip(cell, x, PTAP_LOW + 0.9, device.bottom)
         bar = gate_bar(cell, device, "top")
-        centre, middle = x0 + 1.17, (bar[1] + bar[3]) / 2
-        via13(cell, library, centre, middle)
+        centre, middle = switch_gate * side, (bar[1] + bar[3]) / 2
+        via12(cell, library, centre, middle)
         kit.rect(cell, "Metal2", centre - 0.2, NMOS_GATES["fast_h"], centre + 0.2, middle + 0.1)
 
         # sw_p and sw_n tracks of the two rows
-        x = sw_trunk * side
-        trunk(cell, x, 0.5, low - 0.2, high + 0.2)
-        via23(cell, library, x, low)
-        via23(cell, library, x, high)
+        riser(cell, library, net, sw_trunk * side)
 
 
 def draw_tail(cell, library):
@@ -392,7 +416,7 @@ def draw_trunks(cell, library):
         ("o1n", (1,), top + 0.2, nmos["o1n"] + pair["o1n"] + [top]),
         ("vss", (-1, 1), top + 0.4, [PTAP_LOW + 0.5, PTAP_HIGH + 0.5, top]),
         ("vdd", (-1, 1), top + 0.4, [TAIL_ROW + TAIL_TRACKS["vdd"][0], NTAP_LOW + 0.5, NTAP_HIGH + 0.5, top]),
-        ("fast_h", (-1, 1), NMOS_ROW[0] + 5.48, [NMOS_GATES["fast_h"]]),
+        ("fast_h", (-1, 1), NMOS_GATES["fast_h"] + 0.2, [NMOS_GATES["fast_h"]]),
         ("fast_l", (1,), TAIL_ROW + 2.48, []),
     ]
     for net, signs, end, levels in trunks:

@@ -20,13 +20,16 @@ XMp_n o1n gn tail vdd sg13_lv_pmos w=400u l=0.5u ng=40 as=68p ad=68p ps=480u pd=
 * NMOS pair, sources at vss
 * The slow range opens nine tenths of each pair, so the active part keeps the
 * fast range's current density and Vocm does not move with the range.
-* The always-on part carries one 2/2 um unit's current at 3.4 times its area
-* (its W/L is 15% lower, since at 4 um the channel conducts 20% more at the
-* same Vgs): in the slow range it alone takes the input common mode, and as
-* one unit its mismatch let the common-mode rejection in low gain fall to
-* 37.8 dB.
-XMn_p o1p gp vss vss sg13_lv_nmos w=3.4u l=4u ng=2 as=0.77p ad=0.77p ps=6.3u pd=6.3u
-XMn_n o1n gn vss vss sg13_lv_nmos w=3.4u l=4u ng=2 as=0.77p ad=0.77p ps=6.3u pd=6.3u
+* The always-on part carries one 2/2 um unit's current at 13.6 times its
+* area, as a stack of two 6.8/4 um devices. In the slow range it alone takes
+* the input common mode, and its mismatch sets the slow range's common-mode
+* rejection in low gain (38.9 dB at 3.4 times a unit's area). The stack keeps
+* the 4 um channel, whose current follows the 2 um unit's within 6% over
+* process, where one 8 um channel strays by 15%.
+XMn_p o1p gp st_p vss sg13_lv_nmos w=6.8u l=4u ng=4 as=1.5p ad=1.5p ps=11u pd=11u
+XMns_p st_p gp vss vss sg13_lv_nmos w=6.8u l=4u ng=4 as=1.5p ad=1.5p ps=11u pd=11u
+XMn_n o1n gn st_n vss sg13_lv_nmos w=6.8u l=4u ng=4 as=1.5p ad=1.5p ps=11u pd=11u
+XMns_n st_n gn vss vss sg13_lv_nmos w=6.8u l=4u ng=4 as=1.5p ad=1.5p ps=11u pd=11u
 XMnx_p o1p gp sw_p vss sg13_lv_nmos w=18u l=2u ng=9 as=3.4p ad=3.4p ps=26u pd=26u
 XMnx_n o1n gn sw_n vss sg13_lv_nmos w=18u l=2u ng=9 as=3.4p ad=3.4p ps=26u pd=26u
 XMsw_p sw_p fast_h vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4p ad=4p ps=30u pd=30u
