@@ -4,10 +4,6 @@
 .include netlists/coopif_feedback.spice
 .include netlists/coopif.spice
 .include $ROOT/benches/wires.inc
-* Sparse, as with the rows' first runs: the low-gain supply rows compare
-* currents a few nA apart, and under KLU the low-gain operating point at
-* ss_cold lands 5.6 uV away on o1, which moves the supply current by 5.6 nA.
-.options sparse
 
 .param fastsel=1
 

@@ -45,7 +45,7 @@ Xwires 0 xdut.gp xdut.gn outp outn xdut.vb_out xdut.pd_h xdut.pd_l xdut.fast_h x
 + v(xdut.xbias.pb)={op_pb} v(xdut.xbias.o_f)={op_o_f} v(iref)={op_iref}
 + v(xdut.xcore.xcm.dr)={op_dr} v(xdut.xcore.xcm.ds)={op_ds} v(xdut.xcore.xcm.hi)={op_sink}
 + v(xdut.xcore.xcm.lo)={op_sink} v(xdut.xcore.xcm.vrep)={op_vrep} v(xdut.xcore.xcm.vsense)={op_out}
-+ v(xdut.xcore.xin.sw_p)={op_sw} v(xdut.xcore.xin.sw_n)={op_sw}
++ v(xdut.xcore.xin.sw_p)={op_sw} v(xdut.xcore.xin.sw_n)={op_sw} v(xdut.xcore.xin.st_p)={op_st} v(xdut.xcore.xin.st_n)={op_st}
 + v(xdut.xfb.cs_p)={op_out} v(xdut.xfb.cs_n)={op_out}
 + v(xdut.xfb.fp1)={op_out} v(xdut.xfb.fn1)={op_out} v(xdut.xfb.fp2)={op_out}
 + v(xdut.xfb.fn2)={op_out} v(xdut.xfb.fp3)={op_out} v(xdut.xfb.fn3)={op_out}

@@ -43,7 +43,7 @@ Iprobe_n 0 outn dc 0 ac {iac_n}
 + v(xbias.pb)={op_pb} v(xbias.o_f)={op_o_f} v(iref)={op_iref}
 + v(xcore.xcm.dr)={op_dr} v(xcore.xcm.ds)={op_ds} v(xcore.xcm.hi)={op_sink} v(xcore.xcm.lo)={op_sink}
 + v(xcore.xcm.vrep)={op_vrep} v(xcore.xcm.vsense)={op_out}
-+ v(xcore.xin.sw_p)={op_sw} v(xcore.xin.sw_n)={op_sw}
++ v(xcore.xin.sw_p)={op_sw} v(xcore.xin.sw_n)={op_sw} v(xcore.xin.st_p)={op_st} v(xcore.xin.st_n)={op_st}
 + v(xfb.cs_p)={op_out} v(xfb.cs_n)={op_out}
 + v(xfb.fp1)={op_out} v(xfb.fn1)={op_out} v(xfb.fp2)={op_out} v(xfb.fn2)={op_out}
 + v(xfb.fp3)={op_out} v(xfb.fn3)={op_out} v(xfb.fp4)={op_out} v(xfb.fn4)={op_out}

@@ -9,7 +9,7 @@
 + v(xdut.xbias.pb)={op_pb} v(xdut.xbias.o_f)={op_o_f} v(iref)={op_iref}
 + v(xdut.xcore.xcm_dr)={op_dr} v(xdut.xcore.xcm_ds)={op_ds} v(xdut.xcore.xcm_hi)={op_sink}
 + v(xdut.xcore.xcm_lo)={op_sink} v(xdut.xcore.xcm_vrep)={op_vrep} v(xdut.xcore.xcm_vsense)={op_out}
-+ v(xdut.xcore.xin_sw_p)={op_sw} v(xdut.xcore.xin_sw_n)={op_sw}
++ v(xdut.xcore.xin_sw_p)={op_sw} v(xdut.xcore.xin_sw_n)={op_sw} v(xdut.xcore.xin_st_p)={op_st} v(xdut.xcore.xin_st_n)={op_st}
 + v(xdut.xfb.cs_p)={op_out} v(xdut.xfb.cs_n)={op_out}
 + v(xdut.xfb.fp1)={op_out} v(xdut.xfb.fn1)={op_out} v(xdut.xfb.fp2)={op_out}
 + v(xdut.xfb.fn2)={op_out} v(xdut.xfb.fp3)={op_out} v(xdut.xfb.fn3)={op_out}

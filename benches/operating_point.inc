@@ -29,3 +29,4 @@
 .param op_ds = {fastsel ? (op_ss ? 0.401 : op_ff ? 0.324 : 0.357) : (op_ss ? 0.321 : op_ff ? 0.241 : 0.280)}
 .param op_vrep = {op_ss ? 0.426 : op_ff ? 0.359 : 0.390}
 .param op_sink = 0.03
+.param op_st = 0.05

@@ -47,18 +47,19 @@ Vcore_n core_n gn dc 0
 + v(xbias.pb)={op_pb} v(xbias.o_f)={op_o_f} v(iref)={op_iref}
 + v(xcore.xcm_dr)={op_dr} v(xcore.xcm_ds)={op_ds} v(xcore.xcm_hi)={op_sink}
 + v(xcore.xcm_lo)={op_sink} v(xcore.xcm_vrep)={op_vrep} v(xcore.xcm_vsense)={op_out}
-+ v(xcore.xin_sw_p)={op_sw} v(xcore.xin_sw_n)={op_sw}
++ v(xcore.xin_sw_p)={op_sw} v(xcore.xin_sw_n)={op_sw} v(xcore.xin_st_p)={op_st} v(xcore.xin_st_n)={op_st}
 + v(xfb.cs_p)={op_out} v(xfb.cs_n)={op_out}
 + v(xfb.ga_p)={op_out} v(xfb.ga_n)={op_out} v(xfb.sa_p1)={op_out} v(xfb.sa_n1)={op_out} v(xfb.sa_p2)={op_out} v(xfb.sa_n2)={op_out}
 + v(xfb.sa_p3)={op_out} v(xfb.sa_n3)={op_out} v(xfb.da_p)={op_out} v(xfb.da_n)={op_out} v(xfb.dm_p)={op_out} v(xfb.dm_n)={op_out}
 + v(xcore.xop_cz)={op_o1} v(xcore.xon_cz)={op_o1} v(xcore.xop_cx)={op_o1} v(xcore.xon_cx)={op_o1}
 
 .control
+* From 100 Hz: the slow range's first pole lies near 10 kHz at ss_hot.
 op
 let vocm = (v(outp) + v(outn)) / 2
 let idd = -i(vdd)
 write op_fast.raw vocm idd
-ac dec 40 1k 200Meg
+ac dec 40 100 200Meg
 let out = v(outp) - v(outn)
 let core = v(core_p) - v(core_n)
 let input = (i(vcore_n) - i(vcore_p)) / 2
@@ -81,7 +82,7 @@ op
 let vocm = (v(outp) + v(outn)) / 2
 let idd = -i(vdd)
 write op_slow.raw vocm idd
-ac dec 40 1k 200Meg
+ac dec 40 100 200Meg
 let out = v(outp) - v(outn)
 let core = v(core_p) - v(core_n)
 let input = (i(vcore_n) - i(vcore_p)) / 2
@@ -108,7 +109,7 @@ op
 let vocm = (v(outp) + v(outn)) / 2
 let idd = -i(vdd)
 write op_fast_low.raw vocm idd
-ac dec 40 1k 200Meg
+ac dec 40 100 200Meg
 let out = v(outp) - v(outn)
 let core = v(core_p) - v(core_n)
 let input = (i(vcore_n) - i(vcore_p)) / 2
@@ -131,7 +132,7 @@ op
 let vocm = (v(outp) + v(outn)) / 2
 let idd = -i(vdd)
 write op_slow_low.raw vocm idd
-ac dec 40 1k 200Meg
+ac dec 40 100 200Meg
 let out = v(outp) - v(outn)
 let core = v(core_p) - v(core_n)
 let input = (i(vcore_n) - i(vcore_p)) / 2
