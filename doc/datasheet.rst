@@ -116,31 +116,31 @@ asymmetry.
 ==================================================  =====  =====  =====  ======================  =======
 Parameter                                           Min    Typ    Max    Limit                   Unit
 ==================================================  =====  =====  =====  ======================  =======
-Gain from the EMF, fast range, 200 kHz              19.89  20.07  20.09  19.4 to 20.6            dB
-Gain from the EMF, fast range, 1.75 MHz             20.15  20.40  20.40  none                    dB
-Gain from the EMF, slow range, 20 kHz               19.83  20.06  20.06  19.4 to 20.6            dB
-Gain from the EMF, slow range, 100 kHz              19.24  19.61  19.73  none                    dB
--3 dB bandwidth, fast range                         3.22   4.47   6.29   2.5 to 8                MHz
--3 dB bandwidth, slow range                         326    464    651    250 to 1000             kHz
+Gain from the EMF, fast range, 200 kHz              19.90  20.07  20.09  19.4 to 20.6            dB
+Gain from the EMF, fast range, 1.75 MHz             20.21  20.43  20.43  none                    dB
+Gain from the EMF, slow range, 20 kHz               19.89  20.11  20.11  19.4 to 20.6            dB
+Gain from the EMF, slow range, 100 kHz              19.27  19.64  19.77  none                    dB
+-3 dB bandwidth, fast range                         3.25   4.52   6.38   2.5 to 8                MHz
+-3 dB bandwidth, slow range                         321    458    646    250 to 1000             kHz
 Input-referred noise, 1 MHz, fast range             10.2   11.9   13.9   16 max                  nV/rtHz
-Input-referred noise, 100 kHz, slow range           17.9   22.0   27.7   40 max (stretch)        nV/rtHz
-HD3, 0.8 Vppd output, 500 kHz, fast range           -70.3  -67.4  -51.8  -45 max                 dBc
-HD3, 0.8 Vppd output, 20 kHz, slow range            -65.1  -60.3  -49.6  -45 max (project)       dBc
-HD3, 0.8 Vppd output, 100 kHz, slow range           -57.4  -56.5  -47.8  -45 max (project)       dBc
-Differential phase margin, fast range               77.8   85.9   94.0   55 min                  deg
-Differential phase margin, slow range               106.5  109.8  114.0  55 min                  deg
-Common-mode phase margin, fast range                63.9   77.3   88.5   45 min                  deg
-Common-mode phase margin, slow range                69.8   76.2   82.7   45 min                  deg
+Input-referred noise, 100 kHz, slow range           17.5   21.6   27.2   40 max (stretch)        nV/rtHz
+HD3, 0.8 Vppd output, 500 kHz, fast range           -70.1  -67.3  -51.7  -45 max                 dBc
+HD3, 0.8 Vppd output, 20 kHz, slow range            -66.7  -60.7  -48.1  -45 max (project)       dBc
+HD3, 0.8 Vppd output, 100 kHz, slow range           -57.3  -56.2  -47.3  -45 max (project)       dBc
+Differential phase margin, fast range               76.1   84.1   91.9   55 min                  deg
+Differential phase margin, slow range               105.8  109.0  112.9  55 min                  deg
+Common-mode phase margin, fast range                63.2   76.5   89.0   45 min                  deg
+Common-mode phase margin, slow range                70.1   76.5   82.9   45 min                  deg
 Output common mode, fast range                      0.330  0.379  0.425  0.30 to 0.54 (project)  V
-Output common mode, slow range                      0.328  0.376  0.421  0.30 to 0.54 (project)  V
+Output common mode, slow range                      0.328  0.375  0.421  0.30 to 0.54 (project)  V
 Supply current, fast range, tt only                 198    198    198    240 max                 uA
-Supply current, slow range, tt only                 84     84     84     50 max (stretch)        uA
+Supply current, slow range, tt only                 83     83     83     50 max (stretch)        uA
 Supply current in power-down                        0.001  0.012  0.329  1 max (project)         uA
 Start-up from power-down, worst starting state      0.8    1.3    2.1    20 max                  us
 Settling after a change to the slow range           0.00   0.00   0.00   20 max (project)        us
-Settling after a change to the fast range           0.04   0.04   0.05   20 max (project)        us
-Whole circuit, worst gain error of the ranges       0.04   0.06   0.19   0.6 max                 dB
-Model fast-range bandwidth against the transistors  0.4    4.7    7.8    10 max                  %
+Settling after a change to the fast range           0.03   0.04   0.05   20 max (project)        us
+Whole circuit, worst gain error of the ranges       0.04   0.10   0.13   0.6 max                 dB
+Model fast-range bandwidth against the transistors  0.5    4.5    7.6    10 max                  %
 ==================================================  =====  =====  =====  ======================  =======
 
 .. end characteristics
@@ -181,10 +181,11 @@ project's own, from the same run (``signoff run signoff/coopif.toml``, all
 three blocks drawn and extracted). The
 output noise stays about as in full gain, so the input-referred noise rises
 by about the 12 dB step. Low gain draws no more supply current than full
-gain, though at ss_cold (fast range) and ss_hot (slow range) only by leakage
-currents under 1 nA. The slow range's common-mode rejection is lowest in low
-gain, because the noise gain stays while the signal gain falls, and it misses
-40 dB in one of the 16 samples (38.9 dB), which stays on the pending list.
+gain, though at ss_cold only by leakage currents, which lie below what the
+operating point resolves there (about 6 nA). The slow range's common-mode
+rejection is lowest in low gain, because the noise gain stays while the
+signal gain falls. It rests on the always-on input NMOS, a stack of two
+6.8/4 um devices a side, and holds 40 dB over the 16 samples.
 The gain
 steps run under a 0.8 Vppd tone (200 kHz
 fast, 20 kHz slow), and settling is to 1% of the new amplitude about the new
@@ -198,33 +199,33 @@ by about 10 mV (fast) and 17 mV (slow) at tt.
 Parameter                                           Min     Typ     Max     Limit         Unit
 ==================================================  ======  ======  ======  ============  =======
 Gain from the EMF, fast range, 200 kHz              7.91    8.01    8.08    7.4 to 8.6    dB
-Gain from the EMF, slow range, 20 kHz               7.85    8.00    8.06    7.4 to 8.6    dB
--3 dB bandwidth, fast range                         3.22    4.40    6.09    2.5 to 8      MHz
--3 dB bandwidth, slow range                         328     460     640     250 to 1000   kHz
+Gain from the EMF, slow range, 20 kHz               7.90    8.05    8.11    7.4 to 8.6    dB
+-3 dB bandwidth, fast range                         3.26    4.46    6.18    2.5 to 8      MHz
+-3 dB bandwidth, slow range                         323     455     634     250 to 1000   kHz
 Input-referred noise, 1 MHz, fast range             43.6    50.4    58.2    64 max        nV/rtHz
-HD3, 0.8 Vppd output, 500 kHz, fast range           -70.2   -67.5   -51.3   -45 max       dBc
-Differential phase margin, fast range               78.6    86.8    95.3    55 min        deg
-Differential phase margin, slow range               106.8   110.0   114.3   55 min        deg
-Common-mode phase margin, fast range                63.2    77.0    87.7    45 min        deg
-Common-mode phase margin, slow range                69.8    76.2    82.6    45 min        deg
+HD3, 0.8 Vppd output, 500 kHz, fast range           -70.1   -67.4   -51.2   -45 max       dBc
+Differential phase margin, fast range               77.0    85.0    93.1    55 min        deg
+Differential phase margin, slow range               106.1   109.2   113.2   55 min        deg
+Common-mode phase margin, fast range                63.6    76.6    88.8    45 min        deg
+Common-mode phase margin, slow range                70.1    76.4    82.8    45 min        deg
 Output common mode, fast range                      0.330   0.379   0.425   0.30 to 0.54  V
-Output common mode, slow range                      0.328   0.376   0.421   0.30 to 0.54  V
+Output common mode, slow range                      0.328   0.375   0.421   0.30 to 0.54  V
 Supply current above full gain, fast range          -0.163  -0.013  -0.001  0 max         uA
 Supply current above full gain, slow range          -0.018  -0.002  -0.000  0 max         uA
 Gain in the function testbench, fast range          7.91    8.01    8.08    7.4 to 8.6    dB
 Step to low gain, settling to 1%, fast range        0.16    0.20    0.27    10 max        us
-Step to full gain, settling to 1%, fast range       0.01    0.03    0.05    10 max        us
-Step to low gain, settling to 1%, slow range        1.38    2.52    4.19    50 max        us
-Step to full gain, settling to 1%, slow range       0.41    0.89    1.92    50 max        us
-Step to low gain, differential kick, fast range     10.3    11.6    14.7    50 max        mV
-Step to full gain, differential kick, fast range    7.9     10.5    14.7    50 max        mV
-Step to low gain, differential kick, slow range     12.3    17.9    26.0    50 max        mV
-Step to full gain, differential kick, slow range    12.3    17.9    26.1    50 max        mV
-Output common mode during the steps, fast, least    0.317   0.369   0.417   0.30 min      V
-Output common mode during the steps, fast, most     0.381   0.433   0.481   0.54 max      V
-Output common mode during the steps, slow, least    0.326   0.374   0.420   0.30 min      V
-Output common mode during the steps, slow, most     0.348   0.392   0.434   0.54 max      V
-Model fast-range bandwidth against the transistors  0.2     4.6     7.7     10 max        %
+Step to full gain, settling to 1%, fast range       0.01    0.02    0.04    10 max        us
+Step to low gain, settling to 1%, slow range        1.44    2.60    4.31    50 max        us
+Step to full gain, settling to 1%, slow range       0.43    0.94    2.01    50 max        us
+Step to low gain, differential kick, fast range     10.6    11.8    14.8    50 max        mV
+Step to full gain, differential kick, fast range    7.5     10.6    14.7    50 max        mV
+Step to low gain, differential kick, slow range     12.5    18.3    26.8    50 max        mV
+Step to full gain, differential kick, slow range    12.5    18.4    26.8    50 max        mV
+Output common mode during the steps, fast, least    0.319   0.370   0.417   0.30 min      V
+Output common mode during the steps, fast, most     0.370   0.422   0.469   0.54 max      V
+Output common mode during the steps, slow, least    0.326   0.374   0.419   0.30 min      V
+Output common mode during the steps, slow, most     0.347   0.391   0.432   0.54 max      V
+Model fast-range bandwidth against the transistors  0.1     4.4     7.5     10 max        %
 ==================================================  ======  ======  ======  ============  =======
 
 .. end characteristics_low
@@ -240,19 +241,19 @@ same run (``signoff run signoff/coopif.toml``, extracted core).
 =====================================================  =======  =====  =====  =====  =====  ===================  ====
 Parameter                                              Samples  Min    Mean   Max    Sigma  Limit                Unit
 =====================================================  =======  =====  =====  =====  =====  ===================  ====
-Output offset, fast range                              16       -4.4   -0.6   6.5    3.4    -50 to 50 (project)  mV
-Output offset, slow range                              16       -8.5   -0.2   12.1   5.2    -50 to 50 (project)  mV
-HD3, 0.8 Vppd output, 500 kHz, fast range              16       -69.1  -67.2  -65.5  1.0    -45 max              dBc
-Supply rejection, fast range, 1.75 MHz                 16       61.8   70.8   83.5   5.8    40 min (project)     dB
-Supply rejection, slow range, 100 kHz                  16       65.9   74.4   83.9   5.2    40 min (project)     dB
-Common-mode rejection, fast range, 1.75 MHz            16       59.6   70.0   91.8   9.3    40 min (project)     dB
-Common-mode rejection, slow range, 100 kHz             16       49.9   63.0   82.2   7.9    40 min (project)     dB
-Output offset, low gain, fast range                    16       -4.4   -0.6   6.6    3.5    -50 to 50 (project)  mV
-Output offset, low gain, slow range                    16       -8.6   -0.2   12.2   5.3    -50 to 50 (project)  mV
-Supply rejection, low gain, fast range, 1.75 MHz       16       48.4   58.8   71.5   5.7    40 min (project)     dB
-Supply rejection, low gain, slow range, 100 kHz        16       53.4   62.2   74.1   5.5    40 min (project)     dB
-Common-mode rejection, low gain, fast range, 1.75 MHz  16       47.7   58.7   71.9   6.7    40 min (project)     dB
-Common-mode rejection, low gain, slow range, 100 kHz   16       38.9   55.1   81.1   12.3   40 min (project)     dB
+Output offset, fast range                              16       -6.2   0.1    7.1    3.7    -50 to 50 (project)  mV
+Output offset, slow range                              16       -8.9   -0.1   6.2    3.5    -50 to 50 (project)  mV
+HD3, 0.8 Vppd output, 500 kHz, fast range              16       -68.9  -67.0  -64.7  1.0    -45 max              dBc
+Supply rejection, fast range, 1.75 MHz                 16       57.7   68.4   85.2   8.5    40 min (project)     dB
+Supply rejection, slow range, 100 kHz                  16       67.9   74.0   85.7   4.1    40 min (project)     dB
+Common-mode rejection, fast range, 1.75 MHz            16       56.2   67.0   96.3   9.4    40 min (project)     dB
+Common-mode rejection, slow range, 100 kHz             16       54.4   66.5   87.7   8.2    40 min (project)     dB
+Output offset, low gain, fast range                    16       -6.3   0.1    7.1    3.7    -50 to 50 (project)  mV
+Output offset, low gain, slow range                    16       -8.9   -0.1   6.2    3.5    -50 to 50 (project)  mV
+Supply rejection, low gain, fast range, 1.75 MHz       16       44.7   56.3   72.9   8.0    40 min (project)     dB
+Supply rejection, low gain, slow range, 100 kHz        16       55.3   61.6   72.0   3.9    40 min (project)     dB
+Common-mode rejection, low gain, fast range, 1.75 MHz  16       46.6   56.4   71.9   6.4    40 min (project)     dB
+Common-mode rejection, low gain, slow range, 100 kHz   16       45.7   56.8   75.1   7.8    40 min (project)     dB
 =====================================================  =======  =====  =====  =====  =====  ===================  ====
 
 .. end mismatch
@@ -315,56 +316,56 @@ run, is:
 ::
 
     .model coopif_model coopif
-    + a0_fast=414.529
-    + a0_fast_low=414.527
-    + a0_slow=497.253
-    + a0_slow_low=497.241
-    + c3_fast=0.000855776
-    + c3_fast_low=0.000843347
-    + c3_slow=0.00137685
-    + c3_slow_low=0.00137293
+    + a0_fast=422.871
+    + a0_fast_low=422.869
+    + a0_slow=680.287
+    + a0_slow_low=680.275
+    + c3_fast=0.000839634
+    + c3_fast_low=0.000827484
+    + c3_slow=0.000995975
+    + c3_slow_low=0.000992775
     + cf_fast=1.4552e-13
     + cf_slow=4.8598e-12
-    + cin_fast=2.14229e-12
-    + cin_fast_low=2.09669e-12
-    + cin_slow=1.12908e-12
-    + cin_slow_low=1.10975e-12
-    + f1_fast=129676
-    + f1_fast_low=129028
-    + f1_slow=16005.3
-    + f1_slow_low=16121.7
-    + f2_fast=1.15875e+11
-    + f2_fast_low=1.22319e+08
-    + f2_slow=1.91034e+06
-    + f2_slow_low=1.79653e+06
-    + fz_fast=4.30321e+07
-    + fz_fast_low=2.86243e+07
-    + fz_slow=8.70242e+06
-    + fz_slow_low=7.17255e+06
-    + idd_fast=0.00019807
-    + idd_fast_low=0.000198057
-    + idd_slow=8.36318e-05
-    + idd_slow_low=8.36303e-05
-    + kf_fast=3.58003e-12
-    + kf_fast_low=3.58033e-12
-    + kf_slow=4.85407e-12
-    + kf_slow_low=4.85417e-12
-    + rcin_fast=5611.42
-    + rcin_fast_low=4716.76
-    + rcin_slow=74341.4
-    + rcin_slow_low=61627.8
+    + cin_fast=2.4654e-12
+    + cin_fast_low=2.42148e-12
+    + cin_slow=1.42634e-12
+    + cin_slow_low=1.41054e-12
+    + f1_fast=126860
+    + f1_fast_low=126169
+    + f1_slow=11529.2
+    + f1_slow_low=11616.1
+    + f2_fast=1.15664e+11
+    + f2_fast_low=1.11952e+08
+    + f2_slow=1.94398e+06
+    + f2_slow_low=1.82467e+06
+    + fz_fast=4.45022e+07
+    + fz_fast_low=2.86045e+07
+    + fz_slow=9.5164e+06
+    + fz_slow_low=7.68386e+06
+    + idd_fast=0.000197869
+    + idd_fast_low=0.000197856
+    + idd_slow=8.34869e-05
+    + idd_slow_low=8.34853e-05
+    + kf_fast=3.55171e-12
+    + kf_fast_low=3.55208e-12
+    + kf_slow=3.13449e-12
+    + kf_slow_low=3.1345e-12
+    + rcin_fast=4401.21
+    + rcin_fast_low=3698.35
+    + rcin_slow=46931.8
+    + rcin_slow_low=38669.6
     + rf=34690.4
     + rin=2858.41
     + rpad=8826.74
     + rser=10098.8
-    + sw_fast=2.55667e-17
-    + sw_fast_low=2.55574e-17
-    + sw_slow=2.89988e-16
-    + sw_slow_low=2.90009e-16
-    + vocm_fast=0.378815
-    + vocm_fast_low=0.378811
-    + vocm_slow=0.375775
-    + vocm_slow_low=0.375773
+    + sw_fast=2.56205e-17
+    + sw_fast_low=2.56085e-17
+    + sw_slow=2.8418e-16
+    + sw_slow_low=2.842e-16
+    + vocm_fast=0.378743
+    + vocm_fast_low=0.378738
+    + vocm_slow=0.375481
+    + vocm_slow_low=0.375479
 
 .. end model_card
 
@@ -386,11 +387,11 @@ input-referred noise (1 MHz fast, 100 kHz slow) from the noise testbench and
 =======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
 Corner   BW fast (MHz)  model  BW slow (kHz)  model  HD3 (dBc)  model  Noise fast (nV/rtHz)  model  Noise slow (nV/rtHz)  model
 =======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
-tt       4.47           4.26   464            466    -67.4      -68.8  11.9                  11.9   22.0                  22.6
-ss_cold  4.20           4.16   440            440    -70.3      -70.4  11.3                  11.3   20.0                  20.4
-ss_hot   3.22           2.97   326            331    -63.3      -66.7  13.9                  13.9   27.7                  28.2
-ff_cold  6.28           6.15   651            650    -70.0      -67.7  10.2                  10.2   17.9                  18.5
-ff_hot   4.66           4.68   493            498    -51.8      -52.1  12.7                  12.7   24.5                  25.3
+tt       4.52           4.32   458            461    -67.3      -69.0  11.9                  11.9   21.6                  22.0
+ss_cold  4.25           4.21   432            433    -70.1      -70.6  11.3                  11.3   19.6                  19.9
+ss_hot   3.25           3.00   320            327    -63.2      -66.8  13.9                  14.0   27.2                  27.4
+ff_cold  6.38           6.25   645            644    -69.9      -67.8  10.2                  10.2   17.5                  18.0
+ff_hot   4.72           4.74   490            495    -51.7      -52.2  12.7                  12.7   24.0                  24.7
 =======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
 
 .. end model
@@ -412,11 +413,11 @@ Fast range, 500 kHz:
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Corner   0.1     0.2    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tt       -104.9  -92.9  -85.9  -80.9  -77.0  -73.8  -71.2  -68.9  -66.8  -65.0  -63.4  -61.9
-ss_cold  -106.5  -94.5  -87.5  -82.5  -78.6  -75.4  -72.8  -70.5  -68.4  -66.6  -65.0  -63.5
-ss_hot   -102.9  -90.9  -83.8  -78.9  -75.0  -71.8  -69.2  -66.8  -64.8  -63.0  -61.4  -59.9
-ff_cold  -103.9  -91.9  -84.8  -79.8  -76.0  -72.8  -70.1  -67.8  -65.8  -64.0  -62.3  -60.8
-ff_hot   -88.1   -76.1  -69.1  -64.1  -60.3  -57.2  -54.5  -52.3  -50.3  -48.5  -46.9  -45.5
+tt       -105.0  -93.0  -86.0  -81.0  -77.1  -73.9  -71.3  -69.0  -66.9  -65.1  -63.5  -62.0
+ss_cold  -106.7  -94.7  -87.6  -82.6  -78.8  -75.6  -72.9  -70.6  -68.6  -66.8  -65.1  -63.6
+ss_hot   -103.0  -91.0  -83.9  -79.0  -75.1  -71.9  -69.3  -67.0  -64.9  -63.1  -61.5  -60.0
+ff_cold  -104.0  -92.0  -84.9  -79.9  -76.1  -72.9  -70.2  -67.9  -65.9  -64.1  -62.4  -60.9
+ff_hot   -88.2   -76.1  -69.1  -64.1  -60.3  -57.2  -54.6  -52.3  -50.3  -48.5  -47.0  -45.5
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 .. end hd3_fast
@@ -428,11 +429,11 @@ Fast range in low gain, 500 kHz:
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Corner   0.1     0.2    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tt       -105.1  -93.0  -86.0  -81.0  -77.1  -74.0  -71.3  -69.0  -67.0  -65.1  -63.5  -62.0
-ss_cold  -106.7  -94.7  -87.6  -82.6  -78.8  -75.6  -72.9  -70.6  -68.6  -66.8  -65.1  -63.6
-ss_hot   -102.5  -90.4  -83.4  -78.4  -74.5  -71.4  -68.7  -66.4  -64.4  -62.5  -60.9  -59.4
-ff_cold  -103.3  -91.2  -84.2  -79.2  -75.3  -72.2  -69.5  -67.2  -65.2  -63.4  -61.7  -60.2
-ff_hot   -87.7   -75.6  -68.6  -63.7  -59.8  -56.7  -54.1  -51.8  -49.8  -48.1  -46.5  -45.1
+tt       -105.2  -93.1  -86.1  -81.1  -77.2  -74.1  -71.4  -69.1  -67.1  -65.3  -63.6  -62.1
+ss_cold  -106.9  -94.8  -87.8  -82.8  -78.9  -75.7  -73.1  -70.8  -68.7  -66.9  -65.3  -63.8
+ss_hot   -102.6  -90.5  -83.5  -78.5  -74.6  -71.5  -68.8  -66.5  -64.5  -62.6  -61.0  -59.5
+ff_cold  -105.2  -93.2  -86.1  -81.1  -77.3  -74.1  -71.4  -69.1  -67.1  -65.3  -63.6  -62.1
+ff_hot   -87.7   -75.7  -68.6  -63.7  -59.8  -56.7  -54.1  -51.8  -49.9  -48.1  -46.5  -45.1
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 .. end hd3_low_fast
@@ -444,11 +445,11 @@ Slow range, 50 kHz:
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Corner   0.1     0.2    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tt       -100.7  -88.7  -81.7  -76.7  -72.8  -69.7  -67.0  -64.7  -62.7  -60.8  -59.2  -57.7
-ss_cold  -98.2   -86.1  -79.1  -74.1  -70.3  -67.1  -64.5  -62.2  -60.1  -58.3  -56.7  -55.2
-ss_hot   -96.6   -84.5  -77.5  -72.5  -68.7  -65.5  -62.9  -60.6  -58.5  -56.7  -55.1  -53.6
-ff_cold  -103.0  -91.0  -84.0  -79.0  -75.1  -71.9  -69.3  -67.0  -64.9  -63.1  -61.5  -60.0
-ff_hot   -85.6   -73.6  -66.6  -61.6  -57.8  -54.7  -52.1  -49.9  -47.9  -46.2  -44.6  -43.2
+tt       -103.4  -91.4  -84.3  -79.3  -75.5  -72.3  -69.6  -67.3  -65.3  -63.5  -61.8  -60.3
+ss_cold  -101.0  -88.9  -81.9  -76.9  -73.1  -69.9  -67.2  -64.9  -62.9  -61.1  -59.5  -58.0
+ss_hot   -98.7   -86.7  -79.6  -74.6  -70.8  -67.6  -65.0  -62.7  -60.6  -58.8  -57.2  -55.7
+ff_cold  -106.7  -94.7  -87.7  -82.7  -78.8  -75.7  -73.0  -70.7  -68.6  -66.8  -65.2  -63.7
+ff_hot   -84.7   -72.7  -65.7  -60.7  -56.9  -53.8  -51.2  -49.0  -47.0  -45.3  -43.7  -42.4
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 .. end hd3_slow
@@ -471,11 +472,11 @@ allows. The input figure is referred to the source EMF.
 =======  ====================  ===================  ====================  ===================
 Corner   Fast, output (uVrms)  Fast, input (uVrms)  Slow, output (uVrms)  Slow, input (uVrms)
 =======  ====================  ===================  ====================  ===================
-tt       184                   19.1                 118                   12.1
-ss_cold  174                   18.1                 106                   10.9
-ss_hot   207                   22.4                 140                   14.9
-ff_cold  160                   16.4                 97                    9.9
-ff_hot   205                   20.4                 128                   13.4
+tt       184                   19.1                 112                   11.5
+ss_cold  174                   18.1                 102                   10.4
+ss_hot   208                   22.4                 134                   14.2
+ff_cold  160                   16.4                 93                    9.5
+ff_hot   206                   20.4                 123                   12.8
 =======  ====================  ===================  ====================  ===================
 
 .. end noise
@@ -539,9 +540,9 @@ Application notes
 - Start-up from power-down takes at most about 2 us (ss_cold). A change of
   range needs no wait: the outputs stay within 5 mV (differential) and 30 mV
   (common mode) of their final values, or settle within 0.1 us.
-- The output offset changes with the range, by -15.8 to +6.3 mV over the 16
-  mismatch samples at tt, because nine tenths of each input NMOS are switched
-  off in the slow range. A receiver that removes the offset should do so
+- The output offset changes with the range, by up to 6.8 mV over the 16
+  mismatch samples at tt (op testbench, sign-off run), because nine tenths of
+  each input NMOS are switched off in the slow range. A receiver that removes the offset should do so
   again after a change of range.
 - The gain step belongs at the start of an AGC loop, ahead of the
   harmonic-reject mixer, whose linear input range is limited. Switch to low

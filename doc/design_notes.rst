@@ -146,10 +146,11 @@ Matching follows the floorplan of the plan:
 - The input PMOS pair is eight pieces of ten 10 um fingers, ABBA over BAAB,
   with two-finger dummies at the row ends.
 - The input NMOS pair is two rows of 2/2 um fingers, the switched nine of
-  each side placed so that both sides' centroids lie within 0.8 um of the
-  centre. The always-on devices (two 1.7 um fingers 4 um long each side) flank
-  the replica NMOS on the centre line, so the slow range and the replica
-  share the pair's centroid.
+  each side placed so that both sides' centroids lie within 0.02 um of the
+  centre. The always-on part of each side is a stack of two 6.8/4 um
+  devices of four fingers, with its upper device beside the replica in one
+  row and its lower device in the other row, mirrored, so the slow range and
+  the replica share the pair's centroid. The input group is 82.5 um wide.
 - The tail mirror is one row with the diode's two fingers beside its centre.
   The twelve fingers around the diode follow it in both ranges, and the
   outer nine of each half join them in the fast range only.
@@ -307,8 +308,21 @@ Failures met while drawing them:
   gain came to 38.9 dB in one of the 16 samples at tt (the samples differ
   from the earlier runs, since the extracted netlists draw their mismatch in
   another order). In that sample the always-on input NMOS at four times its
-  present area gives 46.2 dB. That needs the input stage's NMOS rows redrawn,
-  and the row is on the pending list until then.
+  area gave 46.2 dB. Fix: each side's always-on part is now a stack of two
+  6.8/4 um devices, four times the area at the same W/L, drawn across both
+  NMOS rows (The drawn core, above). A single 8 um channel (5.6/8 um, a
+  unit's current at tt) was compared first in a DC run of the devices alone:
+  at Vgs = 0.38 V its current strays from the 2 um unit's by -11% (ff) to
+  +18% (ss), against -6% to +5% for the stack of 4 um devices, and that
+  ratio sets the slow range's tail current. With the stacks drawn, the
+  rejection over the 16 samples at tt is at least 45.7 dB in low gain and
+  54.4 dB in full gain (``signoff run signoff/coopif.toml``, all three
+  blocks drawn and extracted).
+- The redrawn NMOS rows first failed the Metal3 minimum area (M3.d) at the
+  range switches' gate contacts. The Metal1 to Metal3 via there had served
+  the fast_h trunk, which now stays at the core's fast_h port and meets its
+  track short of the row ends. Fix: a Metal1 to Metal2 via, since the
+  fast_h track's Metal2 already reaches the gate bar.
 
 The drawn amplifier
 -------------------
@@ -428,6 +442,64 @@ Failures met while wiring the amplifier:
   ``benches/nodeset.inc`` named nodes that did not exist. Fix: the top cell
   carries copies of the blocks' inner labels under their flat names
   (``xfb_fp1``).
+
+Simulation time
+---------------
+
+CI is held to 150 core-minutes of processor time (user plus system time of
+``.ci/run``), so that a machine with two cores still finishes within two
+hours. With all three blocks drawn, ``signoff run signoff/coopif.toml``
+alone took 221 core-minutes (36 min on eight cores). Its simulations, timed
+run by run on the loaded machine, added up to 191 min for the specification
+check and 51 min for the planted faults' reruns. Two changes brought it
+down, with every row, corner, sample and fault kept:
+
+- ngspice factored the extracted netlists with Sparse 1.3, and with the
+  blocks' coupling capacitance the factoring took more than half of every
+  transient (19 of 35 s in the op testbench at tt). The configurations now
+  ask for KLU, which takes the same time points to the same figures three
+  times faster: HD3 -67.44 dBc, the function testbench's gain error
+  0.0647 dB and the start-up times to 0.01 ns at tt, the op testbench's
+  common mode to 0.01 mV, and every rejection figure of one tt sample to
+  0.0002 dB. The noise testbench and the model's core runs keep Sparse,
+  since KLU breaks ``.noise``, and so does the schematic configuration,
+  because KLU cannot add the matrix element that a node set on the
+  schematic's nets needs and stops the run.
+- The start value of the output-bias mirror's node o_f was its fast-range
+  level in both ranges, but the slow range holds o_f at vss. Newton's method
+  then failed and dynamic gmin stepping took about 5 s of each slow-range
+  operating point, twelve of them in every rejection run. With o_f starting
+  at vss in the slow range, Newton converges from the start values at every
+  corner in both ranges and gains, except the slow range in low gain at
+  ff_hot, which takes gmin stepping.
+
+The specification check's simulations took 5484 s against 11454 s before
+(sum of the runs' times in the same configuration, on the netlists before
+the input NMOS stacks), and the faults' reruns fell in proportion. On the
+stacks, ``.ci/run`` on a clean clone spent 95 core-minutes (20 min on eight
+cores) on the layouts, the model, the tests and ``signoff run
+signoff/coopif.toml`` with its faults, and the five other configurations
+take about 6 core-minutes more (run one by one). The largest shares left are
+the hd3 and op testbenches (860 s each over their 21 and 53 runs), the model
+testbench (600 s) and the planted range-switch fault's model runs (831 s).
+
+Failures met here:
+
+- Under KLU the low-gain supply row in the fast range at ss_cold read
+  +4.7 nA against -0.8 nA under Sparse on the same netlist, and with the
+  input NMOS stacks the two solvers swapped (Sparse +4.6 nA, KLU -0.85 nA).
+  Every node but o1 agrees within 0.3 uV between the two solutions, and o1
+  differs by 5.6 uV, which moves the output stages' current by 5.6 nA.
+  Tighter tolerances do not bring them together: reltol of 1e-7 leaves both
+  figures where they were, and a vntol of 1e-8 does not converge. At
+  ss_cold low gain changes only leakage currents (0.16 uA less than full gain
+  at ff_hot, far less when cold), so the row's figure there is below what
+  the operating point resolves, about 6 nA. The row stays as it is and is
+  met in the sign-off run, and a measurement that resolves it is on the
+  pending list.
+- The schematic configuration stopped every headroom run under KLU with
+  "KLU mode cannot create a new element" for a node set. It keeps Sparse
+  (about 30 core-seconds).
 
 Schematic and extracted core
 ----------------------------
@@ -725,8 +797,10 @@ Design failures
   unit's area at its W/L) the same sample gave 44.4 dB, but the 4 um channel
   conducts 20% more than a 2 um one at the same Vgs, which raised the slow
   range's current by 2.2 uA and its band at ss_hot from 329 to 382 kHz. It
-  is now 3.4/4 um (3.4 times a unit's area), which carries a unit's current
-  within 5% at tt and ss_hot.
+  was then 3.4/4 um (3.4 times a unit's area), which carries a unit's current
+  within 5% at tt and ss_hot. With the blocks drawn that gave 38.9 dB, and
+  it is now a stack of two 6.8/4 um devices (The drawn feedback network and
+  bias block).
 - The feedback network's new nodes started at 0 V, and the slow range's
   operating point at ss_hot was then reached only by the transient fallback
   in the ac, noise and loop testbenches. Start values for those nodes and
@@ -802,6 +876,11 @@ suppressed only by the loop gain at the tone. The DC swing sweep measures the
 extra core input that the swing needs, and used that way (a cubic term of
 the output added at the core's input) the model is within 3 dB of the hd3
 testbench at every corner.
+
+With the always-on input NMOS as a stack, the slow range's core has more DC
+gain (515 against 385 at ss_hot) and its first pole fell to 9.9 kHz, which
+the fit refused as too near the sweep's start at 1 kHz. The core runs now
+sweep from 100 Hz.
 
 Crossed corners
 ---------------

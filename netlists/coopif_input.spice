@@ -25,7 +25,7 @@ XMp_n o1n gn tail vdd sg13_lv_pmos w=400u l=0.5u ng=40 as=68p ad=68p ps=480u pd=
 * the input common mode, and its mismatch sets the slow range's common-mode
 * rejection in low gain (38.9 dB at 3.4 times a unit's area). The stack keeps
 * the 4 um channel, whose current follows the 2 um unit's within 6% over
-* process, where one 8 um channel strays by 15%.
+* process, where one 8 um channel strays by up to 18%.
 XMn_p o1p gp st_p vss sg13_lv_nmos w=6.8u l=4u ng=4 as=1.5p ad=1.5p ps=11u pd=11u
 XMns_p st_p gp vss vss sg13_lv_nmos w=6.8u l=4u ng=4 as=1.5p ad=1.5p ps=11u pd=11u
 XMn_n o1n gn st_n vss sg13_lv_nmos w=6.8u l=4u ng=4 as=1.5p ad=1.5p ps=11u pd=11u

@@ -35,23 +35,23 @@ model's sweeps.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Gain from the EMF, fast range, 200 kHz | 19.4 to 20.6 dB | 19.89 to 20.09 dB | ff_hot, ss_hot |
-| Gain from the EMF, slow range, 20 kHz | 19.4 to 20.6 dB | 19.83 to 20.06 dB | ff_hot, tt |
-| Fast-range -3 dB bandwidth | 2.5 to 8 MHz | 3.22 to 6.29 MHz | ss_hot, ff_cold |
-| Fast-range bandwidth, 16 mismatch samples | 2.5 to 8 MHz | 3.07 MHz | ss_hot |
-| Slow-range -3 dB bandwidth | 250 to 1000 kHz | 326 to 652 kHz | ss_hot, ff_cold |
+| Gain from the EMF, fast range, 200 kHz | 19.4 to 20.6 dB | 19.90 to 20.09 dB | ff_hot, ss_hot |
+| Gain from the EMF, slow range, 20 kHz | 19.4 to 20.6 dB | 19.89 to 20.11 dB | ff_hot, tt |
+| Fast-range -3 dB bandwidth | 2.5 to 8 MHz | 3.25 to 6.38 MHz | ss_hot, ff_cold |
+| Fast-range bandwidth, 16 mismatch samples | 2.5 to 8 MHz | 3.06 MHz | ss_hot |
+| Slow-range -3 dB bandwidth | 250 to 1000 kHz | 321 to 646 kHz | ss_hot, ff_cold |
 | Input-referred noise, 1 MHz, fast | 16 nV/rtHz | 13.9 nV/rtHz | ss_hot |
-| Input-referred noise, 100 kHz, slow (stretch) | 40 nV/rtHz | 27.7 nV/rtHz | ss_hot |
-| Differential phase margin, fast / slow | 55 deg | 77.8 / 106.5 deg | ff_hot |
-| Common-mode phase margin, fast / slow | 45 deg | 63.9 / 69.8 deg | ff_hot |
-| Common-mode phase margin, 16 samples, fast / slow | 45 deg | 60.6 / 68.3 deg | ff_hot |
-| HD3, 0.8 Vppd, 500 kHz, fast | -45 dBc | -51.8 dBc | ff_hot |
-| HD3, 16 mismatch samples | -45 dBc | -65.5 dBc | tt |
+| Input-referred noise, 100 kHz, slow (stretch) | 40 nV/rtHz | 27.2 nV/rtHz | ss_hot |
+| Differential phase margin, fast / slow | 55 deg | 76.1 / 105.8 deg | ff_hot |
+| Common-mode phase margin, fast / slow | 45 deg | 63.2 / 70.1 deg | ff_cold, ff_hot |
+| Common-mode phase margin, 16 samples, fast / slow | 45 deg | 60.3 / 65.4 deg | ff_hot |
+| HD3, 0.8 Vppd, 500 kHz, fast | -45 dBc | -51.7 dBc | ff_hot |
+| HD3, 16 mismatch samples | -45 dBc | -64.7 dBc | tt |
 | Supply current, fast, tt | 240 uA | 198 uA | tt |
-| Supply current, slow, tt (stretch) | 50 uA | 83.6 uA, missed | tt |
-| Whole circuit, worst gain error | 0.6 dB | 0.19 dB | ff_hot |
+| Supply current, slow, tt (stretch) | 50 uA | 83.5 uA, missed | tt |
+| Whole circuit, worst gain error | 0.6 dB | 0.13 dB | ff_hot |
 | Start-up, worst case | 20 us | 2.1 us | ss_cold |
-| Model bandwidth against transistors | 10 % | 7.8 % | ss_hot |
+| Model bandwidth against transistors | 10 % | 7.6 % | ss_hot |
 
 The project adds rows of its own. In `signoff/coopif.toml`, on the extracted
 core: the output common mode in its 0.30 to 0.54 V window (over 16 samples
@@ -61,8 +61,8 @@ range, settling after a change of range (20 us), the power-down current
 (1 uA), and over 16 samples at tt the output offset (50 mV) and the supply and
 common-mode rejection at each range's IF (40 dB). The model's own fast and
 slow bandwidths are held to the specification's windows, and HD3 at 0.8 Vppd
-in the slow range at 20 kHz and at 100 kHz (-45 dBc at every corner; -49.6 dBc
-at 20 kHz and -47.8 dBc at 100 kHz, both at ff_hot). In
+in the slow range at 20 kHz and at 100 kHz (-45 dBc at every corner; -48.1 dBc
+at 20 kHz at ss_cold and -47.3 dBc at 100 kHz at ff_hot). In
 `signoff/coopif_schematic.toml`, on the schematic because they read devices
 by name: the saturation of the stack devices in both ranges and the recovery
 sinks idle at the operating point (over 16 samples at ff_hot as well). All of
@@ -103,12 +103,14 @@ step), the supply current against full gain, a step to low gain and back
 under a running tone in each range (settling to 1%, kick, output common mode
 throughout), the model's low-gain band, and the offset, common-mode window
 and rejection over the same mismatch samples as in full gain. The datasheet
-gives their figures. Every one is met at every corner and over its samples
-but one: the slow range's common-mode rejection over mismatch, 38.9 dB
-against 40 dB at one tt sample with the feedback network drawn (42.8 dB with
-it on the schematic), which is on the pending list. The supply current in
-low gain stays below full gain by 0.8 nA at ss_cold in the fast range and
-0.06 nA at ss_hot in the slow range, leakage currents alone.
+gives their figures. Every one is met at every corner and over its samples.
+The slow range's common-mode rejection in low gain rests on the always-on
+input NMOS, which alone takes the input common mode in that range. Each side's
+is a stack of two 6.8/4 um devices, 13.6 times a unit's area, and the
+rejection is at least 45.7 dB over the 16 samples at tt (38.9 dB at 3.4 times
+a unit's area). The supply current in low gain stays below full gain at every
+corner, but at ss_cold only by leakage currents that lie below what the
+operating point resolves (about 6 nA, design notes, Simulation time).
 
 ## Slow-range current
 
@@ -146,10 +148,8 @@ ss_cold, and its 100 kHz tone, where the stage needs some of the PMOS's push.
 The pending list (`signoff/pending`) holds every row and part not met or not
 built yet, and CI prints it: the stretch row on the slow-range current, the
 project's aim of 52 degrees for the fast range's common-mode margin over
-mismatch at its weakest crossing (`make crossed`), the slow range's
-common-mode rejection over mismatch in low gain with the feedback network
-drawn (38.9 dB against 40 dB at one tt sample), and the compaction of the
-core.
+mismatch at its weakest crossing (`make crossed`), the compaction of the
+core, and a measurement that resolves the low-gain supply rows at ss_cold.
 
 ## Model
 
