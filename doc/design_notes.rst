@@ -456,15 +456,17 @@ down, with every row, corner, sample and fault kept:
 
 - ngspice factored the extracted netlists with Sparse 1.3, and with the
   blocks' coupling capacitance the factoring took more than half of every
-  transient (19 of 35 s in the op testbench at tt). The configurations now
-  ask for KLU, which takes the same time points to the same figures three
-  times faster: HD3 -67.44 dBc, the function testbench's gain error
+  transient (19 of 35 s in the op testbench at tt). The models configuration
+  and those of the bias block and the feedback network now ask for KLU,
+  which takes the same time points to the same figures three times faster:
+  HD3 -67.44 dBc, the function testbench's gain error
   0.0647 dB and the start-up times to 0.01 ns at tt, the op testbench's
   common mode to 0.01 mV, and every rejection figure of one tt sample to
   0.0002 dB. The noise testbench and the model's core runs keep Sparse,
-  since KLU breaks ``.noise``, and so does the schematic configuration,
-  because KLU cannot add the matrix element that a node set on the
-  schematic's nets needs and stops the run.
+  since KLU breaks ``.noise``, so the core's and the whole amplifier's
+  configurations, which run the noise testbench alone, do not ask for KLU.
+  Nor does the schematic configuration, because KLU cannot add the matrix
+  element that a node set on the schematic's nets needs and stops the run.
 - The start value of the output-bias mirror's node o_f was its fast-range
   level in both ranges, but the slow range holds o_f at vss. Newton's method
   then failed and dynamic gmin stepping took about 5 s of each slow-range
