@@ -117,20 +117,20 @@ asymmetry.
 Parameter                                           Min    Typ    Max    Limit                   Unit
 ==================================================  =====  =====  =====  ======================  =======
 Gain from the EMF, fast range, 200 kHz              19.90  20.07  20.09  19.4 to 20.6            dB
-Gain from the EMF, fast range, 1.75 MHz             20.21  20.43  20.43  none                    dB
+Gain from the EMF, fast range, 1.75 MHz             20.22  20.44  20.44  none                    dB
 Gain from the EMF, slow range, 20 kHz               19.89  20.11  20.11  19.4 to 20.6            dB
 Gain from the EMF, slow range, 100 kHz              19.27  19.64  19.77  none                    dB
--3 dB bandwidth, fast range                         3.25   4.52   6.38   2.5 to 8                MHz
--3 dB bandwidth, slow range                         321    458    646    250 to 1000             kHz
+-3 dB bandwidth, fast range                         3.25   4.53   6.39   2.5 to 8                MHz
+-3 dB bandwidth, slow range                         320    458    645    250 to 1000             kHz
 Input-referred noise, 1 MHz, fast range             10.2   11.9   13.9   16 max                  nV/rtHz
 Input-referred noise, 100 kHz, slow range           17.5   21.6   27.2   40 max (stretch)        nV/rtHz
 HD3, 0.8 Vppd output, 500 kHz, fast range           -70.1  -67.3  -51.7  -45 max                 dBc
 HD3, 0.8 Vppd output, 20 kHz, slow range            -66.7  -60.7  -48.1  -45 max (project)       dBc
 HD3, 0.8 Vppd output, 100 kHz, slow range           -57.3  -56.2  -47.3  -45 max (project)       dBc
-Differential phase margin, fast range               76.1   84.1   91.9   55 min                  deg
-Differential phase margin, slow range               105.8  109.0  112.9  55 min                  deg
-Common-mode phase margin, fast range                63.2   76.5   89.0   45 min                  deg
-Common-mode phase margin, slow range                70.1   76.5   82.9   45 min                  deg
+Differential phase margin, fast range               75.9   83.8   91.6   55 min                  deg
+Differential phase margin, slow range               105.7  108.9  112.8  55 min                  deg
+Common-mode phase margin, fast range                62.3   75.6   88.3   45 min                  deg
+Common-mode phase margin, slow range                69.5   76.0   82.6   45 min                  deg
 Output common mode, fast range                      0.330  0.379  0.425  0.30 to 0.54 (project)  V
 Output common mode, slow range                      0.328  0.375  0.421  0.30 to 0.54 (project)  V
 Supply current, fast range, tt only                 198    198    198    240 max                 uA
@@ -138,7 +138,7 @@ Supply current, slow range, tt only                 83     83     83     50 max 
 Supply current in power-down                        0.001  0.012  0.329  1 max (project)         uA
 Start-up from power-down, worst starting state      0.8    1.3    2.1    20 max                  us
 Settling after a change to the slow range           0.00   0.00   0.00   20 max (project)        us
-Settling after a change to the fast range           0.03   0.04   0.05   20 max (project)        us
+Settling after a change to the fast range           0.04   0.04   0.05   20 max (project)        us
 Whole circuit, worst gain error of the ranges       0.04   0.10   0.13   0.6 max                 dB
 Model fast-range bandwidth against the transistors  0.5    4.5    7.6    10 max                  %
 ==================================================  =====  =====  =====  ======================  =======
@@ -200,32 +200,32 @@ Parameter                                           Min     Typ     Max     Limi
 ==================================================  ======  ======  ======  ============  =======
 Gain from the EMF, fast range, 200 kHz              7.91    8.01    8.08    7.4 to 8.6    dB
 Gain from the EMF, slow range, 20 kHz               7.90    8.05    8.11    7.4 to 8.6    dB
--3 dB bandwidth, fast range                         3.26    4.46    6.18    2.5 to 8      MHz
--3 dB bandwidth, slow range                         323     455     634     250 to 1000   kHz
+-3 dB bandwidth, fast range                         3.26    4.46    6.19    2.5 to 8      MHz
+-3 dB bandwidth, slow range                         323     454     634     250 to 1000   kHz
 Input-referred noise, 1 MHz, fast range             43.6    50.4    58.2    64 max        nV/rtHz
-HD3, 0.8 Vppd output, 500 kHz, fast range           -70.1   -67.4   -51.2   -45 max       dBc
-Differential phase margin, fast range               77.0    85.0    93.1    55 min        deg
-Differential phase margin, slow range               106.1   109.2   113.2   55 min        deg
-Common-mode phase margin, fast range                63.6    76.6    88.8    45 min        deg
-Common-mode phase margin, slow range                70.1    76.4    82.8    45 min        deg
+HD3, 0.8 Vppd output, 500 kHz, fast range           -70.1   -67.3   -51.2   -45 max       dBc
+Differential phase margin, fast range               76.8    84.7    92.7    55 min        deg
+Differential phase margin, slow range               106.0   109.1   113.1   55 min        deg
+Common-mode phase margin, fast range                62.6    75.7    88.2    45 min        deg
+Common-mode phase margin, slow range                69.5    75.9    82.6    45 min        deg
 Output common mode, fast range                      0.330   0.379   0.425   0.30 to 0.54  V
 Output common mode, slow range                      0.328   0.375   0.421   0.30 to 0.54  V
 Supply current above full gain, fast range          -0.163  -0.013  -0.001  0 max         uA
 Supply current above full gain, slow range          -0.018  -0.002  -0.000  0 max         uA
 Gain in the function testbench, fast range          7.91    8.01    8.08    7.4 to 8.6    dB
-Step to low gain, settling to 1%, fast range        0.16    0.20    0.27    10 max        us
+Step to low gain, settling to 1%, fast range        0.19    0.20    0.27    10 max        us
 Step to full gain, settling to 1%, fast range       0.01    0.02    0.04    10 max        us
-Step to low gain, settling to 1%, slow range        1.44    2.60    4.31    50 max        us
-Step to full gain, settling to 1%, slow range       0.43    0.94    2.01    50 max        us
-Step to low gain, differential kick, fast range     10.6    11.8    14.8    50 max        mV
+Step to low gain, settling to 1%, slow range        1.45    2.59    4.29    50 max        us
+Step to full gain, settling to 1%, slow range       0.43    0.93    2.01    50 max        us
+Step to low gain, differential kick, fast range     11.0    12.5    14.8    50 max        mV
 Step to full gain, differential kick, fast range    7.5     10.6    14.7    50 max        mV
 Step to low gain, differential kick, slow range     12.5    18.3    26.8    50 max        mV
 Step to full gain, differential kick, slow range    12.5    18.4    26.8    50 max        mV
-Output common mode during the steps, fast, least    0.319   0.370   0.417   0.30 min      V
-Output common mode during the steps, fast, most     0.370   0.422   0.469   0.54 max      V
+Output common mode during the steps, fast, least    0.319   0.371   0.417   0.30 min      V
+Output common mode during the steps, fast, most     0.370   0.421   0.468   0.54 max      V
 Output common mode during the steps, slow, least    0.326   0.374   0.419   0.30 min      V
-Output common mode during the steps, slow, most     0.347   0.391   0.432   0.54 max      V
-Model fast-range bandwidth against the transistors  0.1     4.4     7.5     10 max        %
+Output common mode during the steps, slow, most     0.346   0.391   0.432   0.54 max      V
+Model fast-range bandwidth against the transistors  0.1     4.5     7.6     10 max        %
 ==================================================  ======  ======  ======  ============  =======
 
 .. end characteristics_low
@@ -241,19 +241,19 @@ same run (``signoff run signoff/coopif.toml``, extracted core).
 =====================================================  =======  =====  =====  =====  =====  ===================  ====
 Parameter                                              Samples  Min    Mean   Max    Sigma  Limit                Unit
 =====================================================  =======  =====  =====  =====  =====  ===================  ====
-Output offset, fast range                              16       -6.2   0.1    7.1    3.7    -50 to 50 (project)  mV
-Output offset, slow range                              16       -8.9   -0.1   6.2    3.5    -50 to 50 (project)  mV
-HD3, 0.8 Vppd output, 500 kHz, fast range              16       -68.9  -67.0  -64.7  1.0    -45 max              dBc
-Supply rejection, fast range, 1.75 MHz                 16       57.7   68.4   85.2   8.5    40 min (project)     dB
-Supply rejection, slow range, 100 kHz                  16       67.9   74.0   85.7   4.1    40 min (project)     dB
-Common-mode rejection, fast range, 1.75 MHz            16       56.2   67.0   96.3   9.4    40 min (project)     dB
-Common-mode rejection, slow range, 100 kHz             16       54.4   66.5   87.7   8.2    40 min (project)     dB
-Output offset, low gain, fast range                    16       -6.3   0.1    7.1    3.7    -50 to 50 (project)  mV
-Output offset, low gain, slow range                    16       -8.9   -0.1   6.2    3.5    -50 to 50 (project)  mV
-Supply rejection, low gain, fast range, 1.75 MHz       16       44.7   56.3   72.9   8.0    40 min (project)     dB
-Supply rejection, low gain, slow range, 100 kHz        16       55.3   61.6   72.0   3.9    40 min (project)     dB
-Common-mode rejection, low gain, fast range, 1.75 MHz  16       46.6   56.4   71.9   6.4    40 min (project)     dB
-Common-mode rejection, low gain, slow range, 100 kHz   16       45.7   56.8   75.1   7.8    40 min (project)     dB
+Output offset, fast range                              16       -5.0   0.2    5.3    3.0    -50 to 50 (project)  mV
+Output offset, slow range                              16       -5.8   0.3    5.4    3.4    -50 to 50 (project)  mV
+HD3, 0.8 Vppd output, 500 kHz, fast range              16       -70.4  -67.3  -64.1  1.7    -45 max              dBc
+Supply rejection, fast range, 1.75 MHz                 16       60.4   68.8   77.0   5.8    40 min (project)     dB
+Supply rejection, slow range, 100 kHz                  16       67.3   75.2   82.2   4.7    40 min (project)     dB
+Common-mode rejection, fast range, 1.75 MHz            16       59.3   65.2   71.0   3.6    40 min (project)     dB
+Common-mode rejection, slow range, 100 kHz             16       59.6   68.9   103.4  10.6   40 min (project)     dB
+Output offset, low gain, fast range                    16       -5.1   0.2    5.4    3.0    -50 to 50 (project)  mV
+Output offset, low gain, slow range                    16       -5.9   0.3    5.5    3.5    -50 to 50 (project)  mV
+Supply rejection, low gain, fast range, 1.75 MHz       16       48.2   57.2   72.6   6.9    40 min (project)     dB
+Supply rejection, low gain, slow range, 100 kHz        16       55.0   62.7   69.3   4.6    40 min (project)     dB
+Common-mode rejection, low gain, fast range, 1.75 MHz  16       48.8   57.0   62.8   4.7    40 min (project)     dB
+Common-mode rejection, low gain, slow range, 100 kHz   16       48.5   59.2   75.6   8.7    40 min (project)     dB
 =====================================================  =======  =====  =====  =====  =====  ===================  ====
 
 .. end mismatch
@@ -320,48 +320,48 @@ run, is:
     + a0_fast_low=422.869
     + a0_slow=680.287
     + a0_slow_low=680.275
-    + c3_fast=0.000839634
+    + c3_fast=0.000839692
     + c3_fast_low=0.000827484
-    + c3_slow=0.000995975
-    + c3_slow_low=0.000992775
+    + c3_slow=0.000995951
+    + c3_slow_low=0.00099277
     + cf_fast=1.4552e-13
     + cf_slow=4.8598e-12
-    + cin_fast=2.4654e-12
-    + cin_fast_low=2.42148e-12
-    + cin_slow=1.42634e-12
-    + cin_slow_low=1.41054e-12
-    + f1_fast=126860
-    + f1_fast_low=126169
-    + f1_slow=11529.2
-    + f1_slow_low=11616.1
-    + f2_fast=1.15664e+11
-    + f2_fast_low=1.11952e+08
-    + f2_slow=1.94398e+06
-    + f2_slow_low=1.82467e+06
-    + fz_fast=4.45022e+07
-    + fz_fast_low=2.86045e+07
-    + fz_slow=9.5164e+06
-    + fz_slow_low=7.68386e+06
+    + cin_fast=2.4774e-12
+    + cin_fast_low=2.43378e-12
+    + cin_slow=1.43842e-12
+    + cin_slow_low=1.42332e-12
+    + f1_fast=126629
+    + f1_fast_low=125941
+    + f1_slow=11517
+    + f1_slow_low=11603.7
+    + f2_fast=1.15485e+11
+    + f2_fast_low=1.10631e+08
+    + f2_slow=1.94184e+06
+    + f2_slow_low=1.82301e+06
+    + fz_fast=4.51457e+07
+    + fz_fast_low=2.87823e+07
+    + fz_slow=9.51887e+06
+    + fz_slow_low=7.68877e+06
     + idd_fast=0.000197869
     + idd_fast_low=0.000197856
     + idd_slow=8.34869e-05
     + idd_slow_low=8.34853e-05
-    + kf_fast=3.55171e-12
-    + kf_fast_low=3.55208e-12
-    + kf_slow=3.13449e-12
-    + kf_slow_low=3.1345e-12
-    + rcin_fast=4401.21
-    + rcin_fast_low=3698.35
-    + rcin_slow=46931.8
-    + rcin_slow_low=38669.6
+    + kf_fast=3.55167e-12
+    + kf_fast_low=3.55204e-12
+    + kf_slow=3.13442e-12
+    + kf_slow_low=3.13443e-12
+    + rcin_fast=4331.87
+    + rcin_fast_low=3641.89
+    + rcin_slow=45474.1
+    + rcin_slow_low=37468.1
     + rf=34690.4
     + rin=2858.41
     + rpad=8826.74
     + rser=10098.8
-    + sw_fast=2.56205e-17
-    + sw_fast_low=2.56085e-17
-    + sw_slow=2.8418e-16
-    + sw_slow_low=2.842e-16
+    + sw_fast=2.56222e-17
+    + sw_fast_low=2.56102e-17
+    + sw_slow=2.84192e-16
+    + sw_slow_low=2.84213e-16
     + vocm_fast=0.378743
     + vocm_fast_low=0.378738
     + vocm_slow=0.375481
@@ -387,11 +387,11 @@ input-referred noise (1 MHz fast, 100 kHz slow) from the noise testbench and
 =======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
 Corner   BW fast (MHz)  model  BW slow (kHz)  model  HD3 (dBc)  model  Noise fast (nV/rtHz)  model  Noise slow (nV/rtHz)  model
 =======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
-tt       4.52           4.32   458            461    -67.3      -69.0  11.9                  11.9   21.6                  22.0
-ss_cold  4.25           4.21   432            433    -70.1      -70.6  11.3                  11.3   19.6                  19.9
+tt       4.52           4.32   458            460    -67.3      -69.0  11.9                  11.9   21.6                  22.0
+ss_cold  4.26           4.22   432            433    -70.1      -70.6  11.3                  11.3   19.6                  19.9
 ss_hot   3.25           3.00   320            327    -63.2      -66.8  13.9                  14.0   27.2                  27.4
 ff_cold  6.38           6.25   645            644    -69.9      -67.8  10.2                  10.2   17.5                  18.0
-ff_hot   4.72           4.74   490            495    -51.7      -52.2  12.7                  12.7   24.0                  24.7
+ff_hot   4.72           4.74   490            494    -51.7      -52.2  12.7                  12.7   24.0                  24.7
 =======  =============  =====  =============  =====  =========  =====  ====================  =====  ====================  =====
 
 .. end model
@@ -417,7 +417,7 @@ tt       -105.0  -93.0  -86.0  -81.0  -77.1  -73.9  -71.3  -69.0  -66.9  -65.1  
 ss_cold  -106.7  -94.7  -87.6  -82.6  -78.8  -75.6  -72.9  -70.6  -68.6  -66.8  -65.1  -63.6
 ss_hot   -103.0  -91.0  -83.9  -79.0  -75.1  -71.9  -69.3  -67.0  -64.9  -63.1  -61.5  -60.0
 ff_cold  -104.0  -92.0  -84.9  -79.9  -76.1  -72.9  -70.2  -67.9  -65.9  -64.1  -62.4  -60.9
-ff_hot   -88.2   -76.1  -69.1  -64.1  -60.3  -57.2  -54.6  -52.3  -50.3  -48.5  -47.0  -45.5
+ff_hot   -88.2   -76.1  -69.1  -64.1  -60.3  -57.2  -54.5  -52.3  -50.3  -48.5  -47.0  -45.5
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 .. end hd3_fast
@@ -446,9 +446,9 @@ Slow range, 50 kHz:
 Corner   0.1     0.2    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 tt       -103.4  -91.4  -84.3  -79.3  -75.5  -72.3  -69.6  -67.3  -65.3  -63.5  -61.8  -60.3
-ss_cold  -101.0  -88.9  -81.9  -76.9  -73.1  -69.9  -67.2  -64.9  -62.9  -61.1  -59.5  -58.0
+ss_cold  -101.0  -89.0  -81.9  -76.9  -73.1  -69.9  -67.2  -64.9  -62.9  -61.1  -59.5  -58.0
 ss_hot   -98.7   -86.7  -79.6  -74.6  -70.8  -67.6  -65.0  -62.7  -60.6  -58.8  -57.2  -55.7
-ff_cold  -106.7  -94.7  -87.7  -82.7  -78.8  -75.7  -73.0  -70.7  -68.6  -66.8  -65.2  -63.7
+ff_cold  -106.8  -94.7  -87.7  -82.7  -78.8  -75.7  -73.0  -70.7  -68.6  -66.8  -65.2  -63.7
 ff_hot   -84.7   -72.7  -65.7  -60.7  -56.9  -53.8  -51.2  -49.0  -47.0  -45.3  -43.7  -42.4
 =======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
@@ -515,17 +515,18 @@ Layout
 
 .. begin area
 
-The drawn core is 107,417 um2.
+The drawn core is 71,867 um2.
 
 .. end area
 
 It holds both stages, the CMFB with its replica and the compensation
-capacitors. The input PMOS pair is common-centroid, the NMOS pair and the
-replica are interleaved, and the Miller capacitor arrays are mirrored. The
-feedback network (120.6 x 110.2 um) and the bias block (101.6 x 50.0 um) are
-drawn as blocks of their own and sit in the core's empty lower corners, so
-the whole amplifier (``build/layout/coopif.gds``) keeps the core's outline of
-372.2 x 288.6 um. The inputs and the control pins are on the bottom edge, the
+capacitors, in 355.6 x 202.1 um. The input PMOS pair is common-centroid, the
+NMOS pair and the replica are interleaved, and the two output stages with
+their Miller capacitor arrays stand on either side of the input stage,
+mirrored. The feedback network (120.6 x 110.2 um) and the bias block
+(101.6 x 50.0 um) are drawn as blocks of their own and sit under the core,
+so the whole amplifier (``build/layout/coopif.gds``) is 355.6 x 341.4 um
+(0.121 mm2). The inputs and the control pins are on the bottom edge, the
 outputs on the top edge, and the supplies run on two 2 um Metal4 straps to
 the bottom edge. The pictures are rendered by ``make picture``
 (``tools/render_layout.py``).

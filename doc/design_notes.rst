@@ -129,14 +129,21 @@ The drawn core
 --------------
 
 ``layout/coopif_core.py`` draws the core with gdstk from the kit's PCells, each
-size generated once by its own KLayout process (``make layout``). The output
-stages sit on top with their capacitor arrays, the input stage in the middle
-and the CMFB at the bottom, each drawn by a group module of its own. Two
-channels of Metal3 tracks run between the groups. A group brings every net it
-shares to a Metal2 stub on its edge, the stubs of the upper group end on
-tracks in the upper half of the channel and those of the lower group in the
-lower half, and a Metal4 column joins the two tracks of a net. The core is
-372 x 289 um (0.107 mm2), and most of it is capacitor.
+size generated once by its own KLayout process (``make layout``). The two
+output stages with their capacitor arrays stand upright on the left and the
+right, mirrored about the centre line, and between them a column holds the
+input stage over the CMFB, each drawn by a group module of its own. Two
+channels of Metal3 tracks run across the column, one over the input stage and
+one between the input stage and the CMFB. A group brings every net it shares
+to a Metal2 stub on its edge; the stubs of the upper group end on tracks in
+the upper half of a channel and those of the lower group in the lower half.
+Between the column and each output stage, a side channel holds one Metal4
+lane per net, which joins that net's tracks and the output stage's stubs and
+carries each core port down to the bottom edge, where all seventeen pins are.
+Under the column, Metal3 rows cross each output to the other side's cross
+capacitors and join the two sides' pd_h and vb_out. The core is
+355.6 x 202.1 um (0.072 mm2), and most of it is capacitor (The core
+compacted, below).
 
 .. image:: coopif_core_layout.png
    :width: 100%
@@ -155,13 +162,26 @@ Matching follows the floorplan of the plan:
   The twelve fingers around the diode follow it in both ranges, and the
   outer nine of each half join them in the fast range only.
 - Cc and Cx of each side are one checkerboard array of 26 um units, and the
-  two sides mirror about the centre line.
+  two sides mirror about the centre line: both output stages are one cell,
+  drawn once and placed upright, the p side as the n side's mirror image.
+- In the side channels, the lanes of o1p and o1n, outp and outn, senp and
+  senn, and gp and gn lie at mirrored places, and each sense lane lies
+  beside its own output's. The summing nodes' lanes and those of the
+  common-mode loop's nodes (ib_zero, ib_cmt, ib_rep, vtail) keep 2 um from
+  their neighbours, which are DC nets where the order allows.
+- The summing nodes are not balanced inside the input stage: gn's gate track
+  of the NMOS rows lies beside the fast_h track and couples 12.1 fF to it,
+  gp's 1.8 fF. In the core's extraction gp carries 121.4 fF and gn 129.2 fF.
+  fast_h is a DC level, so the difference loads gn alone; every rejection
+  row is met with it (The core compacted, below).
 - The error-pair slices are one row of 5 um fingers, and the sense resistors
   are eleven straight 35 um rppd segments each, interleaved.
 
 Every dummy has its gate and both diffusions on one net, so that LVS drops
 it. The core passes the kit's DRC and LVS and is extracted for capacitance
-only (1.68 pF of wiring), by ``signoff run signoff/coopif_core.toml``.
+only (2.06 pF of wiring, against 1.87 pF before the compaction, since the
+lanes now carry the pins to the bottom edge), by ``signoff run
+signoff/coopif_core.toml``.
 
 Design failures while drawing
 -----------------------------
@@ -194,6 +214,10 @@ Design failures while drawing
   silicon (``benches/operating_point.inc``), and the transient ones start
   from power-down. No run or sample used the fallback then (see Low gain
   for an AGC step for the runs that use it now).
+- The compacted core first failed the Metal3 minimum area (M3.d) at each
+  Metal2 to Metal4 via where an output stage's stub meets its lane, since the
+  kit's via stack leaves only a small Metal3 square between its two cuts.
+  Fix: a 0.6 um Metal3 pad at those vias.
 - Larger CMFB mirrors (2 um channels, four times the area) were tried against
   the bw_fast spread at ss_hot. The spread fell only from 0.18 to 0.17 MHz and
   the common-mode margin at ff_hot fell by 9 degrees, so they were dropped.
@@ -329,9 +353,10 @@ The drawn amplifier
 
 ``layout/coopif.py`` places the three drawn blocks and wires them together
 with fixed coordinates into ``build/layout/coopif.gds`` (cell ``coopif``).
-The feedback network fills the core's empty lower-right corner and the bias
-block its lower-left corner, both on the core's bottom edge, so the amplifier
-keeps the core's outline of 372.2 x 288.6 um (0.107 mm2).
+The core sits on top with all its pins on its bottom edge. Under it, a band
+of Metal5 rows runs across the whole width, and under the band the bias
+block sits on the left and the feedback network on the right, their tops
+under the band. The amplifier is 355.6 x 341.4 um (0.121 mm2).
 
 .. image:: coopif_layout.png
    :width: 100%
@@ -344,25 +369,25 @@ keeps the core's outline of 372.2 x 288.6 um (0.107 mm2).
      - Occupies x, y (um)
    * - coopif_core
      - (0, 0)
-     - -186.1 to 186.1, -184.8 to 103.8
+     - -177.8 to 177.8, -16.0 to 186.1
    * - coopif_feedback
-     - (65.5, -184.8)
-     - 65.5 to 186.1, -184.8 to -74.6
+     - (57.2, -155.3)
+     - 57.2 to 177.8, -155.3 to -45.1
    * - coopif_bias
-     - (-186.49, -184.8)
-     - -186.1 to -84.5, -184.8 to -134.8
+     - (-178.19, -95.1)
+     - -177.8 to -76.2, -95.1 to -45.1
 
-The wires run as Metal4 columns in the two channels beside the core's lower
-middle, one between the bias block and the core (x from -81 to -57) and one
-between the core and the feedback network (x from 47 to 63), and as Metal5
-rows across the lower middle, where the core has no Metal5 above y = -165.
-A block pin is reached by a stub on its own layer. A core pin on Metal2 is
-raised to Metal5 by a via stack and joined to its row by a short Metal5 jog.
-The jogs from one row of pins are staggered so that no row crosses another
-net's jog, which is why fast_l leaves its pin upward for the feedback network
-and downward for the bias block. pd_h and vb_out drop from the core's upper
-half on Metal4 through the empty corner above the bias block. senp and senn
-are joined to the output columns below the columns' feet.
+Each core pin drops on Metal4 from the core's bottom edge to its row. Between
+the two blocks, the pins on the bias block's right edge and on the feedback
+network's left edge reach Metal4 columns by a stub on their own layer, and
+the columns rise to the rows. The bias block's columns lie right of the
+core's left pins (x from -38 to -21.1) and the feedback network's left of its
+right pins (x from 32 to 40.4), so no column meets a pin's drop. vb_out
+leaves the bias block's top edge on Metal2 and rises to its row above the
+block. senp and senn drop to the output rows. ib_zero, the CMFB's node x,
+has no row: its lane runs on down past the band to the height of the bias
+block's pin and meets it on Metal3, the shortest way (The core compacted,
+below). The bias block's input pins reach the bottom edge on Metal2.
 
 .. list-table::
    :header-rows: 1
@@ -374,19 +399,21 @@ are joined to the output columns below the columns' feet.
      - Metal2, on the feedback network's pins
      - bottom
    * - iref, fast, pd, agc
-     - Metal2, on the bias block's pins
+     - Metal2, at the ends of runs from the bias block's pins
      - bottom
    * - vdd, vss
-     - Metal4, 2 um straps in the bias channel
+     - Metal4, 2 um straps in the channel between the blocks
      - bottom
    * - outp, outn
-     - TopMetal2, 2 um straps over the capacitor arrays
+     - TopMetal2, 2 um straps over the core's side channels
      - top
 
 Drawn length of each wire between the blocks (outp and outn without their
-163 um straps to the top edge), and the capacitance that the extraction of
+145 um straps to the top edge), and the capacitance that the extraction of
 the whole amplifier adds to each net over the blocks' own extractions
-(straps included):
+(straps included), as ``python tools/wires.py`` writes it into
+``benches/wires.inc`` from the extractions of the four configurations
+(``signoff extract``):
 
 .. list-table::
    :header-rows: 1
@@ -395,43 +422,51 @@ the whole amplifier adds to each net over the blocks' own extractions
      - Length (um)
      - Added (fF)
    * - gp, gn
-     - 172, 150
-     - 16, 14
+     - 250, 170
+     - 23, 22
    * - outp, outn
-     - 227, 137
-     - 39, 31
+     - 233, 166
+     - 37, 33
    * - fast_h, fast_l
-     - 357, 341
-     - 32, 30
+     - 356, 349
+     - 47, 48
    * - agc_h, agc_l
-     - 333, 354
-     - 28, 31
+     - 290, 305
+     - 36, 39
    * - pd_h, pd_l
-     - 233, 165
-     - 18, 14
+     - 150, 189
+     - 17, 19
    * - vb_out
-     - 169
-     - 11
+     - 70
+     - 5
    * - ib_rep, ib_cmt, ib_zero
-     - 95, 95, 128
-     - 10, 9, 11
+     - 152, 143, 89
+     - 13, 12, 7
    * - vtail
-     - 154
-     - 15
+     - 130
+     - 13
+
+Since the core's pins all lie on its bottom edge, part of each wire that
+used to run at the top level now runs inside the core on its lane, so the
+core's own extraction carries it. With the earlier floorplan (core
+372.2 x 288.6 um, the blocks in its empty lower corners) the added loads
+were 309 fF over the fifteen nets, and gp carried 107 fF inside the core and
+16 fF between the blocks; now they are 371 fF, and 121 fF and 23 fF.
 
 ``signoff run signoff/coopif_top.toml`` holds the whole amplifier to zero DRC
 errors, an LVS match against ``netlists/coopif.spice`` over the three block
 netlists, and the fast-range noise row at every corner on the fully extracted
-amplifier (13.92 nV/rtHz worst, ss_hot, as on the extracted core alone). At
-ff_cold its operating point converges only by ngspice's transient fallback,
-and lands on the same figure as the core's own run.
+amplifier (13.92 nV/rtHz worst, ss_hot, as on the extracted core alone). On
+the earlier floorplan its operating point at ff_cold converged only by
+ngspice's transient fallback; on the compacted one no corner's log holds
+"Transient op".
 
 Note that the extraction replaces Xdut as a whole, so the wires between the
 blocks are in it, while the testbenches still add the estimated loads of
-``benches/wires.inc`` (the added capacitances of the table, 309 fF over the
-fifteen nets). Those loads count twice on this configuration. With the
-earlier estimates in the include (203 fF) and without them the noise
-figures agreed to 0.001 nV/rtHz at every corner.
+``benches/wires.inc`` (the added capacitances of the table, 371 fF over the
+fifteen nets). Those loads count twice on this configuration. On the earlier
+floorplan, with the earlier estimates in the include (203 fF) and without
+them, the noise figures agreed to 0.001 nV/rtHz at every corner.
 
 Failures met while wiring the amplifier:
 
@@ -442,6 +477,134 @@ Failures met while wiring the amplifier:
   ``benches/nodeset.inc`` named nodes that did not exist. Fix: the top cell
   carries copies of the blocks' inner labels under their flat names
   (``xfb_fp1``).
+- The first top level on the compacted core did not match LVS: vb_out was
+  on vdd. Cause: the Metal2 to Metal4 via on the bias block's vb_out pin put
+  its Metal3 pad on the block's vdd rail, which runs on Metal3 under the top
+  edge. Fix: vb_out leaves the pin on Metal2 and changes layer 2 um above
+  the block.
+
+The core compacted
+------------------
+
+The first drawn core stacked the output stages on top of the input stage and
+the CMFB, so the narrow column under the wide capacitor arrays left two empty
+lower corners: 372.2 x 288.6 um (0.107 mm2) for about 0.03 mm2 of capacitors
+and under 0.01 mm2 of devices. The compacted core stands the two output
+stages upright on either side of that column, with the same cell drawn once
+and mirrored, and carries every port down a side channel to the bottom edge.
+Inside the groups nothing moved, so every matching arrangement of the first
+core holds as it was.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Core (um)
+     - Core (mm2)
+     - Whole amplifier (um)
+     - Whole amplifier (mm2)
+   * - First core, blocks in its lower corners
+     - 372.2 x 288.6
+     - 0.107
+     - 372.2 x 288.6
+     - 0.107
+   * - Compacted core, blocks under it
+     - 355.6 x 202.1
+     - 0.072
+     - 355.6 x 341.4
+     - 0.121
+
+The whole amplifier grows by 0.014 mm2, because the feedback network and the
+bias block no longer fill the core's corners but sit under it, with a band of
+wiring rows between. It stays under the plan's 0.15 mm2.
+
+The first compacted core cost the fast range's common-mode loop 4.1 deg of
+phase margin at ff_cold: 59.07 deg against 63.18 on the first core (``signoff
+sim signoff/coopif.toml loop --corner ff_cold --samples 0``, extracted
+blocks, on both layouts). The rows over the corners still held (45 deg), but
+the margin over mismatch fell from 60.3 to 55.4 deg.
+
+- Cause: the capacitance on the CMFB's node x, the core port ib_zero (the
+  bias current that sets the error amplifier's offset comes in there). x
+  is the gate of the tail diode's driver, and its capacitance sets a pole
+  of the common-mode loop. On the first core x carried 9.3 fF of wiring and
+  11 fF between the blocks; on the first compacted core 35.4 fF (a 100 um
+  lane at 0.6 um from pd_l and pd_h, and a track on the channel's far
+  level) and 26 fF (a 239 um route through the band).
+- How it was found: loop runs at ff_cold on copies of the extracted netlist
+  with groups of coupling capacitors removed. Without those on ib_zero the
+  margin rose by 2.4 deg, without the wires between the blocks on ib_zero by
+  1.8 deg, and both together gave 63.4 deg. Those on vtail (the tail
+  mirror's gate) gave 0.8 deg, on ib_cmt and ib_rep (the sources of the
+  error pair and the replica) 0.65 deg, on the sense ports 0.2 deg, and on
+  the summing nodes 0.05 deg.
+- Fix: ib_zero's lane is the innermost of the left side channel and its
+  track the channel's level nearest the CMFB, 2 um from its neighbours; at
+  the top level it runs straight down to the bias block's pin, which moved
+  up under the band, instead of through a row. The lanes and tracks of
+  ib_cmt, ib_rep and vtail keep 2 um from their neighbours too, between DC
+  nets, and vtail's lane reaches only its lower track, with a column of its
+  own joining the two tracks in the channel. x now carries 18.3 fF in the
+  core and 7 fF between the blocks, and the margin at ff_cold is 62.27 deg.
+  The rest of the loss is the length of a route to a pin on the bottom edge:
+  9.3 fF of ib_zero's load is its wire's capacitance to the substrate.
+
+Worst figures over the corners (or over the 16 samples) from ``signoff run
+signoff/coopif.toml``, all three blocks drawn and extracted, on the first
+core (the sign-off run of CI before the compaction) and on the compacted one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - First core
+     - Compacted core
+   * - Gain, fast range (dB)
+     - 19.90 to 20.09
+     - 19.90 to 20.09
+   * - Fast band, least (MHz)
+     - 3.25
+     - 3.25
+   * - Fast band over samples, least (MHz)
+     - 3.06
+     - 3.06
+   * - Slow band (kHz)
+     - 321 to 646
+     - 320 to 645
+   * - Noise at 1 MHz, fast (nV/rtHz)
+     - 13.92
+     - 13.92
+   * - Differential margin, fast (deg)
+     - 76.1
+     - 75.9
+   * - Common-mode margin, fast (deg)
+     - 63.2
+     - 62.3
+   * - Common-mode margin, fast, over samples (deg)
+     - 60.3
+     - 60.0
+   * - Common-mode margin, slow (deg)
+     - 70.1
+     - 69.5
+   * - HD3, fast (dBc)
+     - -51.7
+     - -51.7
+   * - HD3, slow, 20 kHz and 100 kHz (dBc)
+     - -48.1, -47.3
+     - -48.1, -47.3
+   * - Start-up (us)
+     - 2.1
+     - 2.1
+   * - Model bandwidth error (%)
+     - 7.6
+     - 7.6
+   * - Common-mode rejection, slow, low gain, over samples (dB)
+     - 45.7
+     - 48.5
+
+The rows over samples draw their mismatch from the extracted devices, whose
+order changes with the layout, so those figures move with any redrawing
+(the low-gain rejection by about 3 dB here) without a change in the circuit.
 
 Simulation time
 ---------------

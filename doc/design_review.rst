@@ -219,8 +219,9 @@ the run that covers it and where it stands now.
      - serious
      - The top-level netlist holds devices only. The wires between the blocks
        are a testbench include (``benches/wires.inc``) with the capacitance
-       that the whole amplifier's extraction adds to each net, used by every
-       testbench of the models configuration.
+       that the whole amplifier's extraction adds to each net, written by
+       ``python tools/wires.py`` from the four configurations' extractions
+       and used by every testbench of the models configuration.
      - lvs of ``signoff/coopif_top.toml``, and every row of
        ``signoff/coopif.toml`` with the include in place
      - met (LVS match of 147 devices and 10 ports)

@@ -9,38 +9,51 @@ import kit
 BUILD = kit.ROOT / "build" / "layout"
 OUT = BUILD / "coopif.gds"
 
-# The feedback network fills the core's empty lower-right corner and the bias
-# block its lower-left corner, both on the core's bottom edge. The bias block's
-# shapes start 0.39 um right of its origin.
-PLACE = {"coopif_core": (0.0, 0.0), "coopif_feedback": (65.5, -184.8), "coopif_bias": (-186.49, -184.8)}
+# The core on top with all its pins on its bottom edge, a band of Metal5 rows
+# under it, and below the band the bias block on the left and the feedback
+# network on the right, their tops under the band and their outer edges under
+# the core's. Between the two blocks, Metal4 columns rise from their pins (bias
+# block's right edge, feedback network's left edge) to the rows, and the core's
+# pins drop to the rows on their own lanes. ib_zero, the CMFB's node x, whose
+# capacitance sets a pole of the common-mode loop, takes the shortest way
+# instead: down its lane past the band to the bias block's pin. The outputs
+# rise to the top edge on TopMetal2, which is free over the core.
+ROW_GAP = 3.0             # between the core's bottom edge and the first row
+BLOCK_GAP = 2.0           # between the last row and the blocks' top edges
 INSTANCE = {"coopif_core": "xcore", "coopif_feedback": "xfb", "coopif_bias": "xbias"}
-TOP, BOTTOM = 103.8, -184.8
 
 METALS = ["Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 LAYER_NAMES = {number: name for name, (number, _) in kit.LAYER.items()}
 SIGNAL, SUPPLY = 0.5, 2.0
 PAD = 0.6
 
-# Between the blocks the wires run as Metal4 columns in the two side channels
-# (bias to core, core to feedback network) and Metal5 rows across the core's
-# lower middle, where the core has no Metal5. Each block pin is reached by a
-# stub on its own layer.
+# Rows from the top down; a supply row takes the room of two
+ROWS = ["outp", "outn", "gp", "gn", "fast_h", "fast_l", "agc_h", "agc_l", "vss", "vdd",
+        "vtail", "pd_l", "pd_h", "vb_out", "ib_cmt", "ib_rep"]
+ROW_PITCH = 1.2
+QUIET = {"ib_cmt", "ib_rep"}   # the error pair's and the replica's sources: 2 um from their neighbours
+QUIET_GAP = 2.0
 
-# Channel columns (x) and Metal5 rows (y)
-BIAS_COLUMN = {"vss": -81.0, "vdd": -77.5, "fast_h": -75.0, "fast_l": -73.0, "pd_h": -71.0, "pd_l": -69.0,
-               "agc_h": -67.0, "agc_l": -65.0, "ib_zero": -63.0, "ib_cmt": -61.0, "ib_rep": -59.0,
-               "ib_bleed": -57.0}
-FEEDBACK_COLUMN = {"agc_h": 47.0, "outp": 49.0, "gn": 51.0, "agc_l": 53.0, "fast_l": 55.0, "fast_h": 57.0,
-                   "outn": 59.0, "gp": 61.0, "vss": 63.0}
-ROW = {"agc_l": -71.0, "agc_h": -73.0, "outp": -77.0, "fast_h": -79.0, "fast_l": -81.0, "gp": -83.0,
-       "gn": -85.0, "fast_l_bias": -90.5, "outn": -95.0, "vss": -103.0, "vtail": -106.0, "vdd": -109.0,
-       "ib_cmt": -119.0, "ib_rep": -121.0, "ib_zero": -123.0, "pd_l": -125.0, "pd_h": -127.0,
-       "vb_out": -130.0}
+# Channel columns (x): the bias block's right of the core's left lanes, the
+# feedback network's left of the core's right lanes
+BIAS_COLUMN = {"vss": -38.0, "vdd": -35.2, "fast_h": -33.3, "fast_l": -32.1, "pd_h": -30.9, "pd_l": -29.7,
+               "agc_h": -28.5, "agc_l": -27.3, "ib_bleed": -26.1, "ib_cmt": -23.6, "ib_rep": -21.1}
+FEEDBACK_COLUMN = {"agc_h": 32.0, "outp": 33.2, "gn": 34.4, "agc_l": 35.6, "fast_l": 36.8, "fast_h": 38.0,
+                   "outn": 39.2, "gp": 40.4}
+OUTPUT_TAP = 40.0         # where outp and outn rise from their core lanes to TopMetal2
 
-# Core Metal4 columns that the rows land on
-CORE_COLUMN = {"outp": -42.0, "outn": 42.0, "vdd": -38.0, "vss": -34.0, "vtail": 26.0}
-OUTPUT_TAP = -60.0       # where outp and outn rise to TopMetal2
-CORE_COLUMN_FOOT = {"outp": -103.0, "outn": -101.6}
+
+def row_levels(top):
+    """y of each row's centre, from the band's upper edge at top, and the band's lower edge."""
+    levels, y, previous = {}, top, None
+    for net in ROWS:
+        if previous is not None:
+            y -= QUIET_GAP if net in QUIET or previous in QUIET else ROW_PITCH - SIGNAL
+        w = SUPPLY if net in ("vdd", "vss") else SIGNAL
+        levels[net] = y - w / 2
+        y -= w
+        previous = net
+    return levels, y
 
 
 class Wiring:
@@ -100,132 +113,112 @@ def main():
     wiring = Wiring(top, library)
     run, via = wiring.run, wiring.via
 
-    sources = {name: gdstk.read_gds(str(BUILD / f"{name}.gds")) for name in PLACE}
+    sources = {name: gdstk.read_gds(str(BUILD / f"{name}.gds")) for name in INSTANCE}
     cells = {name: next(cell for cell in source.cells if cell.name == name) for name, source in sources.items()}
-    core = pins(cells["coopif_core"], PLACE["coopif_core"])
-    bias = pins(cells["coopif_bias"], PLACE["coopif_bias"])
-    feedback = pins(cells["coopif_feedback"], PLACE["coopif_feedback"])
-    bias_edge = PLACE["coopif_bias"][0] + cells["coopif_bias"].bounding_box()[1][0] - 1.0
-    feedback_edge = PLACE["coopif_feedback"][0] + 1.0
+    core_box = cells["coopif_core"].bounding_box()
+    row, band_bottom = row_levels(core_box[0][1] - ROW_GAP)
+    blocks_top = band_bottom - BLOCK_GAP
+    feedback_box = cells["coopif_feedback"].bounding_box()
+    bias_box = cells["coopif_bias"].bounding_box()
+    bottom = blocks_top - (feedback_box[1][1] - feedback_box[0][1])
+    place = {"coopif_core": (0.0, 0.0),
+             "coopif_feedback": (core_box[1][0] - feedback_box[1][0], bottom - feedback_box[0][1]),
+             "coopif_bias": (core_box[0][0] - bias_box[0][0], blocks_top - bias_box[1][1])}
+    core = pins(cells["coopif_core"], place["coopif_core"])
+    bias = pins(cells["coopif_bias"], place["coopif_bias"])
+    feedback = pins(cells["coopif_feedback"], place["coopif_feedback"])
+    bias_edge = place["coopif_bias"][0] + bias_box[1][0] - 1.0
+    feedback_edge = place["coopif_feedback"][0] + 1.0
+    top_edge = core_box[1][1]
 
     # Bias pins to their channel columns, then up to their rows
-    def from_bias(pin, net=None, row=None):
+    def from_bias(pin, net=None):
         net = net or pin
-        row = row or ROW[net]
         layer, _, y = bias[pin]
         x = BIAS_COLUMN[pin]
         run(net, layer, SIGNAL, (bias_edge, y), (x, y))
         via(x, y, layer, "Metal4")
-        run(net, "Metal4", SIGNAL, (x, y), (x, row))
-        via(x, row, "Metal4", "Metal5")
-
-    # Feedback network pins to their channel columns, then up to their rows
-    def to_feedback(net, width=SIGNAL, size=1):
-        layer, _, y = feedback[net]
-        x = FEEDBACK_COLUMN[net]
-        run(net, layer, width, (feedback_edge, y), (x, y))
-        via(x, y, layer, "Metal4", size)
-        run(net, "Metal4", width, (x, y), (x, ROW[net]))
-        via(x, ROW[net], "Metal4", "Metal5", size)
-
-    # A core pin on Metal2, raised to Metal5 and taken to its row
-    def core_pin(pin, net, row):
-        _, x, y = core[pin]
-        via(x, y, "Metal2", "Metal5")
-        run(net, "Metal5", SIGNAL, (x, y), (x, row))
+        run(net, "Metal4", SIGNAL, (x, y), (x, row[net]))
+        via(x, row[net], "Metal4", "Metal5")
         return x
 
-    # Gains and ranges, core to feedback network
-    for net in ("gp", "gn"):
-        x = core_pin(net, net, ROW[net])
-        to_feedback(net)
-        run(net, "Metal5", SIGNAL, (x, ROW[net]), (FEEDBACK_COLUMN[net], ROW[net]))
+    # Feedback network pins to their channel columns, then up to their rows
+    def to_feedback(net):
+        layer, _, y = feedback[net]
+        x = FEEDBACK_COLUMN[net]
+        run(net, layer, SIGNAL, (feedback_edge, y), (x, y))
+        via(x, y, layer, "Metal4")
+        run(net, "Metal4", SIGNAL, (x, y), (x, row[net]))
+        via(x, row[net], "Metal4", "Metal5")
+        return x
 
-    # Range lines: bias to core to feedback network. fast_h runs on one row; fast_l
-    # leaves its pin downward for the bias, because the row of fast_h is in the way.
-    from_bias("fast_h")
-    core_pin("fast_h", "fast_h", ROW["fast_h"])
-    to_feedback("fast_h")
-    row = ROW["fast_h"]
-    run("fast_h", "Metal5", SIGNAL, (BIAS_COLUMN["fast_h"], row), (FEEDBACK_COLUMN["fast_h"], row))
+    # A core pin dropped on its lane to its row
+    def from_core(pin, net=None, width=SIGNAL, size=1):
+        net = net or pin
+        _, x, y = core[pin]
+        run(net, "Metal4", width, (x, y), (x, row[net]))
+        via(x, row[net], "Metal4", "Metal5", size)
+        return x
 
-    x = core_pin("fast_l", "fast_l", ROW["fast_l"])
-    to_feedback("fast_l")
-    run("fast_l", "Metal5", SIGNAL, (x, ROW["fast_l"]), (FEEDBACK_COLUMN["fast_l"], ROW["fast_l"]))
-    row = ROW["fast_l_bias"]
-    run("fast_l", "Metal5", SIGNAL, (x, core["fast_l"][2]), (x, row), (BIAS_COLUMN["fast_l"], row))
-    from_bias("fast_l", row=row)
+    def row_run(net, *xs, width=SIGNAL):
+        run(net, "Metal5", width, (min(xs), row[net]), (max(xs), row[net]))
 
-    # Gain control, bias to feedback network
-    for net in ("agc_h", "agc_l"):
-        from_bias(net)
-        to_feedback(net)
-        run(net, "Metal5", SIGNAL, (BIAS_COLUMN[net], ROW[net]), (FEEDBACK_COLUMN[net], ROW[net]))
-
-    # Bias currents and power-down, core to bias
-    for net in ("ib_cmt", "ib_rep", "ib_zero", "pd_l"):
-        x = core_pin(net, net, ROW[net])
-        from_bias(net)
-        run(net, "Metal5", SIGNAL, (x, ROW[net]), (BIAS_COLUMN[net], ROW[net]))
-
-    from_bias("ib_bleed", "vtail")
-    column = CORE_COLUMN["vtail"]
-    via(column, ROW["vtail"], "Metal4", "Metal5")
-    run("vtail", "Metal5", SIGNAL, (BIAS_COLUMN["ib_bleed"], ROW["vtail"]), (column, ROW["vtail"]))
-
-    # pd_h and vb_out leave the core's upper half downward through the empty
-    # lower-left corner, above the bias block
-    _, x, y = core["pd_h"]
-    via(x, y, "Metal2", "Metal4")
-    run("pd_h", "Metal4", SIGNAL, (x, y), (x, ROW["pd_h"]))
-    via(x, ROW["pd_h"], "Metal4", "Metal5")
-    from_bias("pd_h")
-    run("pd_h", "Metal5", SIGNAL, (x, ROW["pd_h"]), (BIAS_COLUMN["pd_h"], ROW["pd_h"]))
-
-    _, x, y = core["vb_out"]
-    _, x_bias, _ = bias["vb_out"]
-    y_edge = PLACE["coopif_bias"][1] + cells["coopif_bias"].bounding_box()[1][1]
-    via(x, y, "Metal2", "Metal4")
-    run("vb_out", "Metal4", SIGNAL, (x, y), (x, ROW["vb_out"]))
-    via(x, ROW["vb_out"], "Metal4", "Metal5")
-    run("vb_out", "Metal5", SIGNAL, (x, ROW["vb_out"]), (x_bias, ROW["vb_out"]))
-    via(x_bias, ROW["vb_out"], "Metal2", "Metal5")
-    run("vb_out", "Metal2", 1.0, (x_bias, ROW["vb_out"]), (x_bias, y_edge - 1.0))
-
-    # Outputs: Metal5 rows from the core's Metal4 columns to the feedback
-    # network, and the sense ports joined to the columns below their feet
+    # Core to feedback network, with the core's sense ports on the outputs' rows
     for net, sense in (("outp", "senp"), ("outn", "senn")):
-        column = CORE_COLUMN[net]
-        via(column, ROW[net], "Metal4", "Metal5")
-        to_feedback(net)
-        run(net, "Metal5", SIGNAL, (column, ROW[net]), (FEEDBACK_COLUMN[net], ROW[net]))
-        _, x, y = core[sense]
-        via(x, y, "Metal2", "Metal5")
-        run(net, "Metal5", SIGNAL, (x, y), (column, y))
-        via(column, y, "Metal4", "Metal5")
-        run(net, "Metal4", SIGNAL, (column, y), (column, CORE_COLUMN_FOOT[net]))
+        row_run(net, from_core(net), from_core(sense, net), to_feedback(net))
+    for net in ("gp", "gn"):
+        row_run(net, from_core(net), to_feedback(net))
 
-    # Outputs to the top edge on TopMetal2, which is free over the capacitor arrays
+    # Ranges: bias block to core and feedback network; gain control: bias block to feedback network
+    for net in ("fast_h", "fast_l"):
+        row_run(net, from_bias(net), from_core(net), to_feedback(net))
+    for net in ("agc_h", "agc_l"):
+        row_run(net, from_bias(net), to_feedback(net))
+
+    # Bias currents and power-down, bias block to core
+    for net in ("ib_cmt", "ib_rep", "pd_l", "pd_h"):
+        row_run(net, from_bias(net), from_core(net))
+
+    # ib_zero down its lane, past the band, and across to the bias block's pin
+    _, x, y = core["ib_zero"]
+    layer, _, y_pin = bias["ib_zero"]
+    run("ib_zero", "Metal4", SIGNAL, (x, y), (x, y_pin))
+    via(x, y_pin, layer, "Metal4")
+    run("ib_zero", layer, SIGNAL, (x, y_pin), (bias_edge, y_pin))
+    row_run("vtail", from_bias("ib_bleed", "vtail"), from_core("vtail"))
+
+    # vb_out leaves the bias block's top edge on Metal2, clear of the block's
+    # vdd rail on Metal3 under it, and rises to its row above the block
+    _, x, y = bias["vb_out"]
+    y_edge = place["coopif_bias"][1] + bias_box[1][1]
+    run("vb_out", "Metal2", 1.0, (x, y), (x, y_edge + 2.0))
+    via(x, y_edge + 2.0, "Metal2", "Metal4")
+    run("vb_out", "Metal4", SIGNAL, (x, y_edge + 2.0), (x, row["vb_out"]))
+    via(x, row["vb_out"], "Metal4", "Metal5")
+    row_run("vb_out", x, from_core("vb_out"))
+
+    # Outputs to the top edge on TopMetal2, from their core lanes
     for net in ("outp", "outn"):
-        column = CORE_COLUMN[net]
-        via(column, OUTPUT_TAP, "Metal4", "TopMetal2")
-        run(net, "TopMetal2", SUPPLY, (column, OUTPUT_TAP), (column, TOP - SUPPLY / 2))
-        kit.pin(top, "TopMetal2", net, column - SUPPLY / 2, TOP - SUPPLY, column + SUPPLY / 2, TOP)
+        _, x, _ = core[net]
+        via(x, OUTPUT_TAP, "Metal4", "TopMetal2")
+        run(net, "TopMetal2", SUPPLY, (x, OUTPUT_TAP), (x, top_edge - SUPPLY / 2))
+        kit.pin(top, "TopMetal2", net, x - SUPPLY / 2, top_edge - SUPPLY, x + SUPPLY / 2, top_edge)
 
-    # Supplies: straps down the bias channel to the bottom edge, rows to the
-    # core's supply columns, and vss on to the feedback network
+    # Supplies: straps from the bottom edge up the bias channel to their rows,
+    # the bias block's pins onto them, the core's lanes down to the rows, and vss
+    # on to the feedback network's corner pin on Metal2
     for net in ("vdd", "vss"):
-        layer, _, y = bias[net]
         x = BIAS_COLUMN[net]
+        layer, _, y = bias[net]
         run(net, layer, SUPPLY, (bias_edge, y), (x, y))
         via(x, y, layer, "Metal4", 3)
-        run(net, "Metal4", SUPPLY, (x, BOTTOM + SUPPLY / 2), (x, ROW[net]))
-        via(x, ROW[net], "Metal4", "Metal5", 3)
-        via(CORE_COLUMN[net], ROW[net], "Metal4", "Metal5", 3)
-        run(net, "Metal5", SUPPLY, (x, ROW[net]), (CORE_COLUMN[net], ROW[net]))
-        kit.pin(top, "Metal4", net, x - SUPPLY / 2, BOTTOM, x + SUPPLY / 2, BOTTOM + SUPPLY)
-    to_feedback("vss", 1.0, 2)
-    run("vss", "Metal5", SUPPLY, (CORE_COLUMN["vss"], ROW["vss"]), (FEEDBACK_COLUMN["vss"], ROW["vss"]))
+        run(net, "Metal4", SUPPLY, (x, bottom + SUPPLY / 2), (x, row[net]))
+        via(x, row[net], "Metal4", "Metal5", 3)
+        row_run(net, x, from_core(net, width=SUPPLY, size=3), width=SUPPLY)
+        kit.pin(top, "Metal4", net, x - SUPPLY / 2, bottom, x + SUPPLY / 2, bottom + SUPPLY)
+    layer, _, y = feedback["vss"]
+    run("vss", layer, 1.0, (feedback_edge, y), (BIAS_COLUMN["vss"], y))
+    via(BIAS_COLUMN["vss"], y, layer, "Metal4", 2)
 
     # Blocks, added after the wiring so that a via stack drawn here and in a
     # block, or a device that two blocks share, is one cell
@@ -235,14 +228,18 @@ def main():
             if cell.name not in names:
                 library.add(cell)
                 names.add(cell.name)
-        kit.place(top, cells[name], *PLACE[name])
-        inner_labels(top, cells[name], PLACE[name], INSTANCE[name])
+        kit.place(top, cells[name], *place[name])
+        inner_labels(top, cells[name], place[name], INSTANCE[name])
 
-    # Ports on the bottom edge, over the blocks' own pins
+    # Ports on the bottom edge: over the feedback network's input pins, and at
+    # the ends of Metal2 runs down from the bias block's input pins
+    for net in ("iref", "fast", "pd", "agc"):
+        layer, x, y = bias[net]
+        run(net, layer, 1.0, (x, y), (x, bottom + 0.5))
     for net, found in (("inp", feedback), ("inn", feedback), ("iref", bias), ("fast", bias), ("pd", bias),
                        ("agc", bias)):
         layer, x, _ = found[net]
-        kit.pin(top, layer, net, x - 0.5, BOTTOM, x + 0.5, BOTTOM + 1.5)
+        kit.pin(top, layer, net, x - 0.5, bottom, x + 0.5, bottom + 1.5)
 
     OUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(OUT))

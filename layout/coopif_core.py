@@ -1,5 +1,7 @@
 """Draws coopif_core into build/layout/coopif_core.gds."""
 
+import math
+
 import gdstk
 
 import group_cmfb
@@ -10,70 +12,127 @@ import kit
 OUT = kit.ROOT / "build" / "layout" / "coopif_core.gds"
 
 SIGNAL, SUPPLY, SPACE = 0.6, 2.0, 0.8
-EDGE_GAP = 2.5   # free band beside a group edge, where the stubs of pin-only nets end
+EDGE_GAP = 2.5   # free band beside a group edge
 
-# Output stages on top, input stage in the middle, CMFB at the bottom. In the
-# channel between two groups, the stubs of the upper group end on Metal3 tracks
-# in the upper half and those of the lower group in the lower half, so no two
-# stubs of different nets meet, and a Metal4 column joins the two tracks of a net.
+# Floorplan. The two output sides stand upright left (p) and right (n), mirrored
+# about the centre line, with their stubs facing a middle column that holds the
+# input stage over the CMFB. Channel a lies over the input stage and channel b
+# between the input stage and the CMFB; in a channel, the stubs of the group
+# above end on Metal3 tracks in the upper half and those of the group below in
+# the lower half, so no two stubs of different nets meet. Between the column and
+# each side, a side channel holds one Metal4 lane per net, which joins the side's
+# stubs and the channel tracks of that net and carries the core's ports down to
+# its bottom edge, where all the pins are. Below the column, Metal3 rows cross
+# each output to the other side's cross capacitors and join what both sides share.
 
-# Tracks of each channel half, from the group edge inward
+# The n side's origin; the side's own y = 0 is its stubs' end, x its inner edge
+SIDE_X = 86.0
+SIDE_Y = 0.0
+INPUT_Y = 113.0   # the input stage's lower edge: the sides' stubs all lie beside it
+
+# Tracks of each channel half, from the group edge inward; a level holds one net,
+# or a net of the left and one of the right side channel
 CHANNELS = {
-    "a": {"upper": ["outp", "outn", "o1p", "o1n", "vss", "vdd"],
-          "lower": ["o1p", "o1n", "vss", "vdd"]},
-    "b": {"upper": ["o1p", "o1n", "vtail", "vrep", "vss", "vdd"],
-          "lower": ["vdd", "vss", "vtail", "vrep", "o1p", "o1n", "outp", "outn"]},
+    "a": {"lower": ["o1p", "o1n", "vss", "vdd"]},
+    "b": {"upper": ["o1p", "o1n", "vtail", "vrep", "vss", "vdd", ("gp", "gn"), ("fast_h", "fast_l")],
+          "lower": ["ib_zero", "vdd", "vss", "vtail", "vrep", "o1p", "o1n", "outp", "outn",
+                    ("senp", "senn"), ("ib_cmt", "pd_l"), "ib_rep"]},
 }
 
-# Metal4 columns: net, x, and the two tracks they join
-COLUMNS = [
-    ("o1p", -30.0, ("a", "upper"), ("a", "lower")),
-    ("o1n", 30.0, ("a", "upper"), ("a", "lower")),
-    ("vss", -34.0, ("a", "upper"), ("a", "lower")),
-    ("vss", 34.0, ("a", "upper"), ("a", "lower")),
-    ("vdd", -38.0, ("a", "upper"), ("a", "lower")),
-    ("vdd", 38.0, ("a", "upper"), ("a", "lower")),
-    ("outp", -42.0, ("a", "upper"), ("b", "lower")),
-    ("outn", 42.0, ("a", "upper"), ("b", "lower")),
-    ("o1p", -30.0, ("b", "upper"), ("b", "lower")),
-    ("o1n", 30.0, ("b", "upper"), ("b", "lower")),
-    ("vtail", 26.0, ("b", "upper"), ("b", "lower")),
-    ("vrep", -26.0, ("b", "upper"), ("b", "lower")),
-    ("vss", -34.0, ("b", "upper"), ("b", "lower")),
-    ("vss", 34.0, ("b", "upper"), ("b", "lower")),
-    ("vdd", -38.0, ("b", "upper"), ("b", "lower")),
-    ("vdd", 38.0, ("b", "upper"), ("b", "lower")),
-]
+# Lanes of the side channels, from the column outward. The partners o1p and o1n,
+# outp and outn, senp and senn, gp and gn lie at mirrored places; each sense lane
+# lies beside its own output's, and the lanes of the common-mode loop's nodes
+# between those of DC nets.
+LANES = {
+    "left": ["ib_zero", "o1p", "outp", "senp", "vss", "vdd", "gp", "fast_h", "vtail", "pd_h", "ib_cmt",
+             "vb_out", "ib_rep"],
+    "right": ["pd_l", "o1n", "outn", "senn", "vss", "vdd", "gn", "fast_l", "pd_h", "vb_out"],
+}
+LANE_START = 43.0   # the first lane's inner edge; the input stage ends at 41.23
+LANE_SPACE = 0.6
+# Nets whose lanes and tracks keep QUIET_SPACE from their neighbours, against
+# coupling: the summing nodes, and the nodes of the common-mode loop that its
+# margin is sensitive to: ib_zero is the CMFB's node x, which sets a pole of
+# that loop, ib_cmt and ib_rep are the sources of the error pair and of the
+# replica, vtail is the tail mirror's gate. pd_l mirrors ib_zero's lane.
+QUIET = {"gp", "gn", "ib_zero", "ib_cmt", "ib_rep", "vtail", "pd_l"}
+QUIET_SPACE = 2.0
 
-# Core ports that end on a group's stub, and the core ports on tracks or columns
-STUB_PINS = ["gp", "gn", "fast_h", "fast_l", "vb_out", "pd_h",
-             "senp", "senn", "ib_cmt", "ib_rep", "ib_zero", "pd_l"]
-TRACK_PINS = [("vdd", "b", "lower"), ("vss", "b", "lower"), ("vtail", "b", "lower")]
-COLUMN_PINS = ["outp", "outn"]
+# The core's ports, each a pin at the bottom end of its lane
+PINS = {"left": ["ib_zero", "outp", "vss", "vdd", "gp", "vtail", "fast_h", "senp", "ib_cmt", "ib_rep", "pd_h",
+                  "vb_out"],
+        "right": ["pd_l", "outn", "gn", "fast_l", "senn"]}
+
+# Rows below the column: each output to the other side's cross capacitors, and
+# the two sides' pd_h and vb_out lanes joined
+ROWS = {"cross_p": -8.0, "cross_n": -10.0, "pd_h": -12.0, "vb_out": -14.0}
+BOTTOM = -16.0
+PIN_LENGTH = 1.5
+
+# vrep and vtail join the input stage and the CMFB inside channel b, and vtail's
+# lane reaches only its lower track
+COLUMNS = [("vrep", -26.0), ("vtail", 26.0)]
+NO_LANE = {(("b", "upper"), "vtail")}
 
 
 def width(net):
     return SUPPLY if net in ("vdd", "vss") else SIGNAL
 
 
-def track_levels(top, half_order, downward):
-    """y of each net's track in one channel half, starting EDGE_GAP from the edge at top."""
-    levels, y = {}, top
-    y -= EDGE_GAP if downward else -EDGE_GAP
-    for net in half_order:
-        w = width(net)
-        centre = y - w / 2 if downward else y + w / 2
-        levels[net] = centre
-        y = centre - w / 2 - SPACE if downward else centre + w / 2 + SPACE
-    return levels, y
+def level_nets(level):
+    return level if isinstance(level, tuple) else (level,)
 
 
-def channel_tracks(y_edge, halves):
-    """Track levels of a channel below y_edge, and the top edge of the group under it."""
-    upper, below = track_levels(y_edge, halves["upper"], True)
-    height = sum(width(net) + SPACE for net in halves["lower"]) + EDGE_GAP
-    lower, _ = track_levels(below - height, halves["lower"], False)
-    return {"upper": upper, "lower": lower}, below - height
+def level_width(level):
+    return max(width(net) for net in level_nets(level))
+
+
+def quiet(level):
+    return any(net in QUIET for net in level_nets(level))
+
+
+def level_offsets(levels):
+    """Each level's near and far edge from its group edge, and the half's height."""
+    offsets, y = [], EDGE_GAP
+    for index, level in enumerate(levels):
+        if index > 0:
+            y += QUIET_SPACE if quiet(level) or quiet(levels[index - 1]) else SPACE
+        offsets.append((y, y + level_width(level)))
+        y += level_width(level)
+    return offsets, y + (QUIET_SPACE if levels and quiet(levels[-1]) else SPACE)
+
+
+def track_levels(edge, levels, downward):
+    """y of each net's track in one channel half, from its group edge at edge."""
+    offsets, height = level_offsets(levels)
+    sign = -1 if downward else 1
+    tracks = {net: edge + sign * (near + far) / 2 for level, (near, far) in zip(levels, offsets)
+              for net in level_nets(level)}
+    return tracks, edge + sign * height
+
+
+def half_height(levels):
+    return level_offsets(levels)[1]
+
+
+def lane_positions():
+    """x of each lane, per side channel."""
+    lanes = {}
+    for side, sign in (("left", -1), ("right", 1)):
+        x, previous = LANE_START, None
+        for net in LANES[side]:
+            if previous is not None:
+                x += QUIET_SPACE if net in QUIET or previous in QUIET else LANE_SPACE
+            lanes[(side, net)] = sign * (x + width(net) / 2)
+            x += width(net)
+            previous = net
+    return lanes
+
+
+def via24(cell, library, x, y, size=1):
+    """Metal2 to Metal4, with a Metal3 pad, which the stack alone leaves under minimum area."""
+    kit.via(cell, library, x, y, "Metal2", "Metal4", columns=size, rows=size)
+    kit.rect(cell, "Metal3", x - 0.3 * size, y - 0.3 * size, x + 0.3 * size, y + 0.3 * size)
 
 
 def shifted(ports, dy):
@@ -84,36 +143,51 @@ def shifted(ports, dy):
 def main():
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     core = library.new_cell("coopif_core")
+    lanes = lane_positions()
+    assert max(abs(x) for x in lanes.values()) + 1.0 + 0.6 < SIDE_X + group_output.BOTTOM
 
-    groups = {name: module.draw(library) for name, module in
-              (("output", group_output), ("input", group_input), ("cmfb", group_cmfb))}
+    # Column: channel a over the input stage, channel b under it, then the CMFB
+    groups = {name: module.draw(library) for name, module in (("input", group_input), ("cmfb", group_cmfb))}
     boxes = {name: cell.bounding_box() for name, (cell, _) in groups.items()}
-
-    # Stack: output at the top, channel a, input, channel b, cmfb
-    placed, tracks = {"output": -boxes["output"][0][1]}, {}
-    y_edge = 0.0
-    for channel, below in (("a", "input"), ("b", "cmfb")):
-        tracks[channel], top = channel_tracks(y_edge, CHANNELS[channel])
-        placed[below] = top - boxes[below][1][1]
-        y_edge = boxes[below][0][1] + placed[below]
+    placed = {"input": INPUT_Y - boxes["input"][0][1]}
+    input_top = boxes["input"][1][1] + placed["input"]
+    tracks = {}
+    tracks[("a", "lower")], channel_top = track_levels(input_top, CHANNELS["a"]["lower"], False)
+    tracks[("b", "upper")], _ = track_levels(INPUT_Y, CHANNELS["b"]["upper"], True)
+    cmfb_top = INPUT_Y - half_height(CHANNELS["b"]["upper"]) - half_height(CHANNELS["b"]["lower"])
+    tracks[("b", "lower")], _ = track_levels(cmfb_top, CHANNELS["b"]["lower"], False)
+    placed["cmfb"] = cmfb_top - boxes["cmfb"][1][1]
+    assert boxes["cmfb"][0][1] + placed["cmfb"] > ROWS["cross_p"] + 2.0
 
     ports = {}
     for name, (cell, group_ports) in groups.items():
         kit.place(core, cell, 0.0, placed[name])
         for net, stubs in shifted(group_ports, placed[name]).items():
             ports.setdefault(net, []).extend((name, stub) for stub in stubs)
+    facing = {("input", "top"): ("a", "lower"), ("input", "bottom"): ("b", "upper"),
+              ("cmfb", "top"): ("b", "lower")}
 
-    # Which channel half each group edge faces
-    facing = {("output", "bottom"): ("a", "upper"), ("input", "top"): ("a", "lower"),
-              ("input", "bottom"): ("b", "upper"), ("cmfb", "top"): ("b", "lower")}
+    spans = {}            # (half, net) -> x the track must reach
+    lane_ends = {}        # (side, net) -> y the lane must reach
 
-    # Stubs extended onto their tracks
-    spans = {}
+    def reach(side, net, y):
+        lane_ends.setdefault((side, net), []).append(y)
+
+    def shared(half, net):
+        return any(net in level for level in CHANNELS[half[0]][half[1]] if isinstance(level, tuple))
+
+    # Group stubs extended onto their tracks. On a level that two nets share, a net
+    # with stubs on both sides of the centre line takes only those on its lane's
+    # side; the group joins the others inside.
     for net, stubs in ports.items():
         for group, (edge, x0, y0, x1, y1) in stubs:
             half = facing[(group, edge)]
-            level = tracks[half[0]][half[1]].get(net)
+            level = tracks[half].get(net)
             if level is None:
+                continue
+            sides = {"left" if a < 0 else "right" for _, (_, a, _, _, _) in stubs}
+            own = "left" if x0 < 0 else "right"
+            if shared(half, net) and len(sides) == 2 and (own, net) not in lanes:
                 continue
             w = width(net)
             end = y0 if edge == "bottom" else y1
@@ -123,36 +197,82 @@ def main():
                     rows=2 if w > 1 else 1)
             spans.setdefault((half, net), []).extend((x0, x1))
 
-    # Metal4 columns
-    for net, x, start, stop in COLUMNS:
-        w = width(net)
-        y_start, y_stop = tracks[start[0]][start[1]][net], tracks[stop[0]][stop[1]][net]
-        kit.rect(core, "Metal4", x - w / 2, y_start + w / 2, x + w / 2, y_stop - w / 2)
-        for half, y in ((start, y_start), (stop, y_stop)):
-            kit.via(core, library, x, y, "Metal3", "Metal4", columns=3 if w > 1 else 1, rows=3 if w > 1 else 1)
-            spans.setdefault((half, net), []).extend((x - w / 2, x + w / 2))
-
-    # Tracks
+    # Each track runs out to its net's lanes
     for (half, net), xs in spans.items():
-        y, w = tracks[half[0]][half[1]][net], width(net)
+        for side in LANES:
+            if (side, net) in lanes and (half, net) not in NO_LANE:
+                x = lanes[(side, net)]
+                xs.append(x)
+                size = 3 if width(net) > 1 else 1
+                kit.via(core, library, x, tracks[half][net], "Metal3", "Metal4", columns=size, rows=size)
+                reach(side, net, tracks[half][net])
+
+    # vrep and vtail joined inside channel b
+    for net, x in COLUMNS:
+        w = width(net)
+        y_upper, y_lower = tracks[("b", "upper")][net], tracks[("b", "lower")][net]
+        kit.rect(core, "Metal4", x - w / 2, y_lower, x + w / 2, y_upper)
+        for half, y in ((("b", "upper"), y_upper), (("b", "lower"), y_lower)):
+            kit.via(core, library, x, y, "Metal3", "Metal4")
+            spans[(half, net)].extend((x - w / 2, x + w / 2))
+
+    for (half, net), xs in spans.items():
+        y, w = tracks[half][net], width(net)
         kit.rect(core, "Metal3", min(xs) - 0.3, y - w / 2, max(xs) + 0.3, y + w / 2)
 
-    # Core ports
-    for net in STUB_PINS:
-        group, (edge, x0, y0, x1, y1) = ports[net][0]
-        if edge == "bottom":
-            kit.pin(core, "Metal2", net, x0, y0 - 1.5, x1, y0)
-        else:
-            kit.pin(core, "Metal2", net, x0, y1, x1, y1 + 1.5)
-    for net, channel, half in TRACK_PINS:
-        xs = spans[((channel, half), net)]
-        y, w = tracks[channel][half][net], width(net)
-        kit.pin(core, "Metal3", net, min(xs), y - w / 2, min(xs) + 2.0, y + w / 2)
-    for net in COLUMN_PINS:
-        x = next(x for name, x, _, _ in COLUMNS if name == net)
-        y = tracks["b"]["lower"][net]
-        kit.pin(core, "Metal4", net, x - 0.3, y + 2.0, x + 0.3, y + 3.0)
+    # Output sides, upright: the n side at (SIDE_X + y, SIDE_Y + x) of its own (x, y)
+    side_cell, stubs = group_output.draw(library)
+    kit.place(core, side_cell, SIDE_X, SIDE_Y, rotation=math.pi / 2, mirror=True)
+    kit.place(core, side_cell, -SIDE_X, SIDE_Y, rotation=math.pi / 2)
+    names = {"out2": ("outp", "outn"), "o1": ("o1p", "o1n")}
+    for stub, (x, w) in stubs.items():
+        if stub == "out":
+            continue
+        y = SIDE_Y + x
+        for channel_side, sign in (("left", -1), ("right", 1)):
+            net = names.get(stub, (stub, stub))[channel_side == "right"]
+            lane = lanes[(channel_side, net)]
+            edge = sign * (SIDE_X + group_output.BOTTOM)
+            kit.rect(core, "Metal2", lane, y - w / 2, edge, y + w / 2)
+            size = 2 if w > 1 else 1
+            via24(core, library, lane, y, size)
+            reach(channel_side, net, y)
 
+    # Outputs crossed under the column: each side's out spine to the other side's
+    # outx spine, down on Metal4, across and up on Metal3
+    out_y = SIDE_Y + group_output.SPINE_X["out"]
+    outx_y = SIDE_Y + group_output.SPINE_X["outx"]
+    for sign, row in ((-1, "cross_p"), (1, "cross_n")):
+        x_out, x_outx, y = sign * (SIDE_X - 6.0), -sign * (SIDE_X + 1.0), ROWS[row]
+        via24(core, library, x_out, out_y)
+        kit.rect(core, "Metal4", x_out - 0.3, y - 0.3, x_out + 0.3, out_y + 0.3)
+        kit.via(core, library, x_out, y, "Metal3", "Metal4")
+        kit.rect(core, "Metal3", min(x_out, x_outx) - 0.3, y - 0.3, max(x_out, x_outx) + 0.3, y + 0.3)
+        kit.rect(core, "Metal3", x_outx - 0.3, y - 0.3, x_outx + 0.3, outx_y + 0.3)
+        kit.via(core, library, x_outx, outx_y, "Metal2", "Metal3")
+
+    # pd_h and vb_out of both sides joined
+    for net in ("pd_h", "vb_out"):
+        y = ROWS[net]
+        xs = [lanes[(side, net)] for side in ("left", "right")]
+        kit.rect(core, "Metal3", min(xs) - 0.3, y - 0.3, max(xs) + 0.3, y + 0.3)
+        for side, x in zip(("left", "right"), xs):
+            kit.via(core, library, x, y, "Metal3", "Metal4")
+            reach(side, net, y)
+
+    # Ports at the bottom edge
+    for side, nets in PINS.items():
+        for net in nets:
+            x, w = lanes[(side, net)], width(net)
+            reach(side, net, BOTTOM + PIN_LENGTH)
+            kit.pin(core, "Metal4", net, x - w / 2, BOTTOM, x + w / 2, BOTTOM + PIN_LENGTH)
+
+    # Lanes
+    for (side, net), ys in lane_ends.items():
+        x, w = lanes[(side, net)], width(net)
+        kit.rect(core, "Metal4", x - w / 2, min(ys) - w / 2, x + w / 2, max(ys) + w / 2)
+
+    assert channel_top < SIDE_Y + side_cell.bounding_box()[1][0] + 3.0   # channel a ends near the sides' top
     OUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(OUT))
     return core

@@ -1,7 +1,5 @@
 """Output stages of coopif_core with their Miller capacitors."""
 
-import math
-
 import kit
 
 # Side coordinates: x runs outward from the centre line, so the n side is drawn as is
@@ -207,33 +205,11 @@ def draw_side(library):
 
 
 def draw(library):
-    cell = library.new_cell("coopif_output_group")
-    side = draw_side(library)
-    kit.place(cell, side, 0.0, 0.0)
-    kit.place(cell, side, 0.0, 0.0, rotation=math.pi, mirror=True)
+    """One output side, the n side as drawn, and its stubs in its own coordinates.
 
-    # supplies and shared inputs joined below the array
-    for net, (y0, y1) in BAND.items():
-        x, width = STUB[net]
-        kit.rect(cell, "Metal3", -x - width / 2, y0, x + width / 2, y1)
-
-    # outputs cross once, each to the other side's cross capacitors
-    out_x, cross_x = SPINE_X["out"], SPINE_X["outx"]
-    kit.rect(cell, "Metal3", -out_x - 0.5, 0.7, cross_x + 0.3, 1.3)
-    via23(cell, library, -out_x, 1.0)
-    via23(cell, library, cross_x, 1.0)
-    kit.rect(cell, "Metal3", -cross_x - 0.3, 2.7, out_x + 0.5, 3.3)
-    via23(cell, library, out_x, 3.0)
-    via23(cell, library, -cross_x, 3.0)
-
-    ports = {}
-    stub_nets = [("out", "outp", "outn"), ("out2", "outp", "outn"), ("o1", "o1p", "o1n"),
-                 ("vss", "vss", "vss"), ("vdd", "vdd", "vdd"), ("vb_out", "vb_out", "vb_out"),
-                 ("pd_h", "pd_h", "pd_h")]
-    for name, p_net, n_net in stub_nets:
-        x, width = STUB[name]
-        for net, centre in ((p_net, -x), (n_net, x)):
-            ports.setdefault(net, []).append(
-                ("bottom", round(centre - width / 2, 3), BOTTOM, round(centre + width / 2, 3), BOTTOM + 1.2))
-
-    return cell, ports
+    The core stands the side upright and mirrors it for the p side. Each stub is
+    (x, width): a Metal2 strip at x that ends on the side's edge at y = BOTTOM.
+    The out spine's stub ends there too; the outx spine ends at y = 0.6.
+    """
+    stubs = {net: STUB[net] for net in ("out", "out2", "o1", "vss", "vdd", "vb_out", "pd_h")}
+    return draw_side(library), stubs

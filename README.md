@@ -37,16 +37,16 @@ model's sweeps.
 |---|---|---|---|
 | Gain from the EMF, fast range, 200 kHz | 19.4 to 20.6 dB | 19.90 to 20.09 dB | ff_hot, ss_hot |
 | Gain from the EMF, slow range, 20 kHz | 19.4 to 20.6 dB | 19.89 to 20.11 dB | ff_hot, tt |
-| Fast-range -3 dB bandwidth | 2.5 to 8 MHz | 3.25 to 6.38 MHz | ss_hot, ff_cold |
+| Fast-range -3 dB bandwidth | 2.5 to 8 MHz | 3.25 to 6.39 MHz | ss_hot, ff_cold |
 | Fast-range bandwidth, 16 mismatch samples | 2.5 to 8 MHz | 3.06 MHz | ss_hot |
-| Slow-range -3 dB bandwidth | 250 to 1000 kHz | 321 to 646 kHz | ss_hot, ff_cold |
+| Slow-range -3 dB bandwidth | 250 to 1000 kHz | 320 to 645 kHz | ss_hot, ff_cold |
 | Input-referred noise, 1 MHz, fast | 16 nV/rtHz | 13.9 nV/rtHz | ss_hot |
 | Input-referred noise, 100 kHz, slow (stretch) | 40 nV/rtHz | 27.2 nV/rtHz | ss_hot |
-| Differential phase margin, fast / slow | 55 deg | 76.1 / 105.8 deg | ff_hot |
-| Common-mode phase margin, fast / slow | 45 deg | 63.2 / 70.1 deg | ff_cold, ff_hot |
-| Common-mode phase margin, 16 samples, fast / slow | 45 deg | 60.3 / 65.4 deg | ff_hot |
+| Differential phase margin, fast / slow | 55 deg | 75.9 / 105.7 deg | ff_hot |
+| Common-mode phase margin, fast / slow | 45 deg | 62.3 / 69.5 deg | ff_cold, ff_hot |
+| Common-mode phase margin, 16 samples, fast / slow | 45 deg | 60.0 / 67.8 deg | ff_hot |
 | HD3, 0.8 Vppd, 500 kHz, fast | -45 dBc | -51.7 dBc | ff_hot |
-| HD3, 16 mismatch samples | -45 dBc | -64.7 dBc | tt |
+| HD3, 16 mismatch samples | -45 dBc | -64.1 dBc | tt |
 | Supply current, fast, tt | 240 uA | 198 uA | tt |
 | Supply current, slow, tt (stretch) | 50 uA | 83.5 uA, missed | tt |
 | Whole circuit, worst gain error | 0.6 dB | 0.13 dB | ff_hot |
@@ -107,8 +107,8 @@ gives their figures. Every one is met at every corner and over its samples.
 The slow range's common-mode rejection in low gain rests on the always-on
 input NMOS, which alone takes the input common mode in that range. Each side's
 is a stack of two 6.8/4 um devices, 13.6 times a unit's area, and the
-rejection is at least 45.7 dB over the 16 samples at tt (38.9 dB at 3.4 times
-a unit's area). The supply current in low gain stays below full gain at every
+rejection is at least 48.5 dB over the 16 samples at tt (38.9 dB at 3.4 times
+a unit's area, on the first drawn core). The supply current in low gain stays below full gain at every
 corner, but at ss_cold only by leakage currents that lie below what the
 operating point resolves (about 6 nA, design notes, Simulation time).
 
@@ -148,8 +148,8 @@ ss_cold, and its 100 kHz tone, where the stage needs some of the PMOS's push.
 The pending list (`signoff/pending`) holds every row and part not met or not
 built yet, and CI prints it: the stretch row on the slow-range current, the
 project's aim of 52 degrees for the fast range's common-mode margin over
-mismatch at its weakest crossing (`make crossed`), the compaction of the
-core, and a measurement that resolves the low-gain supply rows at ss_cold.
+mismatch at its weakest crossing (`make crossed`), and a measurement that
+resolves the low-gain supply rows at ss_cold.
 
 ## Model
 
@@ -181,20 +181,24 @@ built into `build/layout/` by `make layout`. No GDS is committed.
 
 | Block | Script | Size | Area |
 |---|---|---|---|
-| coopif_core (both stages, CMFB, compensation) | `layout/coopif_core.py` and three group modules | 372.2 x 288.6 um | 0.107 mm2 |
+| coopif_core (both stages, CMFB, compensation) | `layout/coopif_core.py` and three group modules | 355.6 x 202.1 um | 0.072 mm2 |
 | coopif_feedback (resistors, capacitors, range and gain switches) | `layout/coopif_feedback.py` | 120.6 x 110.2 um | 0.013 mm2 |
 | coopif_bias (mirrors, control gates) | `layout/coopif_bias.py` | 101.6 x 50.0 um | 0.005 mm2 |
-| coopif, the whole amplifier | `layout/coopif.py` | 372.2 x 288.6 um | 0.107 mm2 |
+| coopif, the whole amplifier | `layout/coopif.py` | 355.6 x 341.4 um | 0.121 mm2 |
 
 ![coopif_core layout](doc/coopif_core_layout.png)
 
 `layout/coopif.py` places the core, the feedback network and the bias block
 and wires them into `build/layout/coopif.gds` (cell `coopif`), also by `make
-layout`. The feedback network and the bias block sit in the core's empty
-lower corners, so the whole amplifier keeps the core's outline. `signoff run
+layout`. The core has all its pins on its bottom edge; under it, a band of
+wiring rows, and under the band the bias block (left) and the feedback
+network (right). The inputs, the control pins and the supplies are on the
+bottom edge, the outputs on the top edge. `signoff run
 signoff/coopif_top.toml` holds it to zero DRC errors, an LVS match and the
 fast-range noise row on the fully extracted amplifier (13.92 nV/rtHz worst,
-ss_hot).
+ss_hot). The wires between the blocks that the models configuration loads
+(`benches/wires.inc`) are written by `python tools/wires.py` from the
+extractions of the four drawn configurations (`signoff extract`).
 
 ![coopif layout](doc/coopif_layout.png)
 
