@@ -91,11 +91,14 @@ The characteristics below are simulated at five corners: typical (tt, 1.2 V,
 ff_cold and ff_hot at 1.32 V, -20 and 85 C, low-R, low-C passives).
 Every testbench except rejection has also been run once at thirteen
 crossings of these ranges (``make crossed``: ss at 1.32 V, ff at 1.08 V, each
-process against the opposite passive corner, and sf and fs). Every limit
-holds there. The least common-mode phase margin in the fast range is at ff
-with high-R, high-C passives and -20 C, 59.8 deg, and 50.5 deg in the worst
-of 16 mismatch samples. The table is
-in the design notes, under Crossed corners.
+process against the opposite passive corner, and sf and fs). Not every limit
+holds there. The common-mode phase margin in the fast range at ff with
+high-R, high-C passives and -20 C is 47.0 deg, and 40.5 deg in the worst of
+16 mismatch samples, 6 of them under 45 deg. The model's testbench stops at
+one crossing on its own check of the feedback network, and the low-gain
+supply current reads a few nA above full gain at two crossings, below what
+the operating point resolves. The table is in the design notes, under
+Crossed corners.
 
 Electrical characteristics
 --------------------------

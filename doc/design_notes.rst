@@ -1063,32 +1063,52 @@ leave out, listed in ``crossed/corners.toml``:
 - ff at -20 C with high-R, high-C passives (ff_cold_wcs)
 - sf and fs cold at 1.08 V, and hot at 1.08 and 1.32 V
 
-The amplifier testbenches run on the extracted core inside the schematic bias
-block and feedback network (``signoff sim crossed/coopif.toml``), and the
-headroom testbench on the schematic (``signoff sim
-crossed/coopif_schematic.toml headroom``), with no mismatch. The same
-commands run the locked corners beside them, and the common-mode loop is run
-again over 16 mismatch samples at its weakest crossing. The run takes about
-20 minutes on eight cores, too long for CI, so its table is kept here.
+The amplifier testbenches run on the three drawn and extracted blocks with
+the wires between them (``signoff sim crossed/coopif.toml``, which takes the
+models configuration), and the headroom testbench on the schematic
+(``signoff sim crossed/coopif_schematic.toml headroom``), with no mismatch.
+The same commands run the locked corners beside them, and the common-mode
+loop is run again over 16 mismatch samples at its weakest crossing. The run
+takes about 30 minutes on eight cores, too long for CI, so its table is kept
+here. The table below is from ``make crossed`` on the compacted core.
 
-Every row that binds at every corner holds at the crossings, and no block
-stops working. The slow-range HD3 is -48.9 dBc at 20 kHz (ss_cold_hv) and
--48.0 dBc at 100 kHz (ff_hot_lv) there. The table below gives every row,
-and these are the margins that shrink most against the locked corners:
+Not every row holds at the crossings. Three things miss, and the target
+ends with an error after writing the table:
 
-- The fast range's common-mode phase margin is least at ff_cold_wcs, 59.8
-  deg (63.1 deg at ff_hot), and 50.5 deg in the worst of 16 mismatch samples
-  there (sigma 6.8 deg, against 2.9 deg at ss_cold_bcs). It was 48.1 deg
-  with the output PMOS gate's bias on rhigh. Its crossover lies
-  at 21 to 27 MHz over the samples, where the Miller groups' zero has given
-  most of its lead, so the spread of the output stage's poles shows in full.
-  Before the CMFB was scaled with the range the least was at ss_cold_bcs,
-  52.7 deg, and 48.3 deg over its 16 samples. The slow range's tail switch
-  now parks 180 um of tail gate behind its on-resistance in the fast range
-  instead of 270 um, which lifted the tail-diode pole, and ss_cold_bcs now
-  keeps 66.8 deg, and 61.5 deg in the worst of its 16 samples (run by hand
-  with the same command at ss_cold_bcs). The locked corners gained 0.7 to
-  12.7 deg (loop testbench on the extracted core, before and after).
+- The fast range's common-mode phase margin at ff_cold_wcs is 46.98 deg
+  (62.27 deg at ff_cold), and 40.5 deg in the worst of 16 mismatch samples
+  there, 6 of them under 45 deg. The earlier table, run with the bias block
+  and the feedback network on the schematic, gave 59.8 deg and 50.5 deg. On
+  the drawn amplifier before the compaction the same loop runs gave 47.26 deg
+  and 35.9 deg (``signoff sim crossed/coopif.toml loop --corner ff_cold_wcs
+  --samples 16``), so the fall came with the drawn blocks, not with the
+  compaction. Which change took it is not found yet; the crossover there
+  lies at 25 to 32 MHz over the samples.
+- The model's rows are not measured at the crossings: the model testbench
+  stops at ss_cold_bcs on its own check that the feedback network reads the
+  same in both ranges, because the low-gain pad reads 8440 ohm in one range
+  and 8339 ohm in the other, 1.2% apart against the 1% it allows.
+- The low-gain supply rows read +3.9 nA at ss_cold_bcs and +1.0 nA at
+  sf_hot_lv, below what the operating point resolves (Simulation time).
+
+Of the rest, these are the margins that shrink most against the locked
+corners: the slow-range HD3 is -46.6 dBc at 20 kHz and -46.5 dBc at 100 kHz
+at ff_hot_lv (-48.1 and -47.3 dBc at the locked corners); the fast-range HD3
+is -49.7 dBc at ff_hot_lv_wcs (-51.7 dBc at ff_hot); the differential margin
+is 71.7 deg at ss_hot_bcs (75.9 deg at ff_hot); and the input NMOS keeps
+25 mV above vdss in the slow range at ff_hot_lv_wcs (30 mV at ff_hot).
+
+Earlier records of this section, on the earlier tables:
+
+- Before the CMFB was scaled with the range the least fast common-mode
+  margin was at ss_cold_bcs, 52.7 deg, and 48.3 deg over its 16 samples. The
+  slow range's tail switch now parks 180 um of tail gate behind its
+  on-resistance in the fast range instead of 270 um, which lifted the
+  tail-diode pole, and ss_cold_bcs then kept 66.8 deg, and 61.5 deg in the
+  worst of its 16 samples (run by hand with the same command at
+  ss_cold_bcs). The locked corners gained 0.7 to 12.7 deg (loop testbench on
+  the extracted core, before and after). With the output PMOS gate's bias
+  on rhigh, ff_cold_wcs had 48.1 deg over its samples.
 - Each Miller group's zero (4.5 kohm of rppd with its MIM units) sits near
   the crossover and supplies much of the phase. Low-R, low-C passives move it
   about 20% higher while the slow transistors hold the crossover. With both
@@ -1114,15 +1134,12 @@ and these are the margins that shrink most against the locked corners:
   compensation's pole and zero into the band the model fits with two poles
   and one zero. A model with a second pole and zero is the next step, and
   with it the tracking resistor for ff_cold_wcs's samples.
-- The differential margin falls the same way as the common-mode one at
-  ss_hot_bcs, 73.5 deg (84.2 deg at ss_hot).
-- HD3 at 0.8 Vppd and 500 kHz is -50.6 dBc at ff_hot_lv_wcs (-52.7 dBc at
-  ff_hot). High-R, high-C passives take the fast bandwidth down against
-  ff_hot_lv, and with it about 2 dB of loop gain at the tone.
-- The model's fast bandwidth is 6.3% from the transistors' at fs_hot_hv
-  (7.2% at ss_hot).
-- The input NMOS keeps 55 mV above vdss in the slow range at ff_hot_lv_wcs
-  (60 mV at ff_hot).
+- On the earlier table the differential margin was least at ss_hot_bcs,
+  73.5 deg, the fast HD3 -50.6 dBc at ff_hot_lv_wcs (high-R, high-C
+  passives take the fast bandwidth down against ff_hot_lv, and with it about
+  2 dB of loop gain at the tone), the model's fast bandwidth 6.3% from the
+  transistors' at fs_hot_hv, and the input NMOS 55 mV above vdss in the slow
+  range at ff_hot_lv_wcs, before the stacks.
 
 .. crossed-corner table, written by make crossed
 
@@ -1136,233 +1153,383 @@ and these are the margins that shrink most against the locked corners:
      - At the crossings
    * - Gain from the source EMF, fast range, 200 kHz
      - at least 19.4, at most 20.6 dB
-     - 19.794 (ff_hot)
-     - 19.777 (ff_hot_lv)
+     - 19.896 (ff_hot)
+     - 19.745 (ss_cold_bcs)
      - met
    * - Gain from the source EMF, slow range, 20 kHz
      - at least 19.4, at most 20.6 dB
-     - 19.697 (ff_hot)
-     - 19.67 (ff_hot_lv)
+     - 19.889 (ff_hot)
+     - 20.283 (ff_cold_wcs)
      - met
    * - Fast-range -3 dB bandwidth
      - at least 2.5, at most 8 MHz
-     - 3.1981 (ss_hot)
-     - 3.5999 (ff_hot_lv_wcs)
+     - 3.2528 (ss_hot)
+     - 3.6454 (ff_hot_lv_wcs)
      - met
    * - Slow-range -3 dB bandwidth
      - at least 250, at most 1000 kHz
-     - 329.46 (ss_hot)
-     - 380.13 (sf_hot_lv)
+     - 320.41 (ss_hot)
+     - 363.65 (sf_hot_lv)
      - met
    * - Input-referred noise at 1 MHz, fast range
      - at most 16 nV/rtHz
-     - 13.93 (ss_hot)
-     - 13.684 (ff_hot_lv_wcs)
+     - 13.92 (ss_hot)
+     - 13.628 (ff_hot_lv_wcs)
      - met
    * - Input-referred noise at 100 kHz, slow range
      - at most 40 nV/rtHz
-     - 29.493 (ss_hot)
-     - 28.517 (ss_hot_bcs)
+     - 27.201 (ss_hot)
+     - 26.308 (sf_hot_lv)
      - met (stretch)
    * - Differential loop phase margin, fast range
      - at least 55 deg
-     - 79.383 (ff_hot)
-     - 74.463 (ss_hot_bcs)
+     - 75.852 (ff_hot)
+     - 71.686 (ss_hot_bcs)
      - met
    * - Differential loop phase margin, slow range
      - at least 55 deg
-     - 107.09 (ff_hot)
-     - 105.97 (ss_hot_bcs)
+     - 105.66 (ff_hot)
+     - 104.81 (ss_hot_bcs)
      - met
    * - Common-mode loop phase margin, fast range
      - at least 45 deg
-     - 63.066 (ff_hot)
-     - 59.829 (ff_cold_wcs)
+     - 62.27 (ff_cold)
+     - 46.98 (ff_cold_wcs)
      - met
    * - Common-mode loop phase margin, slow range
      - at least 45 deg
-     - 70.995 (ff_hot)
-     - 72.327 (ff_hot_lv)
+     - 69.54 (ff_hot)
+     - 71.134 (ff_hot_lv)
      - met
    * - HD3 at 0.8 Vppd output, 500 kHz, fast range
      - at most -45 dBc
-     - -52.508 (ff_hot)
-     - -50.573 (ff_hot_lv_wcs)
+     - -51.66 (ff_hot)
+     - -49.739 (ff_hot_lv_wcs)
      - met
    * - Supply current, fast range
      - at most 240 uA
-     - 218.76 (ff_hot)
-     - 215.19 (ff_cold_wcs)
+     - 218.21 (ff_hot)
+     - 214.98 (ff_cold_wcs)
      - binds at tt only
    * - Supply current, slow range
      - at most 50 uA
-     - 91.475 (ff_hot)
-     - 90.689 (ff_cold_wcs)
+     - 90.949 (ff_hot)
+     - 90.459 (ff_cold_wcs)
      - binds at tt only
    * - Whole-circuit transient, worst gain error of the two ranges, typical corner
      - at most 0.6 dB
-     - 0.32137 (ff_hot)
-     - 0.35407 (ff_hot_lv)
+     - 0.13489 (ff_hot)
+     - 0.27882 (ff_cold_wcs)
      - binds at tt only
    * - Whole-circuit transient, worst gain error of the two ranges
      - at most 0.6 dB
-     - 0.32137 (ff_hot)
-     - 0.35407 (ff_hot_lv)
+     - 0.13489 (ff_hot)
+     - 0.27882 (ff_cold_wcs)
      - met
    * - Outputs settled after power-down is released, worst of the starting states
      - at most 20 us
-     - 2.0442 (ss_cold)
-     - 2.0186 (ss_cold_hv)
+     - 2.11 (ss_cold)
+     - 2.1299 (ss_cold_hv)
      - met
    * - Model fast-range bandwidth against the transistors
      - at most 10 %
-     - 7.1556 (ss_hot)
-     - 6.2761 (fs_hot_hv)
-     - met
+     - 7.6163 (ss_hot)
+     - not measured
+     - not measured
    * - HD3 at 0.8 Vppd output, 20 kHz, slow range
      - at most -45 dBc
-     - -49.97 (ss_cold)
-     - -48.869 (ss_cold_hv)
+     - -48.079 (ss_cold)
+     - -46.589 (ff_hot_lv)
      - met
    * - HD3 at 0.8 Vppd output, 100 kHz, slow range
      - at most -45 dBc
-     - -48.871 (ff_hot)
-     - -48.041 (ff_hot_lv)
+     - -47.33 (ff_hot)
+     - -46.522 (ff_hot_lv)
+     - met
+   * - Whole-circuit transient, gain from the source EMF in low gain, fast range, 200 kHz
+     - at least 7.4, at most 8.6 dB
+     - 7.9114 (ff_hot)
+     - 7.8961 (ff_hot_lv)
      - met
    * - Low-frequency common-mode loop gain, fast range
      - at least 20 dB
-     - 51.617 (ss_hot)
-     - 51.617 (ss_hot_bcs)
+     - 52.076 (ss_hot)
+     - 52.077 (ss_hot_bcs)
      - met
    * - Low-frequency common-mode loop gain, slow range
      - at least 20 dB
-     - 56.299 (ss_hot)
-     - 55.382 (ff_hot_lv_wcs)
+     - 61.285 (ff_hot)
+     - 59.553 (ff_hot_lv_wcs)
      - met
    * - Low-frequency common-mode loop phase, fast range (0 for negative feedback)
      - at least -30, at most 30 deg
-     - -0.039639 (ss_cold)
-     - -0.042096 (ss_cold_hv)
+     - -0.041867 (ss_cold)
+     - -0.044582 (ss_cold_hv)
      - met
    * - Low-frequency common-mode loop phase, slow range (0 for negative feedback)
      - at least -30, at most 30 deg
-     - -0.36466 (ss_cold)
-     - -0.3816 (ss_cold_hv)
+     - -0.69335 (ss_cold)
+     - -0.72941 (ss_cold_hv)
      - met
    * - Output common mode, fast range
      - at least 0.3, at most 0.54 V
-     - 0.33045 (ff_hot)
-     - 0.33089 (ff_hot_lv)
+     - 0.33026 (ff_hot)
+     - 0.33061 (ff_hot_lv)
      - met
    * - Output common mode, slow range
      - at least 0.3, at most 0.54 V
-     - 0.32865 (ff_hot)
-     - 0.32767 (ff_hot_lv)
+     - 0.32756 (ff_hot)
+     - 0.32641 (ff_hot_lv)
      - met
    * - Settling after release, outputs held low, fast range
      - at most 20 us
-     - 1.6456 (ss_cold)
-     - 1.742 (ss_cold_hv)
+     - 1.8819 (ss_cold)
+     - 2.0254 (ss_cold_hv)
      - met
    * - Settling after release, outputs held high, fast range
      - at most 20 us
-     - 1.5442 (ss_cold)
-     - 1.5805 (ss_cold_hv)
+     - 1.7267 (ss_cold)
+     - 1.7754 (ss_cold_hv)
      - met
    * - Settling after release, supply ramp, fast range
      - at most 20 us
-     - 1.8509 (ss_cold)
-     - 2.0186 (ss_cold_hv)
+     - 2.0514 (ss_cold)
+     - 2.1299 (ss_cold_hv)
      - met
    * - Settling after release, outputs held low, slow range
      - at most 20 us
-     - 1.0116 (ff_cold)
-     - 1.2023 (ff_cold_wcs)
+     - 1.0298 (ff_cold)
+     - 1.2272 (ff_cold_wcs)
      - met
    * - Settling after release, outputs held high, slow range
      - at most 20 us
-     - 0.96574 (ff_cold)
-     - 1.1088 (ff_cold_wcs)
+     - 0.99598 (ss_hot)
+     - 0.9267 (fs_hot_lv)
      - met
    * - Settling after release, supply ramp, slow range
      - at most 20 us
-     - 2.0442 (ss_cold)
-     - 1.9722 (ss_cold_hv)
+     - 2.11 (ss_cold)
+     - 2.0306 (ss_cold_hv)
      - met
    * - Model fast-range -3 dB bandwidth
      - at least 2.5, at most 8 MHz
-     - 2.9693 (ss_hot)
-     - 3.5019 (ff_hot_lv_wcs)
-     - met
+     - 3.0027 (ss_hot)
+     - not measured
+     - not measured
    * - Model slow-range -3 dB bandwidth
      - at least 250, at most 1000 kHz
-     - 334.13 (ss_hot)
-     - 386.59 (sf_hot_lv)
-     - met
+     - 326.66 (ss_hot)
+     - not measured
+     - not measured
+   * - Model fast-range -3 dB bandwidth in low gain
+     - at least 2.5, at most 8 MHz
+     - 3.0097 (ss_hot)
+     - not measured
+     - not measured
+   * - Model slow-range -3 dB bandwidth in low gain
+     - at least 250, at most 1000 kHz
+     - 332.05 (ss_hot)
+     - not measured
+     - not measured
+   * - Model fast-range bandwidth in low gain against the transistors
+     - at most 10 %
+     - 7.5515 (ss_hot)
+     - not measured
+     - not measured
    * - Outputs settled after the change to the slow range
      - at most 20 us
-     - 0.0047402 (ff_hot)
-     - 0.0050233 (fs_hot_hv)
+     - 0.0040839 (ff_hot)
+     - 0 (ss_cold_hv)
      - met
    * - Outputs settled after the change to the fast range
      - at most 20 us
-     - 0.052478 (ff_hot)
-     - 0.071352 (ss_hot_bcs)
+     - 0.049195 (ss_hot)
+     - 0.062764 (ss_hot_bcs)
      - met
    * - Supply current in power-down, reference current excluded
      - at most 1 uA
-     - 0.26386 (ff_hot)
-     - 0.23534 (ff_hot_lv_wcs)
+     - 0.32916 (ff_hot)
+     - 0.25895 (ff_hot_lv)
+     - met
+   * - Output within 1% of its new tone after the step to low gain, fast range, 200 kHz
+     - at most 10 us
+     - 0.26885 (ss_hot)
+     - 0.34016 (ss_hot_bcs)
+     - met
+   * - Output within 1% of its new tone after the step back to full gain, fast range, 200 kHz
+     - at most 10 us
+     - 0.042784 (ss_hot)
+     - 0.033716 (sf_hot_hv)
+     - met
+   * - Output within 1% of its new tone after the step to low gain, slow range, 20 kHz
+     - at most 50 us
+     - 4.288 (ss_hot)
+     - 3.5128 (ff_hot_lv_wcs)
+     - met
+   * - Output within 1% of its new tone after the step back to full gain, slow range, 20 kHz
+     - at most 50 us
+     - 2.0135 (ss_hot)
+     - 1.521 (sf_hot_lv)
+     - met
+   * - Differential kick at the step to low gain, fast range
+     - at most 50 mV
+     - 14.764 (ss_hot)
+     - 27.133 (ff_cold_wcs)
+     - met
+   * - Differential kick at the step back to full gain, fast range
+     - at most 50 mV
+     - 14.747 (ss_hot)
+     - 12.946 (sf_hot_lv)
+     - met
+   * - Differential kick at the step to low gain, slow range
+     - at most 50 mV
+     - 26.804 (ss_hot)
+     - 23.067 (sf_hot_lv)
+     - met
+   * - Differential kick at the step back to full gain, slow range
+     - at most 50 mV
+     - 26.828 (ss_hot)
+     - 23.105 (sf_hot_lv)
+     - met
+   * - Least output common mode through both gain steps, fast range
+     - at least 0.3 V
+     - 0.31932 (ff_hot)
+     - 0.32134 (ff_hot_lv)
+     - met
+   * - Greatest output common mode through both gain steps, fast range
+     - at most 0.54 V
+     - 0.46843 (ss_cold)
+     - 0.48282 (ss_cold_hv)
+     - met
+   * - Least output common mode through both gain steps, slow range
+     - at least 0.3 V
+     - 0.32583 (ff_hot)
+     - 0.32492 (ff_hot_lv)
+     - met
+   * - Greatest output common mode through both gain steps, slow range
+     - at most 0.54 V
+     - 0.43211 (ss_cold)
+     - 0.43928 (ss_cold_hv)
+     - met
+   * - Gain from the source EMF in low gain, fast range, 200 kHz
+     - at least 7.4, at most 8.6 dB
+     - 7.9117 (ff_hot)
+     - 7.8965 (ff_hot_lv)
+     - met
+   * - Gain from the source EMF in low gain, slow range, 20 kHz
+     - at least 7.4, at most 8.6 dB
+     - 8.1053 (ss_cold)
+     - 8.1198 (ff_cold_wcs)
+     - met
+   * - Fast-range -3 dB bandwidth in low gain
+     - at least 2.5, at most 8 MHz
+     - 3.2582 (ss_hot)
+     - 3.6258 (ff_hot_lv_wcs)
+     - met
+   * - Slow-range -3 dB bandwidth in low gain
+     - at least 250, at most 1000 kHz
+     - 323.02 (ss_hot)
+     - 362.43 (sf_hot_lv)
+     - met
+   * - Differential loop phase margin in low gain, fast range
+     - at least 55 deg
+     - 76.766 (ff_hot)
+     - 72.425 (ss_hot_bcs)
+     - met
+   * - Differential loop phase margin in low gain, slow range
+     - at least 55 deg
+     - 105.98 (ff_hot)
+     - 105.04 (ss_hot_bcs)
+     - met
+   * - Common-mode loop phase margin in low gain, fast range
+     - at least 45 deg
+     - 62.639 (ff_cold)
+     - 47.793 (ff_cold_wcs)
+     - met
+   * - Common-mode loop phase margin in low gain, slow range
+     - at least 45 deg
+     - 69.507 (ff_hot)
+     - 71.1 (ff_hot_lv)
+     - met
+   * - HD3 at 0.8 Vppd output in low gain, 500 kHz, fast range
+     - at most -45 dBc
+     - -51.175 (ff_hot)
+     - -50.395 (ff_hot_lv_wcs)
+     - met
+   * - Input-referred noise at 1 MHz in low gain, fast range
+     - at most 64 nV/rtHz
+     - 58.156 (ss_hot)
+     - 57.828 (ff_hot_lv_wcs)
+     - met
+   * - Supply current in low gain above that in full gain, fast range
+     - at most 0 uA
+     - -0.0008453 (ss_cold)
+     - 0.0039037 (ss_cold_bcs)
+     - missed
+   * - Supply current in low gain above that in full gain, slow range
+     - at most 0 uA
+     - -6.296e-05 (ss_hot)
+     - 0.0010371 (sf_hot_lv)
+     - missed
+   * - Output common mode in low gain, fast range
+     - at least 0.3, at most 0.54 V
+     - 0.33021 (ff_hot)
+     - 0.3306 (ff_hot_lv_wcs)
+     - met
+   * - Output common mode in low gain, slow range
+     - at least 0.3, at most 0.54 V
+     - 0.32754 (ff_hot)
+     - 0.32641 (ff_hot_lv)
      - met
    * - Vds above vdss of the tail, fast range
      - at least 0 V
-     - 0.10424 (ss_cold)
-     - 0.10424 (ss_cold_bcs)
+     - 0.10368 (ss_cold)
+     - 0.10368 (ss_cold_bcs)
      - met
    * - Vds above vdss of the input PMOS, fast range
      - at least 0 V
-     - 0.25545 (ff_hot)
-     - 0.22936 (sf_hot_lv)
+     - 0.25518 (ff_hot)
+     - 0.22913 (ff_hot_lv)
      - met
    * - Vds above vdss of the input NMOS, fast range
      - at least 0 V
-     - 0.092308 (ff_hot)
-     - 0.086065 (ff_hot_lv_wcs)
+     - 0.061659 (ff_hot)
+     - 0.055567 (ff_hot_lv_wcs)
      - met
    * - Vds above vdss of the tail, slow range
      - at least 0 V
-     - 0.17378 (ss_cold)
-     - 0.17379 (ss_cold_bcs)
+     - 0.17078 (ss_cold)
+     - 0.17078 (ss_cold_bcs)
      - met
    * - Vds above vdss of the input PMOS, slow range
      - at least 0 V
-     - 0.21601 (ff_hot)
-     - 0.18146 (sf_hot_lv)
+     - 0.21329 (ff_hot)
+     - 0.1806 (sf_hot_lv)
      - met
    * - Vds above vdss of the input NMOS, slow range
      - at least 0 V
-     - 0.059581 (ff_hot)
-     - 0.05471 (ff_hot_lv_wcs)
+     - 0.029828 (ff_hot)
+     - 0.025205 (ff_hot_lv_wcs)
      - met
    * - Current in the high-state recovery sink at the operating point, fast range
      - at most 1 uA
-     - 0.5241 (ff_hot)
-     - 0.54969 (ff_hot_lv_wcs)
+     - 0.52296 (ff_hot)
+     - 0.5478 (ff_hot_lv_wcs)
      - met
    * - Current in the low-state recovery sink at the operating point, fast range
      - at most 1 uA
-     - 0.39657 (ff_hot)
-     - 0.35403 (ff_hot_lv)
+     - 0.39807 (ff_hot)
+     - 0.35579 (ff_hot_lv)
      - met
    * - Current in the high-state recovery sink at the operating point, slow range
      - at most 1 uA
-     - 0.3953 (ff_hot)
-     - 0.40751 (ff_hot_lv_wcs)
+     - 0.39125 (ff_hot)
+     - 0.4023 (ff_hot_lv_wcs)
      - met
    * - Current in the low-state recovery sink at the operating point, slow range
      - at most 1 uA
-     - 0.32701 (ff_hot)
-     - 0.29331 (ff_hot_lv)
+     - 0.3371 (ff_hot)
+     - 0.30224 (ff_hot_lv)
      - met
 
 Over 16 mismatch samples at ff_cold_wcs:
@@ -1377,33 +1544,33 @@ Over 16 mismatch samples at ff_cold_wcs:
      - Status
    * - Low-frequency common-mode loop gain, fast range, every mismatch sample
      - at least 20 dB
-     - 56.549 (ff_cold_wcs sample 9)
-     - 56.549 to 59.847
+     - 55.509 (ff_cold_wcs sample 15)
+     - 55.509 to 60.415
      - met
    * - Low-frequency common-mode loop phase, fast range, every mismatch sample
      - at least -30, at most 30 deg
-     - -0.037031 (ff_cold_wcs sample 1)
-     - -0.037031 to -0.032115
+     - -0.042526 (ff_cold_wcs sample 11)
+     - -0.042526 to -0.032059
      - met
    * - Common-mode loop phase margin, fast range, every mismatch sample
      - at least 45 deg
-     - 50.497 (ff_cold_wcs sample 4)
-     - 50.497 to 72
-     - met
+     - 40.455 (ff_cold_wcs sample 9)
+     - 40.455 to 61.704
+     - missed
    * - Low-frequency common-mode loop gain, slow range, every mismatch sample
      - at least 20 dB
-     - 60.851 (ff_cold_wcs sample 9)
-     - 60.851 to 64.271
+     - 66.123 (ff_cold_wcs sample 15)
+     - 66.123 to 70.552
      - met
    * - Low-frequency common-mode loop phase, slow range, every mismatch sample
      - at least -30, at most 30 deg
-     - -0.33569 (ff_cold_wcs sample 8)
-     - -0.33569 to -0.28745
+     - -0.7343 (ff_cold_wcs sample 11)
+     - -0.7343 to -0.52234
      - met
    * - Common-mode loop phase margin, slow range, every mismatch sample
      - at least 45 deg
-     - 82.186 (ff_cold_wcs sample 3)
-     - 82.186 to 87.107
+     - 80.843 (ff_cold_wcs sample 16)
+     - 80.843 to 85.289
      - met
 
 .. end of crossed-corner table

@@ -66,6 +66,15 @@ def test_miss_is_written_then_fails(tmp_path):
     assert "     - 2.1 (ss_cold_bcs)\n     - missed" in notes.read_text()
 
 
+
+def test_unmeasured_row_is_written_then_fails(tmp_path):
+    folder, notes = run_folder(tmp_path, crossings="crossings_unmeasured.md")
+    result = crossed(folder, notes)
+    assert result.returncode != 0
+    assert "Fast-range -3 dB bandwidth: not measured at the crossings" in result.stderr
+    assert "     - 3.2433 (ss_hot)\n     - not measured\n     - not measured" in notes.read_text()
+
+
 @pytest.mark.parametrize("replaced, message", [
     ({"crossings": "crossings_garbled.md"}, "unparsed line"),
     ({"loop_mismatch": None}, "is missing"),

@@ -15,7 +15,7 @@ MISMATCH = "loop_mismatch"
 CONFIGS = ("signoff/coopif.toml", "signoff/coopif_schematic.toml")
 COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 CELL = re.compile(r"^\|(.*)\|\s*$")
-STATUS = re.compile(r"^(met|missed)\b.*?( \(stretch\))?$")
+STATUS = re.compile(r"^(met|missed|not measured)\b.*?( \(stretch\))?$")
 
 
 def rows_of(config, root, seen=None):
@@ -79,6 +79,13 @@ def status(cells, bound):
     return match.group(1) + (" (stretch)" if match.group(2) else "")
 
 
+def figure(cells):
+    """A row's worst figure and where, or that it was not measured."""
+    if STATUS.match(cells["Status"]).group(1) == "not measured":
+        return "not measured"
+    return f"{cells['Worst']} ({cells['Where']})"
+
+
 def write(folder, notes, root, corner, samples):
     bound = named_corners(root)
     body, misses = [], []
@@ -93,11 +100,16 @@ def write(folder, notes, root, corner, samples):
             verdict = status(cells, bound)
             if verdict == "missed":
                 misses.append(f"{title}: {cells['Worst']} {cells['Unit']} at {cells['Where']}")
-            body.append([title, f"{cells['Limit']} {cells['Unit']}",
-                         f"{before['Worst']} ({before['Where']})",
-                         f"{cells['Worst']} ({cells['Where']})", verdict])
+            for run, row in (("locked corners", before), ("crossings", cells)):
+                if figure(row) == "not measured":
+                    misses.append(f"{title}: not measured at the {run}")
+            body.append([title, f"{cells['Limit']} {cells['Unit']}", figure(before), figure(cells), verdict])
     mismatch = []
     for title, cells in table(folder / MISMATCH).items():
+        if figure(cells) == "not measured":
+            misses.append(f"{title}: not measured over mismatch")
+            mismatch.append([title, f"{cells['Limit']} {cells['Unit']}", "not measured", "", "not measured"])
+            continue
         sample = re.fullmatch(r"(.+) sample \d+", cells["Where"])
         if not sample:
             continue
@@ -120,7 +132,7 @@ def write(folder, notes, root, corner, samples):
 
     # the table is written first, so a miss is on record
     if misses:
-        sys.exit("crossed: missed at a crossing:\n  " + "\n  ".join(misses))
+        sys.exit("crossed: missed or not measured:\n  " + "\n  ".join(misses))
 
 
 if __name__ == "__main__":

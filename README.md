@@ -148,8 +148,10 @@ ss_cold, and its 100 kHz tone, where the stage needs some of the PMOS's push.
 The pending list (`signoff/pending`) holds every row and part not met or not
 built yet, and CI prints it: the stretch row on the slow-range current, the
 project's aim of 52 degrees for the fast range's common-mode margin over
-mismatch at its weakest crossing (`make crossed`), and a measurement that
-resolves the low-gain supply rows at ss_cold.
+mismatch at its weakest crossing (`make crossed`: 40.5 degrees at
+ff_cold_wcs, under the specification's 45 there too), the model testbench
+that stops at one crossing on its check of the feedback network, and a
+measurement that resolves the low-gain supply rows at ss_cold.
 
 ## Model
 
@@ -217,8 +219,9 @@ amplifier into `doc/coopif_core_layout.png` and `doc/coopif_layout.png`.
 `make sweeps` runs the model's sweeps (too long for CI). `make crossed` runs every testbench except rejection once at the
 thirteen crossings of supply, temperature and process in
 `crossed/corners.toml`, which the locked corners leave out, beside the locked
-corners, and writes the table into `doc/design_notes.rst`. Every row holds
-at the crossings. After `make sweeps` and `make signoff`, `make datasheet` writes
+corners, and writes the table into `doc/design_notes.rst`, misses included;
+it ends with an error while any row misses or goes unmeasured at a crossing,
+which it does now (Pending). After `make sweeps` and `make signoff`, `make datasheet` writes
 the datasheet's tables and plots from their results. CI runs `.ci/run`, which installs what it uses
 and then runs `make check`.
 
