@@ -179,7 +179,7 @@ Matching follows the floorplan of the plan:
 
 Every dummy has its gate and both diffusions on one net, so that LVS drops
 it. The core passes the kit's DRC and LVS and is extracted for capacitance
-only (2.06 pF of wiring, against 1.87 pF before the compaction, since the
+only (2.04 pF of wiring, against 1.87 pF before the compaction, since the
 lanes now carry the pins to the bottom edge), by ``signoff run
 signoff/coopif_core.toml``.
 
