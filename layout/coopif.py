@@ -22,7 +22,6 @@ ROW_GAP = 3.0             # between the core's bottom edge and the first row
 BLOCK_GAP = 2.0           # between the last row and the blocks' top edges
 INSTANCE = {"coopif_core": "xcore", "coopif_feedback": "xfb", "coopif_bias": "xbias"}
 
-METALS = ["Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 LAYER_NAMES = {number: name for name, (number, _) in kit.LAYER.items()}
 SIGNAL, SUPPLY = 0.5, 2.0
 PAD = 0.6
@@ -45,15 +44,9 @@ OUTPUT_TAP = 40.0         # where outp and outn rise from their core lanes to To
 
 def row_levels(top):
     """y of each row's centre, from the band's upper edge at top, and the band's lower edge."""
-    levels, y, previous = {}, top, None
-    for net in ROWS:
-        if previous is not None:
-            y -= QUIET_GAP if net in QUIET or previous in QUIET else ROW_PITCH - SIGNAL
-        w = SUPPLY if net in ("vdd", "vss") else SIGNAL
-        levels[net] = y - w / 2
-        y -= w
-        previous = net
-    return levels, y
+    edges, depth = kit.packed(ROWS, lambda net: SUPPLY if net in ("vdd", "vss") else SIGNAL,
+                              lambda a, b: QUIET_GAP if a in QUIET or b in QUIET else ROW_PITCH - SIGNAL)
+    return {net: top - (near + far) / 2 for net, (near, far) in zip(ROWS, edges)}, top - depth
 
 
 class Wiring:
@@ -70,12 +63,7 @@ class Wiring:
             self.length[net] += abs(x1 - x0) + abs(y1 - y0)
 
     def via(self, x, y, bottom, top, size=1):
-        """The kit's via stack, with pads on the metals it passes, which would be under minimum area alone."""
-        low, high = sorted((METALS.index(bottom), METALS.index(top)))
-        kit.via(self.cell, self.library, x, y, METALS[low], METALS[high], columns=size, rows=size)
-        for layer in METALS[low + 1:high]:
-            if layer in ("Metal3", "Metal4"):
-                kit.rect(self.cell, layer, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+        kit.padded_via(self.cell, self.library, x, y, bottom, top, size, PAD)
 
 
 def is_pin(cell, label):
@@ -131,26 +119,21 @@ def main():
     feedback_edge = place["coopif_feedback"][0] + 1.0
     top_edge = core_box[1][1]
 
-    # Bias pins to their channel columns, then up to their rows
-    def from_bias(pin, net=None):
-        net = net or pin
-        layer, _, y = bias[pin]
-        x = BIAS_COLUMN[pin]
-        run(net, layer, SIGNAL, (bias_edge, y), (x, y))
+    # A block pin by a stub on its own layer to its channel column, then up to its row
+    def column(block, columns, edge, pin, net):
+        layer, _, y = block[pin]
+        x = columns[pin]
+        run(net, layer, SIGNAL, (edge, y), (x, y))
         via(x, y, layer, "Metal4")
         run(net, "Metal4", SIGNAL, (x, y), (x, row[net]))
         via(x, row[net], "Metal4", "Metal5")
         return x
 
-    # Feedback network pins to their channel columns, then up to their rows
+    def from_bias(pin, net=None):
+        return column(bias, BIAS_COLUMN, bias_edge, pin, net or pin)
+
     def to_feedback(net):
-        layer, _, y = feedback[net]
-        x = FEEDBACK_COLUMN[net]
-        run(net, layer, SIGNAL, (feedback_edge, y), (x, y))
-        via(x, y, layer, "Metal4")
-        run(net, "Metal4", SIGNAL, (x, y), (x, row[net]))
-        via(x, row[net], "Metal4", "Metal5")
-        return x
+        return column(feedback, FEEDBACK_COLUMN, feedback_edge, net, net)
 
     # A core pin dropped on its lane to its row
     def from_core(pin, net=None, width=SIGNAL, size=1):

@@ -93,13 +93,10 @@ def quiet(level):
 
 def level_offsets(levels):
     """Each level's near and far edge from its group edge, and the half's height."""
-    offsets, y = [], EDGE_GAP
-    for index, level in enumerate(levels):
-        if index > 0:
-            y += QUIET_SPACE if quiet(level) or quiet(levels[index - 1]) else SPACE
-        offsets.append((y, y + level_width(level)))
-        y += level_width(level)
-    return offsets, y + (QUIET_SPACE if levels and quiet(levels[-1]) else SPACE)
+    edges, far = kit.packed(levels, level_width,
+                            lambda a, b: QUIET_SPACE if quiet(a) or quiet(b) else SPACE)
+    offsets = [(EDGE_GAP + near, EDGE_GAP + end) for near, end in edges]
+    return offsets, EDGE_GAP + far + (QUIET_SPACE if levels and quiet(levels[-1]) else SPACE)
 
 
 def track_levels(edge, levels, downward):
@@ -119,20 +116,11 @@ def lane_positions():
     """x of each lane, per side channel."""
     lanes = {}
     for side, sign in (("left", -1), ("right", 1)):
-        x, previous = LANE_START, None
-        for net in LANES[side]:
-            if previous is not None:
-                x += QUIET_SPACE if net in QUIET or previous in QUIET else LANE_SPACE
-            lanes[(side, net)] = sign * (x + width(net) / 2)
-            x += width(net)
-            previous = net
+        edges, _ = kit.packed(LANES[side], width,
+                              lambda a, b: QUIET_SPACE if a in QUIET or b in QUIET else LANE_SPACE)
+        for net, (near, far) in zip(LANES[side], edges):
+            lanes[(side, net)] = sign * (LANE_START + (near + far) / 2)
     return lanes
-
-
-def via24(cell, library, x, y, size=1):
-    """Metal2 to Metal4, with a Metal3 pad, which the stack alone leaves under minimum area."""
-    kit.via(cell, library, x, y, "Metal2", "Metal4", columns=size, rows=size)
-    kit.rect(cell, "Metal3", x - 0.3 * size, y - 0.3 * size, x + 0.3 * size, y + 0.3 * size)
 
 
 def shifted(ports, dy):
@@ -235,7 +223,7 @@ def main():
             edge = sign * (SIDE_X + group_output.BOTTOM)
             kit.rect(core, "Metal2", lane, y - w / 2, edge, y + w / 2)
             size = 2 if w > 1 else 1
-            via24(core, library, lane, y, size)
+            kit.padded_via(core, library, lane, y, "Metal2", "Metal4", size, 0.6 * size)
             reach(channel_side, net, y)
 
     # Outputs crossed under the column: each side's out spine to the other side's
@@ -244,7 +232,7 @@ def main():
     outx_y = SIDE_Y + group_output.SPINE_X["outx"]
     for sign, row in ((-1, "cross_p"), (1, "cross_n")):
         x_out, x_outx, y = sign * (SIDE_X - 6.0), -sign * (SIDE_X + 1.0), ROWS[row]
-        via24(core, library, x_out, out_y)
+        kit.padded_via(core, library, x_out, out_y, "Metal2", "Metal4")
         kit.rect(core, "Metal4", x_out - 0.3, y - 0.3, x_out + 0.3, out_y + 0.3)
         kit.via(core, library, x_out, y, "Metal3", "Metal4")
         kit.rect(core, "Metal3", min(x_out, x_outx) - 0.3, y - 0.3, max(x_out, x_outx) + 0.3, y + 0.3)

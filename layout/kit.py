@@ -65,6 +65,31 @@ def via(parent, library, x, y, bottom, top, columns=1, rows=1):
     place(parent, stack, x, y)
 
 
+METALS = ["Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+
+def padded_via(parent, library, x, y, bottom, top, size=1, pad=0.6):
+    """The kit's via stack between two metals in either order, with a square pad on
+    the Metal3 and Metal4 that it passes, which the stack alone leaves under minimum area."""
+    low, high = sorted((METALS.index(bottom), METALS.index(top)))
+    via(parent, library, x, y, METALS[low], METALS[high], columns=size, rows=size)
+    for layer in METALS[low + 1:high]:
+        if layer in ("Metal3", "Metal4"):
+            rect(parent, layer, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
+def packed(items, width, gap):
+    """Near and far edge of each item laid side by side from 0, and the far edge of
+    the last; gap(before, item) is the space between two neighbours."""
+    edges, position = [], 0.0
+    for index, item in enumerate(items):
+        if index > 0:
+            position += gap(items[index - 1], item)
+        edges.append((position, position + width(item)))
+        position += width(item)
+    return edges, position
+
+
 def pin(parent, layer, name, x0, y0, x1, y1):
     """A port: the pin shape and its label on the metal's own datatypes.
 

@@ -58,21 +58,18 @@ def test_row_bound_to_named_corners_is_no_miss(tmp_path):
     assert "     - 112.75 (ff_cold_wcs)\n     - binds at tt only" in text
 
 
-def test_miss_is_written_then_fails(tmp_path):
-    folder, notes = run_folder(tmp_path, crossings="crossings_missed.md")
+@pytest.mark.parametrize("case, reported, written", [
+    ("crossings_missed.md", "Fast-range -3 dB bandwidth: 2.1 MHz at ss_cold_bcs",
+     "     - 2.1 (ss_cold_bcs)\n     - missed"),
+    ("crossings_unmeasured.md", "Fast-range -3 dB bandwidth: not measured at the crossings",
+     "     - 3.2433 (ss_hot)\n     - not measured\n     - not measured"),
+])
+def test_miss_or_unmeasured_row_is_written_then_fails(tmp_path, case, reported, written):
+    folder, notes = run_folder(tmp_path, crossings=case)
     result = crossed(folder, notes)
     assert result.returncode != 0
-    assert "Fast-range -3 dB bandwidth: 2.1 MHz at ss_cold_bcs" in result.stderr
-    assert "     - 2.1 (ss_cold_bcs)\n     - missed" in notes.read_text()
-
-
-
-def test_unmeasured_row_is_written_then_fails(tmp_path):
-    folder, notes = run_folder(tmp_path, crossings="crossings_unmeasured.md")
-    result = crossed(folder, notes)
-    assert result.returncode != 0
-    assert "Fast-range -3 dB bandwidth: not measured at the crossings" in result.stderr
-    assert "     - 3.2433 (ss_hot)\n     - not measured\n     - not measured" in notes.read_text()
+    assert reported in result.stderr
+    assert written in notes.read_text()
 
 
 @pytest.mark.parametrize("replaced, message", [

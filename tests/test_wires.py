@@ -10,6 +10,17 @@ wires = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(wires)
 
 FOLDER = CASES / "wires"
+NETLISTS = ("coopif", "coopif_core", "coopif_feedback", "coopif_bias")
+
+
+def cases(tmp_path, replaced):
+    """A folder with the case netlists, each named in replaced left out or written with its text."""
+    for name in NETLISTS:
+        if name not in replaced:
+            shutil.copy(FOLDER / f"{name}.spice", tmp_path)
+        elif replaced[name] is not None:
+            (tmp_path / f"{name}.spice").write_text(replaced[name])
+    return tmp_path
 
 
 def test_added_loads_of_a_known_layout():
@@ -31,32 +42,13 @@ def test_generated_include(tmp_path):
     assert lines[-1] == ".ends coopif_wires"
 
 
-def test_missing_block_fails(tmp_path):
-    for name in ("coopif", "coopif_core", "coopif_feedback"):
-        shutil.copy(FOLDER / f"{name}.spice", tmp_path)
-    with pytest.raises(SystemExit, match="missing"):
-        wires.added_loads(tmp_path)
-
-
-def test_netlist_without_capacitors_fails(tmp_path):
-    for name in ("coopif", "coopif_core", "coopif_feedback", "coopif_bias"):
-        shutil.copy(FOLDER / f"{name}.spice", tmp_path)
-    (tmp_path / "coopif_bias.spice").write_text(".subckt coopif_bias vdd vss\n.ends coopif_bias\n")
-    with pytest.raises(SystemExit, match="no capacitors"):
-        wires.added_loads(tmp_path)
-
-
-def test_whole_with_less_than_its_blocks_fails(tmp_path):
-    for name in ("coopif_core", "coopif_feedback", "coopif_bias"):
-        shutil.copy(FOLDER / f"{name}.spice", tmp_path)
-    (tmp_path / "coopif.spice").write_text(".subckt coopif vdd vss\nCw0 gp vss 1e-15\n.ends coopif\n")
-    with pytest.raises(SystemExit, match="less on gp"):
-        wires.added_loads(tmp_path)
-
-
-def test_garbled_capacitor_fails(tmp_path):
-    for name in ("coopif", "coopif_core", "coopif_feedback", "coopif_bias"):
-        shutil.copy(FOLDER / f"{name}.spice", tmp_path)
-    (tmp_path / "coopif_bias.spice").write_text(".subckt coopif_bias vdd vss\nCw0 iref vss 1f\n.ends coopif_bias\n")
-    with pytest.raises(SystemExit, match="unread capacitor line"):
-        wires.added_loads(tmp_path)
+@pytest.mark.parametrize("replaced, message", [
+    ({"coopif_bias": None}, "missing"),
+    ({"coopif_bias": ".subckt coopif_bias vdd vss\n.ends coopif_bias\n"}, "no capacitors"),
+    ({"coopif": ".subckt coopif vdd vss\nCw0 gp vss 1e-15\n.ends coopif\n"}, "less on gp"),
+    ({"coopif_bias": ".subckt coopif_bias vdd vss\nCw0 iref vss 1f\n.ends coopif_bias\n"},
+     "unread capacitor line"),
+])
+def test_broken_extractions_fail(tmp_path, replaced, message):
+    with pytest.raises(SystemExit, match=message):
+        wires.added_loads(cases(tmp_path, replaced))
