@@ -1,7 +1,7 @@
 # coopif: characterisation, checks and design tables
 
 CONFIGS := signoff/coopif.toml signoff/coopif_schematic.toml signoff/coopif_core.toml signoff/coopif_feedback.toml signoff/coopif_bias.toml signoff/coopif_top.toml
-BENCHES := op ac noise loop current hd3 hd3_low hd3_slow function startup rejection range agc_step model
+BENCHES := op ac noise loop current hd3 hd3_low hd3_slow function startup release rejection range range_step agc_step model
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CROSSINGS := ss_cold_hv,ss_cold_bcs,ss_hot_bcs,ff_hot_lv,ff_hot_lv_wcs,ff_cold_lv,ff_cold_wcs,sf_cold_lv,fs_cold_lv,sf_hot_hv,fs_hot_hv,sf_hot_lv,fs_hot_lv
 # rejection is left out: its rows are mismatch rows at tt

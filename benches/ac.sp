@@ -14,10 +14,7 @@ Rfast fast_s fast 1k
 Vpd pd_s 0 0
 Rpd pd_s pd 1k
 .param agcsel=0
-* agc through a gain of vdd, so that a sweep of Vagc from -0.125 to 1 passes
-* through the full-gain level (0) and ends at the low-gain level (vdd)
-Vagc agc_u 0 {agcsel}
-Eagc agc_s 0 agc_u 0 {vdd}
+Vagc agc_s 0 {vdd*agcsel}
 Ragc agc_s agc 1k
 
 Vemf emf_p emf_n dc 0 ac 1
@@ -37,21 +34,19 @@ Xwires 0 xdut.gp xdut.gn outp outn xdut.vb_out xdut.pd_h xdut.pd_l xdut.fast_h x
 .include $ROOT/benches/nodeset.inc
 
 .control
+* Supply current in each range and gain from an operating point of its own
+* A DC sweep of the agc level served before, but its first point does not
+* start from the nodesets, and in the slow range at ss_cold it reached its
+* operating point only by ngspice's transient fallback.
 save outp outn vdd#branch
 ac dec 40 10k 100Meg
 let out = v(outp) - v(outn)
 meas ac gain_fast_db find vdb(out) at=200k
 meas ac gain_if_fast_db find vdb(out) at=1.75Meg
 write ac_fast.raw out
-* Supply current in full and low gain from one sweep of the agc level, after
-* the sweep of full gain (a reset follows it): both points then come from
-* Newton's method continued from the point before, where separate operating
-* points could come one from Newton and one from ngspice's transient fallback,
-* which differ by about 4 nA at ss_hot.
-dc vagc -0.125 1 0.125
+op
 let idd = -vdd#branch
-let excess = (idd[9] - idd[1]) * 1e6
-set excess_fast = "$&excess"
+set idd_fast = "$&idd"
 
 alterparam fastsel=0
 reset
@@ -60,10 +55,9 @@ let out = v(outp) - v(outn)
 meas ac gain_slow_db find vdb(out) at=20k
 meas ac gain_if_slow_db find vdb(out) at=100k
 write ac_slow.raw out
-dc vagc -0.125 1 0.125
+op
 let idd = -vdd#branch
-let excess = (idd[9] - idd[1]) * 1e6
-set excess_slow = "$&excess"
+set idd_slow = "$&idd"
 
 * low gain, both ranges
 alterparam agcsel=1
@@ -72,12 +66,19 @@ ac dec 40 1k 10Meg
 let out = v(outp) - v(outn)
 meas ac gain_slow_low_db find vdb(out) at=20k
 write ac_slow_low.raw out
+op
+let excess = (-vdd#branch - $idd_slow) * 1e6
+set excess_slow = "$&excess"
+
 alterparam fastsel=1
 reset
 ac dec 40 10k 100Meg
 let out = v(outp) - v(outn)
 meas ac gain_fast_low_db find vdb(out) at=200k
 write ac_fast_low.raw out
+op
+let excess = (-vdd#branch - $idd_fast) * 1e6
+set excess_fast = "$&excess"
 
 * supply current of low gain above full gain, in each range
 echo "idd_fast_low_excess_ua = $excess_fast"

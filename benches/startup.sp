@@ -41,8 +41,6 @@ Shold_n outn rail let 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.05 ron=100 roff=1e12
 
 .control
-* Nets inside the core's blocks take the flat names of the extracted core.
-save outp outn xdut.xcore.xcm_vrep
 set ranges = ( fast slow )
 foreach range $ranges
   foreach case low high ramp
@@ -56,9 +54,11 @@ foreach range $ranges
       alterparam ramp=1
     end
     reset
+    * The replica is xcm_vrep in the extracted core and xcm.vrep in the schematic.
+    * save passes over the one that does not exist, and write takes what was saved.
+    save outp outn xdut.xcore.xcm_vrep xdut.xcore.xcm.vrep
     tran 10n 40u 0 50n
-    let vrep = v(xdut.xcore.xcm_vrep)
-    write startup_{$case}_{$range}.raw v(outp) v(outn) vrep
+    write startup_{$case}_{$range}.raw
     alterparam hold=0
     alterparam held=1
     alterparam ramp=0

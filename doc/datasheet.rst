@@ -116,35 +116,43 @@ asymmetry.
 
 .. begin characteristics
 
-==================================================  =====  =====  =====  ======================  =======
-Parameter                                           Min    Typ    Max    Limit                   Unit
-==================================================  =====  =====  =====  ======================  =======
-Gain from the EMF, fast range, 200 kHz              19.90  20.07  20.09  19.4 to 20.6            dB
-Gain from the EMF, fast range, 1.75 MHz             20.22  20.44  20.44  none                    dB
-Gain from the EMF, slow range, 20 kHz               19.89  20.11  20.11  19.4 to 20.6            dB
-Gain from the EMF, slow range, 100 kHz              19.27  19.64  19.77  none                    dB
--3 dB bandwidth, fast range                         3.25   4.53   6.39   2.5 to 8                MHz
--3 dB bandwidth, slow range                         320    458    645    250 to 1000             kHz
-Input-referred noise, 1 MHz, fast range             10.2   11.9   13.9   16 max                  nV/rtHz
-Input-referred noise, 100 kHz, slow range           17.5   21.6   27.2   40 max (stretch)        nV/rtHz
-HD3, 0.8 Vppd output, 500 kHz, fast range           -70.1  -67.3  -51.7  -45 max                 dBc
-HD3, 0.8 Vppd output, 20 kHz, slow range            -66.7  -60.7  -48.1  -45 max (project)       dBc
-HD3, 0.8 Vppd output, 100 kHz, slow range           -57.3  -56.2  -47.3  -45 max (project)       dBc
-Differential phase margin, fast range               75.9   83.8   91.6   55 min                  deg
-Differential phase margin, slow range               105.7  108.9  112.8  55 min                  deg
-Common-mode phase margin, fast range                62.3   75.6   88.3   45 min                  deg
-Common-mode phase margin, slow range                69.5   76.0   82.6   45 min                  deg
-Output common mode, fast range                      0.330  0.379  0.425  0.30 to 0.54 (project)  V
-Output common mode, slow range                      0.328  0.375  0.421  0.30 to 0.54 (project)  V
-Supply current, fast range, tt only                 198    198    198    240 max                 uA
-Supply current, slow range, tt only                 83     83     83     50 max (stretch)        uA
-Supply current in power-down                        0.001  0.012  0.329  1 max (project)         uA
-Start-up from power-down, worst starting state      0.8    1.3    2.1    20 max                  us
-Settling after a change to the slow range           0.00   0.00   0.00   20 max (project)        us
-Settling after a change to the fast range           0.04   0.04   0.05   20 max (project)        us
-Whole circuit, worst gain error of the ranges       0.04   0.10   0.13   0.6 max                 dB
-Model fast-range bandwidth against the transistors  0.5    4.5    7.6    10 max                  %
-==================================================  =====  =====  =====  ======================  =======
+=====================================================  =====  =====  =====  ======================  =======
+Parameter                                              Min    Typ    Max    Limit                   Unit
+=====================================================  =====  =====  =====  ======================  =======
+Gain from the EMF, fast range, 200 kHz                 19.90  20.07  20.09  19.4 to 20.6            dB
+Gain from the EMF, fast range, 1.75 MHz                20.22  20.44  20.44  none                    dB
+Gain from the EMF, slow range, 20 kHz                  19.89  20.11  20.11  19.4 to 20.6            dB
+Gain from the EMF, slow range, 100 kHz                 19.27  19.64  19.77  none                    dB
+-3 dB bandwidth, fast range                            3.25   4.53   6.39   2.5 to 8                MHz
+-3 dB bandwidth, slow range                            320    458    645    250 to 1000             kHz
+Input-referred noise, 1 MHz, fast range                10.2   11.9   13.9   16 max                  nV/rtHz
+Input-referred noise, 100 kHz, slow range              17.5   21.6   27.2   40 max (stretch)        nV/rtHz
+HD3, 0.8 Vppd output, 500 kHz, fast range              -70.1  -67.3  -51.7  -45 max                 dBc
+HD3, 0.8 Vppd output, 20 kHz, slow range               -66.7  -60.7  -48.1  -45 max (project)       dBc
+HD3, 0.8 Vppd output, 100 kHz, slow range              -57.3  -56.2  -47.3  -45 max (project)       dBc
+Differential phase margin, fast range                  75.9   83.8   91.6   55 min                  deg
+Differential phase margin, slow range                  105.7  108.9  112.8  55 min                  deg
+Common-mode phase margin, fast range                   62.2   75.6   88.3   45 min                  deg
+Common-mode phase margin, slow range                   69.5   75.9   82.5   45 min                  deg
+Output common mode, fast range                         0.330  0.379  0.425  0.30 to 0.54 (project)  V
+Output common mode, slow range                         0.328  0.375  0.421  0.30 to 0.54 (project)  V
+Supply current, fast range, tt only                    198    198    198    240 max                 uA
+Supply current, slow range, tt only                    83     83     83     50 max (stretch)        uA
+Supply current in power-down                           0.001  0.012  0.326  1 max (project)         uA
+Start-up from power-down, worst starting state         0.8    1.3    2.1    20 max                  us
+Settling after a change to the slow range              0.00   0.00   0.00   20 max (project)        us
+Settling after a change to the fast range              0.08   0.11   0.25   20 max (project)        us
+Output common mode, change to the slow range, least    0.319  0.371  0.420  0.30 min (project)      V
+Output common mode, change to the slow range, most     0.345  0.385  0.438  0.54 max (project)      V
+Output common mode, change to the fast range, least    0.323  0.373  0.419  0.30 min (project)      V
+Output common mode, change to the fast range, most     0.409  0.453  0.505  0.54 max (project)      V
+Output common mode after release, fast range, most     0.439  0.527  0.527  0.54 max (project)      V
+Output common mode after release, slow range, most     0.370  0.423  0.444  0.54 max (project)      V
+Output common mode after release, fast range, settled  0.330  0.379  0.425  0.30 min (project)      V
+Output common mode after release, slow range, settled  0.328  0.376  0.422  0.30 min (project)      V
+Whole circuit, worst gain error of the ranges          0.04   0.10   0.13   0.6 max                 dB
+Model fast-range bandwidth against the transistors     0.5    4.5    7.6    10 max                  %
+=====================================================  =====  =====  =====  ======================  =======
 
 .. end characteristics
 
@@ -206,28 +214,28 @@ Gain from the EMF, slow range, 20 kHz               7.90    8.05    8.11    7.4 
 -3 dB bandwidth, fast range                         3.26    4.46    6.19    2.5 to 8      MHz
 -3 dB bandwidth, slow range                         323     454     634     250 to 1000   kHz
 Input-referred noise, 1 MHz, fast range             43.6    50.4    58.2    64 max        nV/rtHz
-HD3, 0.8 Vppd output, 500 kHz, fast range           -70.1   -67.3   -51.2   -45 max       dBc
+HD3, 0.8 Vppd output, 500 kHz, fast range           -70.1   -67.4   -51.2   -45 max       dBc
 Differential phase margin, fast range               76.8    84.7    92.7    55 min        deg
 Differential phase margin, slow range               106.0   109.1   113.1   55 min        deg
-Common-mode phase margin, fast range                62.6    75.7    88.2    45 min        deg
-Common-mode phase margin, slow range                69.5    75.9    82.6    45 min        deg
+Common-mode phase margin, fast range                62.6    75.7    88.1    45 min        deg
+Common-mode phase margin, slow range                69.5    75.8    82.4    45 min        deg
 Output common mode, fast range                      0.330   0.379   0.425   0.30 to 0.54  V
 Output common mode, slow range                      0.328   0.375   0.421   0.30 to 0.54  V
-Supply current above full gain, fast range          -0.163  -0.013  -0.001  0 max         uA
-Supply current above full gain, slow range          -0.018  -0.002  -0.000  0 max         uA
+Supply current above full gain, fast range          -0.162  -0.013  -0.001  0 max         uA
+Supply current above full gain, slow range          -0.018  -0.001  -0.000  0 max         uA
 Gain in the function testbench, fast range          7.91    8.01    8.08    7.4 to 8.6    dB
 Step to low gain, settling to 1%, fast range        0.19    0.20    0.27    10 max        us
 Step to full gain, settling to 1%, fast range       0.01    0.02    0.04    10 max        us
-Step to low gain, settling to 1%, slow range        1.45    2.59    4.29    50 max        us
-Step to full gain, settling to 1%, slow range       0.43    0.93    2.01    50 max        us
+Step to low gain, settling to 1%, slow range        1.45    2.61    4.30    50 max        us
+Step to full gain, settling to 1%, slow range       0.43    0.94    2.01    50 max        us
 Step to low gain, differential kick, fast range     11.0    12.5    14.8    50 max        mV
 Step to full gain, differential kick, fast range    7.5     10.6    14.7    50 max        mV
 Step to low gain, differential kick, slow range     12.5    18.3    26.8    50 max        mV
 Step to full gain, differential kick, slow range    12.5    18.4    26.8    50 max        mV
 Output common mode during the steps, fast, least    0.319   0.371   0.417   0.30 min      V
-Output common mode during the steps, fast, most     0.370   0.421   0.468   0.54 max      V
+Output common mode during the steps, fast, most     0.370   0.421   0.469   0.54 max      V
 Output common mode during the steps, slow, least    0.326   0.374   0.419   0.30 min      V
-Output common mode during the steps, slow, most     0.346   0.391   0.432   0.54 max      V
+Output common mode during the steps, slow, most     0.347   0.391   0.433   0.54 max      V
 Model fast-range bandwidth against the transistors  0.1     4.5     7.6     10 max        %
 ==================================================  ======  ======  ======  ============  =======
 
@@ -244,27 +252,31 @@ same run (``signoff run signoff/coopif.toml``, extracted core).
 =====================================================  =======  =====  =====  =====  =====  ===================  ====
 Parameter                                              Samples  Min    Mean   Max    Sigma  Limit                Unit
 =====================================================  =======  =====  =====  =====  =====  ===================  ====
-Output offset, fast range                              16       -5.0   0.2    5.3    3.0    -50 to 50 (project)  mV
-Output offset, slow range                              16       -5.8   0.3    5.4    3.4    -50 to 50 (project)  mV
-HD3, 0.8 Vppd output, 500 kHz, fast range              16       -70.4  -67.3  -64.1  1.7    -45 max              dBc
-Supply rejection, fast range, 1.75 MHz                 16       60.4   68.8   77.0   5.8    40 min (project)     dB
-Supply rejection, slow range, 100 kHz                  16       67.3   75.2   82.2   4.7    40 min (project)     dB
-Common-mode rejection, fast range, 1.75 MHz            16       59.3   65.2   71.0   3.6    40 min (project)     dB
-Common-mode rejection, slow range, 100 kHz             16       59.6   68.9   103.4  10.6   40 min (project)     dB
-Output offset, low gain, fast range                    16       -5.1   0.2    5.4    3.0    -50 to 50 (project)  mV
-Output offset, low gain, slow range                    16       -5.9   0.3    5.5    3.5    -50 to 50 (project)  mV
-Supply rejection, low gain, fast range, 1.75 MHz       16       48.2   57.2   72.6   6.9    40 min (project)     dB
-Supply rejection, low gain, slow range, 100 kHz        16       55.0   62.7   69.3   4.6    40 min (project)     dB
-Common-mode rejection, low gain, fast range, 1.75 MHz  16       48.8   57.0   62.8   4.7    40 min (project)     dB
-Common-mode rejection, low gain, slow range, 100 kHz   16       48.5   59.2   75.6   8.7    40 min (project)     dB
+Output offset, fast range                              16       -4.2   0.0    7.6    2.8    -50 to 50 (project)  mV
+Output offset, slow range                              16       -3.5   0.2    5.1    2.6    -50 to 50 (project)  mV
+HD3, 0.8 Vppd output, 500 kHz, fast range              16       -69.7  -67.4  -65.0  1.5    -45 max              dBc
+Supply rejection, fast range, 1.75 MHz                 16       58.2   71.0   88.1   9.8    40 min (project)     dB
+Supply rejection, slow range, 100 kHz                  16       66.5   76.2   96.1   8.3    40 min (project)     dB
+Common-mode rejection, fast range, 1.75 MHz            16       55.6   67.8   82.9   5.9    40 min (project)     dB
+Common-mode rejection, slow range, 100 kHz             16       58.9   67.3   84.5   7.2    40 min (project)     dB
+Output offset, low gain, fast range                    16       -4.2   0.0    7.7    2.8    -50 to 50 (project)  mV
+Output offset, low gain, slow range                    16       -3.5   0.2    5.2    2.7    -50 to 50 (project)  mV
+Supply rejection, low gain, fast range, 1.75 MHz       16       45.0   60.5   80.9   12.0   40 min (project)     dB
+Supply rejection, low gain, slow range, 100 kHz        16       54.5   63.8   82.7   7.9    40 min (project)     dB
+Common-mode rejection, low gain, fast range, 1.75 MHz  16       45.3   57.9   67.3   5.4    40 min (project)     dB
+Common-mode rejection, low gain, slow range, 100 kHz   16       49.7   58.7   80.2   9.8    40 min (project)     dB
 =====================================================  =======  =====  =====  =====  =====  ===================  ====
 
 .. end mismatch
 
-The run also holds the fast-range bandwidth over 16 samples at ss_hot (3.04
+The run also holds the fast-range bandwidth over 16 samples at ss_hot (3.05
 MHz least), the output common mode over 16 samples at ss_cold and ff_hot
-(0.320 to 0.441 V), and the common-mode loop over 16 samples at ff_hot
-(58.6 deg least phase margin in the fast range, 68.5 deg in the slow range).
+(0.319 to 0.438 V), and the common-mode loop over 16 samples at ff_hot
+(58.1 deg least phase margin in the fast range, 66.0 deg in the slow range).
+Over 16 samples at ss_cold, released from power-down, the output common mode
+peaks at 0.534 V at most in the fast range and 0.453 V in the slow range,
+and the slow range released with its outputs held high settles within
+0.98 us.
 
 The core alone is held in ``signoff run signoff/coopif_core.toml``: zero
 DRC errors in the kit's KLayout deck, an LVS match, and the fast-range noise
@@ -323,14 +335,14 @@ run, is:
     + a0_fast_low=422.869
     + a0_slow=680.287
     + a0_slow_low=680.275
-    + c3_fast=0.000839692
-    + c3_fast_low=0.000827484
-    + c3_slow=0.000995951
-    + c3_slow_low=0.00099277
+    + c3_fast=0.000838746
+    + c3_fast_low=0.00082747
+    + c3_slow=0.000996147
+    + c3_slow_low=0.000992775
     + cf_fast=1.4552e-13
     + cf_slow=4.8598e-12
-    + cin_fast=2.4774e-12
-    + cin_fast_low=2.43378e-12
+    + cin_fast=2.47739e-12
+    + cin_fast_low=2.43377e-12
     + cin_slow=1.43842e-12
     + cin_slow_low=1.42332e-12
     + f1_fast=126629
@@ -339,31 +351,31 @@ run, is:
     + f1_slow_low=11603.7
     + f2_fast=1.15485e+11
     + f2_fast_low=1.10631e+08
-    + f2_slow=1.94184e+06
-    + f2_slow_low=1.82301e+06
+    + f2_slow=1.94183e+06
+    + f2_slow_low=1.823e+06
     + fz_fast=4.51457e+07
     + fz_fast_low=2.87823e+07
-    + fz_slow=9.51887e+06
-    + fz_slow_low=7.68877e+06
+    + fz_slow=9.5188e+06
+    + fz_slow_low=7.68872e+06
     + idd_fast=0.000197869
     + idd_fast_low=0.000197856
-    + idd_slow=8.34869e-05
+    + idd_slow=8.34868e-05
     + idd_slow_low=8.34853e-05
     + kf_fast=3.55167e-12
     + kf_fast_low=3.55204e-12
     + kf_slow=3.13442e-12
     + kf_slow_low=3.13443e-12
-    + rcin_fast=4331.87
-    + rcin_fast_low=3641.89
-    + rcin_slow=45474.1
-    + rcin_slow_low=37468.1
+    + rcin_fast=4331.96
+    + rcin_fast_low=3641.98
+    + rcin_slow=45474.5
+    + rcin_slow_low=37468.4
     + rf=34690.4
     + rin=2858.41
     + rpad=8826.74
     + rser=10098.8
     + sw_fast=2.56222e-17
-    + sw_fast_low=2.56102e-17
-    + sw_slow=2.84192e-16
+    + sw_fast_low=2.56101e-17
+    + sw_slow=2.84193e-16
     + sw_slow_low=2.84213e-16
     + vocm_fast=0.378743
     + vocm_fast_low=0.378738

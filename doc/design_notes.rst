@@ -993,6 +993,208 @@ Design failures
   into the fast range at ss_hot, with the input NMOS changed in between).
   The configuration then ran in 12 min.
 
+Common mode through a change of range
+-------------------------------------
+
+The review found the output common mode at 0.295 V at ff_hot on the change
+to the fast range with a tone running, under the 0.30 V that the gain steps
+hold. The range-step testbench (``benches/range_step.sp``) reproduces it:
+a 0.4 Vppd tone at 200 kHz, the change to the slow range at 12.5 us and back
+at 32.5 us, each on a zero crossing of the source, and the least and
+greatest common mode from 5 us before each change to the next change or
+the end, held to the same 0.30 to 0.54 V. Before the fix, edges moved to the
+tone's positive or negative peaks gave the same extremes within 1.2 mV at
+ff_hot. The kick is over within about 100 ns, over which a 20 kHz tone
+stands still at a level that the 200 kHz peaks already cover, so the
+testbench has no slow tone.
+
+With each group of range switches given its own ideal gate drive at ff_hot,
+the slow-range capacitor switches (XSs_p and XSs_n, 20/1 um, gate fast_l)
+alone took the common mode to 0.289 V as they turned off, from their channel
+charge on the floating input common mode. The input NMOS switches (XMsw,
+fast_h) turning on took 4 mV more. On the change to the slow range the same
+switches turning on lift the common mode by 36 mV, and the dip some 70 ns
+later comes from the tail and CMFB currents changing, not from switch charge.
+
+Fix: fast_l's inverter pulls down and up through 30 um of rhigh on minimum
+devices (XMi1n 0.15/0.13 um on XRi1n, XMi1p 0.15/0.13 um on XRi1p), so
+fast_l falls in 52 to 85 ns and rises in 76 to 114 ns over the corners
+(10 to 90%), where it took a few ns. fast_h still follows fast_l through
+its own fast inverter. On the schematic (``signoff sim signoff/coopif.toml
+range_step --corner ... --schematic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - To the fast range, before (V)
+     - To the fast range, after (V)
+     - To the slow range, before (V)
+     - To the slow range, after (V)
+   * - tt
+     - 0.352 to 0.426
+     - 0.373 to 0.447
+     - 0.368 to 0.401
+     - 0.371 to 0.385
+   * - ss_cold
+     - 0.408 to 0.468
+     - 0.419 to 0.486
+     - 0.417 to 0.438
+     - 0.420 to 0.435
+   * - ss_hot
+     - 0.380 to 0.444
+     - 0.393 to 0.461
+     - 0.390 to 0.416
+     - 0.391 to 0.405
+   * - ff_cold
+     - 0.321 to 0.402
+     - 0.350 to 0.428
+     - 0.344 to 0.384
+     - 0.353 to 0.371
+   * - ff_hot
+     - 0.292 to 0.380
+     - 0.323 to 0.404
+     - 0.314 to 0.362
+     - 0.325 to 0.346
+
+With the drawn core and feedback network and the bias block on the
+schematic, the changes keep 0.323 V (ff_hot) to 0.498 V (ss_cold); with all
+three drawn, before the fix, the change to the fast range fell to
+0.297 V at ff_hot. Over 16 samples the extremes are 0.312 V at ff_hot and
+0.508 V at ss_cold, and at the thirteen crossings 0.323 V (ff_hot_lv) and
+0.494 V (ss_cold_hv), all on the schematic. The function testbench's figures
+and the supply currents are unchanged, the gain-step testbench's move by
+under 1.3 mV and 1%, and the range testbench's settling into the fast range
+grows from 0.034 to 0.044 us to 0.075 to 0.164 us.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+- Only the fall slowed, through 100 um of rhigh as on agc_l: at ss_cold the
+  outputs latched high for 1.5 us on the change to the fast range (1.03 V).
+  fast_h rises only when fast_l reaches its inverter's threshold, below the
+  tail switch's (XSt, gate fast_l), so both tail switches conduct in between
+  and pull vtail towards vdd. A longer resistor gains little at the floor
+  and loses at the top: 10, 30, 50 and 70 um gave a least common mode of
+  0.316, 0.323, 0.324 and 0.325 V at ff_hot and a greatest of 0.480, 0.486,
+  0.501 and 0.511 V at ss_cold. A 4 um PMOS in
+  fast_h's inverter, to raise its threshold, moved neither by more than
+  1 mV and left the latch at 100 um.
+- fast_h from a buffer of its own on fast, so that the parking switch XSp
+  opens before XSt closes, latched the outputs high at ss_cold with 30 um as
+  well: the input NMOS switches then join before the tail's switched
+  fingers.
+- With the rise left fast, as agc_l's is, the change to the slow range kept
+  only 0.314 V at ff_hot. The slow rise lifts it to 0.325 V and moves the
+  change to the fast range by less than 1 mV.
+
+Operating points without the transient fallback
+------------------------------------------------
+
+The review found six runs of a sign-off whose operating point came from
+ngspice's transient fallback: the ac testbench at four ss_hot samples, the
+loop testbench at ff_cold and at one ff_hot sample, and the model
+testbench's core runs. Run again by hand, each of those decks reached the
+same operating point by Newton's method when its ``op`` stood alone. The
+failures were all at the first point of a DC sweep. That point does not start
+from the testbench's node values, and from a cold start gmin and source
+stepping failed on the feedback network's nodes (a singular matrix at
+``xfb.fp1``).
+
+- The ac testbench swept the agc level from -vdd/8 to vdd after each range's
+  full-gain sweep, to read the supply current in both gains. In the slow
+  range at ss_cold the sweep's first point needed the fallback, and so did
+  one of the 16 samples at ss_hot. It now reads each range's and each
+  gain's supply current from an ``op`` of its own after the ac sweep, which
+  starts from the node values. Both low-gain rows give the same figures as
+  the sweep did at the corners where the sweep converged (-0.84 and -0.11 nA
+  at ss_cold), and no run or sample takes the fallback.
+- The model testbench's swing sweeps ran from -65 or -260 mV to the same
+  positive value. In low gain at ss_hot the first point, with the outputs
+  driven to a clipped state, took the fallback. Each swing now runs out from
+  zero in two halves, and the cubic term is fitted over both. The model's
+  rows read as before (7.62% worst, ss_hot).
+- A second sweep moved ngspice's names for the noise plots, so the model
+  testbench takes the spectrum with ``setplot previous`` instead of a
+  numbered name.
+
+The loop testbench's earlier fallbacks came at samples whose draws moved
+with the layout, and no log of a row's run in any of the six configurations
+holds "Transient op" now (``signoff run`` of each). One run of a planted
+fault still takes the fallback: the range-switch fault's model testbench at
+ss_hot, for the fast range in low gain. With the switches' polarity swapped,
+Newton's method, gmin and source stepping all fail from the testbench's node
+values there (more iterations or steps did not help), and the model's row
+fails as the fault needs, so the fault is caught. It is on the pending list.
+
+Common mode after release from power-down
+-----------------------------------------
+
+Released from power-down with its outputs free, the amplifier's output
+common mode rises for about 1.5 us, overshoots to about 0.52 V and rings at
+5 to 6 MHz for about 1 us before it settles (fast range, every corner). We
+traced it with the internal nodes and the sink currents saved through the
+release, at tt and ff_hot on the schematic. While the outputs rise, the
+sense side of the CMFB error pair takes its whole current, so node x sits at
+vss, vtail at vdd and the tail is off. When the sense node comes within
+about 40 mV of the replica, the tail goes from nothing to 235 uA in 100 ns,
+three times its settled 81 uA. o1 jumps from 0.02 to 0.24 V while the output
+NMOS is still off, and the 13 common-mode Miller units carry that jump onto
+the outputs.
+
+Each swing after that switches the error pair fully, and the tail swings
+between 1.6 and 315 uA. At low tail current the common-mode loop has little
+margin (78.7 degrees at 81 uA, 55.7 at 28 uA and 29.1 at 7.5 uA, at tt, with
+the tail held low by an offset on the sense input), and at 7.5 uA its
+crossover is 5.9 MHz, the ringing frequency. So the ringing is the common-mode
+loop in large signal, through the low-current part of each swing. The
+recovery sinks are not its cause: with all four sink gates tied to vss the
+peak is 0.526 V at tt and the settling no sooner, and with them in place the
+high-state sinks trim the first peak (0.547 V without them).
+
+Damping it needs the CMFB's large-signal drive of the tail bounded near its
+operating level in both directions, so that recovery from the high latched
+state rests on the high-state sinks alone. That is a change of the CMFB
+currents and recovery paths with every start-up, range and loop row run
+again, and it is not made. The smaller changes tried, at tt (0.522 V before):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Outcome
+   * - 1 pF on hi and lo (slower sinks)
+     - 0.548 V, worse
+   * - A floor of 0.5, 1 or 2 uA on the tail diode
+     - 0.526, 0.507 or 0.472 V, still ringing, and Vocm 6, 11 or 21 mV lower
+   * - 0.3 pF on vtail, or 10 pF on vb_out
+     - 0.517 and 0.525 V
+   * - Tail diode doubled, with the gain from x to the tail kept
+     - 0.527 V
+   * - Tail mirror at 10:1
+     - no ringing (0.455 V), but with the offset set for tt the outputs drift
+       into the high latched state at tt, ss_cold and ss_hot, because the
+       CMFB's upward reach is halved
+   * - High-state sinks at 10/0.5 um
+     - peaks 14 to 22 mV lower, but start-up from the latched states two to
+       three times slower (4.40 against 2.09 us, ss_cold, slow range ramp)
+
+The release testbench (``benches/release.sp``) holds the peak under the
+window's 0.54 V top and the settled common mode over its 0.30 V floor in
+each range at every corner, and over 16 samples at ss_cold. Its third case
+releases the slow range with its outputs held high, the start-up case in
+which the third class-AB attempt latched, over the same samples. The peak
+keeps little margin: on the schematic 0.525 V at tt and 0.537 V in the worst
+of the 16 samples at ss_cold, and 16 samples at tt or ss_hot, which no row
+runs, reach 0.540 V.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+- The start-up testbench read the replica only by its extracted name
+  (``xdut.xcore.xcm_vrep``), so it could not run on the schematic. It now
+  saves both names and its measure code reads whichever was written.
+
 The model
 ---------
 

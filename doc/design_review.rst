@@ -8,7 +8,11 @@ added three more cases (C1 to C3). A third reading, of the circuit as built and
 of the layout plan, added R8 to R14, each checked by a run or against the
 kit's files. A fourth reading, of the plan beyond the specification against
 the circuit as built, added R15 to R19, checked against the netlists and the
-last sign-off run. Each row gives the failing case, how bad it was, what was done,
+last sign-off run. A fifth reading, of the plan's next steps (the slow range
+at its stretch current and the IF strip), added R20 to R25 by arithmetic and
+small time-step models. A sixth, of the amplifier with all three blocks
+drawn, added R26 to R29, each seen in a run of the reviewers' own
+testbenches. Each row gives the failing case, how bad it was, what was done,
 the run that covers it and where it stands now.
 
 .. list-table::
@@ -122,7 +126,8 @@ the run that covers it and where it stands now.
        from power-down. The AC testbenches start Newton from one shared set
        of node values for each range and each kind of silicon.
      - the notes of every signoff run
-     - no fallback in any run or sample
+     - see R26: the fallback came back with the drawn blocks, at the first
+       point of DC sweeps, and is gone again
    * - R10
      - Only HD3 ran mismatch samples, while the common mode, the recovery
        thresholds and the common-mode loop rest on matching.
@@ -225,3 +230,111 @@ the run that covers it and where it stands now.
      - lvs of ``signoff/coopif_top.toml``, and every row of
        ``signoff/coopif.toml`` with the include in place
      - met (LVS match of 147 devices and 10 ports)
+   * - R20
+     - The weights' own capacitance (about 25 fF on a 120 kohm side weight)
+       hands charge to the summing node each time a switch closes, so the
+       3rd and 5th mixing terms no longer cancel (HR3 43.5 dB against 45 dB).
+     - blocking
+     - Weights of about 50 kohm with short rppd units, which the same
+       time-step model puts at 56.9 dB (fast) and 55.1 dB (slow).
+     - the strip's HR3 and HR5 rows at every corner in both ranges, and the
+       planted centre-weight fault
+     - open: the IF strip is not built yet
+   * - R21
+     - The mixer's noise budget left out Rf, which alone gives 76 nV/rtHz
+       differential at 174 kohm.
+     - blocking
+     - Weights of about 50 kohm and Rf of 73 kohm, with each baseband
+       amplifier held to about 23 nV/rtHz, and an estimate with one line for
+       each source.
+     - the strip's noise row (estimate) at every corner
+     - open: the IF strip is not built yet
+   * - R22
+     - The slow-range conversion gain falls to about 18.4 dB at ss_hot,
+       from the amplifier's 19.24 dB and a baseband pole in the band.
+     - blocking
+     - The slow weight set's Rf is trimmed so that the slow-range gain
+       centres on 20 dB, with the baseband edge near 70 kHz and the test tone
+       5 kHz from the IF.
+     - the strip's conversion-gain and function rows in the slow range at
+       ss_hot and ff_hot
+     - open: the IF strip is not built yet
+   * - R23
+     - Baseband loads to vss would draw 7.5 uA of the 8 uA budgeted for both
+       baseband amplifiers in the slow range.
+     - serious
+     - The next stage's input is 2 pF a pin and 200 kohm across each pair,
+       and the baseband amplifiers are budgeted from their loads up, with
+       class-AB outputs and one replica and bias branch for both.
+     - the strip's current row at tt in both ranges; baseband start-up from
+       both rails at ss_cold
+     - open: the IF strip is not built yet
+   * - R24
+     - The fourth attempt's budget gave the CMFB 5 uA, less than the
+       quarter-current CMFB that left 2.8 degrees of common-mode margin.
+     - serious
+     - The budget starts from the third attempt's 52.6 uA less the two
+       savings (replica at a quarter, output-bias diode at 1:20), about
+       48 uA with the CMFB at 12 uA.
+     - idd_slow with pm_cm_slow and its samples at every corner
+     - open: see the fourth attempt (design notes, The output stage in the
+       slow range)
+   * - R25
+     - The strip's clocked function runs would cost about ten minutes a
+       corner on the extracted amplifier, 50 core-minutes for five corners.
+     - serious
+     - A 5 us whole-strip run at ss_cold is timed first and the strip's
+       configuration budgeted from it. Tones at different offsets share one
+       run, and the rows over mismatch drive the mixer alone.
+     - the processor time of ``.ci/run``, within 150 core-minutes
+     - open: the IF strip is not built yet
+   * - R26
+     - Six runs of the sign-off on the drawn blocks reached their operating
+       point only by ngspice's transient fallback (ac at four ss_hot
+       samples, loop at ff_cold and one ff_hot sample, the model's core
+       runs), while R9's row said there was none.
+     - serious
+     - Each came at the first point of a DC sweep, which does not start from
+       the testbench's node values. The ac testbench reads the supply
+       current from an operating point of its own for each range and gain,
+       and the model testbench sweeps its swing out from zero in two halves
+       (design notes, Operating points without the transient fallback).
+     - the logs of every run of every configuration
+     - met for every row's run of all six configurations; the planted range-
+       switch fault's model run at ss_hot still takes the fallback, on the
+       pending list
+   * - R27
+     - Released from power-down, the output common mode overshoots to about
+       0.52 V and rings at 5 to 7 MHz for about 1 us at every corner.
+     - serious
+     - The cause is the common-mode loop in large signal: the tail starts
+       from nothing, overshoots to three times its current, and every swing
+       then passes through low tail current, where the loop's margin falls
+       to 29 degrees at 7.5 uA. The recovery sinks are not the cause (peak
+       0.526 V with them disabled), so they stay as they are. Damping it
+       needs a bounded large-signal CMFB drive and is not done (design
+       notes, Common mode after release from power-down).
+     - release_vocm_max_fast and _slow, release_vocm_settled_fast and _slow
+       at every corner, and the same with release_settle_high_slow over 16
+       samples at ss_cold (``benches/release.sp``)
+     - cause found and recorded, not damped; rows met (0.527 V greatest at
+       ss_hot, 0.534 V over the samples at ss_cold)
+   * - R28
+     - The whole amplifier's noise testbench loaded the wires between the
+       blocks that its extraction already holds.
+     - minor
+     - ``signoff/coopif_top.toml`` runs ``benches/noise_top.sp``, which
+       loads no wires.
+     - noise_fast in ``signoff/coopif_top.toml``
+     - met (13.92 nV/rtHz worst, ss_hot)
+   * - R29
+     - A change to the fast range under a tone took the output common mode to
+       0.295 V at ff_hot, under the gain steps' 0.30 V floor.
+     - serious
+     - fast_l's inverter switches through 30 um of rhigh each way, so the
+       slow-range capacitor switches release their channel charge over 52
+       to 114 ns (design notes, Common mode through a change of range).
+     - range_vocm_min_to_fast, range_vocm_max_to_fast, range_vocm_min_to_slow
+       and range_vocm_max_to_slow at every corner (``benches/range_step.sp``)
+     - met (0.319 V least, ff_hot, to the slow range; 0.323 V to the fast
+       range)

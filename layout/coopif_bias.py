@@ -39,6 +39,10 @@ CHANNEL_2 = (21.1, ["o_f", "iref", "pd_h", "fast_h", "ib_zero",
 LOGIC_X = {"i1": 6.0, "i2": 7.6, "i3": 9.2, "i4": 10.8, "i5m": 12.4, "i5n": 13.6, "i6": 15.2, "i7": 16.8, "i8": 18.4}
 RISER_X = {"fast_h": 20.0, "fast_l": 20.8, "pd_h": 21.6, "pd_l": 22.4}
 IREF_X = 23.2
+# fast_l's edge resistors, upright in the free corner left of the control gates
+EDGE_Y = 17.0
+EDGE_X = {"down": 0.6, "up": 3.0}
+VSS_X = 1.6
 VSS_DROPS = (24.2, 67.9)
 VB_OUT_X = 70.0
 
@@ -116,32 +120,34 @@ def jumper(cell, library, y, xs):
     kit.rect(cell, "Metal2", min(xs) - 0.1, y - 0.1, max(xs) + 0.1, y + 0.1)
 
 
-def column(cell, library, x, width, link=True):
-    """An NMOS under a 1/0.13 um PMOS on one poly line, contacted between them left of the gate."""
-    short = width < 0.3
-    n = transistor(cell, library, "nmos", x - (0.435 if short else 0.405), Y_LN, width, 0.13)
-    p = transistor(cell, library, "pmos", x - 0.405, Y_LP, 1.0, 0.13)
+def column(cell, library, x, width, link=True, p_width=1.0, tied=True):
+    """An NMOS under a PMOS on one poly line, contacted between them left of the gate."""
+    n = transistor(cell, library, "nmos", x - (0.435 if width < 0.3 else 0.405), Y_LN, width, 0.13)
+    p = transistor(cell, library, "pmos", x - (0.435 if p_width < 0.3 else 0.405), Y_LP, p_width, 0.13)
     kit.rect(cell, "GatPoly", x - 0.065, n.top + 0.18, x + 0.065, p.bottom - 0.18)
     kit.rect(cell, "GatPoly", x - 0.455, Y_GATE - 0.15, x + 0.065, Y_GATE + 0.15)
     kit.via(cell, library, x - 0.305, Y_GATE, "GatPoly", "Metal1")
     kit.rect(cell, "Metal1", x - 0.475, Y_GATE - 0.17, x - 0.135, Y_GATE + 0.17)
     if link:
         kit.rect(cell, "Metal1", p.strips[1] - 0.08, (n.bottom + n.top) / 2, n.strips[1] + 0.08, p.bottom + 0.5)
-    strip(cell, p.strips[0], p.top - 0.1, Y_LTAP + 0.5)
+    if tied:
+        strip(cell, p.strips[0], p.top - 0.1, Y_LTAP + 0.5)
     return n, p
 
 
 def draw_logic(cell, library, c1):
     x = LOGIC_X
     n, p = {}, {}
-    for name in ("i1", "i2", "i3", "i4", "i6", "i8"):
+    left = x["i1"] - 1.2
+    for name in ("i2", "i3", "i4", "i6", "i8"):
         n[name], p[name] = column(cell, library, x[name], 0.5)
+    n["i1"], p["i1"] = column(cell, library, x["i1"], 0.15, p_width=0.15, tied=False)
     n["i5m"], p["i5m"] = column(cell, library, x["i5m"], 1.0, link=False)
     n["i5n"], p["i5n"] = column(cell, library, x["i5n"], 1.0)
     n["i7"], p["i7"] = column(cell, library, x["i7"], 0.15)
 
     # Sources on the substrate rail
-    for name in ("i1", "i2", "i3", "i4", "i5m", "i6", "i8"):
+    for name in ("i2", "i3", "i4", "i5m", "i6", "i8"):
         strip(cell, n[name].strips[0], RAIL_Y + 0.5, Y_LN + 0.1)
 
     # Inputs from the bottom edge
@@ -161,6 +167,8 @@ def draw_logic(cell, library, c1):
     kit.rect(cell, "Metal1", source - 0.145, Y_LN - 0.25, source + 0.145, Y_LN + 0.28)
     drop(cell, library, c1, "pdr", source, (n["i7"].bottom + n["i7"].top) / 2)
 
+    draw_range_edges(cell, library, c1, n["i1"], p["i1"], left)
+
     # Gate to gate in the gap between the rows
     jumper(cell, library, Y_GATE, [p["i1"].strips[1], x["i2"] - 0.305])
     jumper(cell, library, Y_GATE, [p["i3"].strips[1], x["i4"] - 0.305, x["i5m"] - 0.305])
@@ -173,11 +181,38 @@ def draw_logic(cell, library, c1):
     jumper(cell, library, Y_LP + 0.5, [p["i5m"].strips[1], p["i5n"].strips[1]])
 
     # Well, implant and vdd rail
-    left, right = x["i1"] - 1.2, x["i8"] + 0.5
+    right = x["i8"] + 0.5
     kit.place(cell, kit.device(library, "ntap1", w=f"{right - left:g}u", l="1u"), left, Y_LTAP)
     kit.rect(cell, "NWell", left - 0.24, Y_LP - 0.31, right + 0.3, Y_LTAP + 1.24)
     kit.rect(cell, "pSD", x["i1"] - 0.585, Y_LP - 0.3, x["i8"] + 0.585, Y_LP + 1.3)
     return left
+
+
+def draw_range_edges(cell, library, c1, n, p, vdd_x):
+    """The two 30 um rhigh resistors of XMi1, upright left of the control gates."""
+    resistor = kit.device(library, "rhigh", w="0.5u", l="30u", b=0)
+    bottom, top = EDGE_Y - 0.28, EDGE_Y + 30.28
+    for x in EDGE_X.values():
+        kit.place(cell, resistor, x, EDGE_Y)
+    down, up = EDGE_X["down"] + 0.25, EDGE_X["up"] + 0.25
+
+    # fast_l_down: XMi1n's source along Metal1 to the bottom of its resistor, whose top goes to vss
+    source = n.strips[0]
+    y = Y_LN - 0.15
+    kit.rect(cell, "Metal1", down - 0.15, y - 0.15, source + 0.08, y + 0.15)
+    kit.rect(cell, "Metal1", source - 0.08, y - 0.15, source + 0.08, n.top)
+    kit.rect(cell, "Metal1", down - 0.15, bottom - 0.13, down + 0.15, y)
+    kit.rect(cell, "Metal1", down - 0.23, top - 0.13, VSS_X + 0.2, top + 0.13)
+    drop(cell, library, c1, "vss", VSS_X, top)
+
+    # fast_l_up: XMi1p's source along Metal1 and over Metal2 to the bottom of the other, whose top is on vdd
+    source = p.strips[0]
+    y = (p.bottom + p.top) / 2
+    kit.rect(cell, "Metal1", up - 0.2, y - 0.15, source + 0.08, y + 0.15)
+    via12(cell, library, up, y)
+    via12(cell, library, up, bottom)
+    vertical(cell, "fast_l_up", up, bottom, y)
+    kit.rect(cell, "Metal1", up - 0.23, top - 0.13, vdd_x + 0.5, top + 0.13)
 
 
 def draw_nmos(cell, library, c2):

@@ -18,7 +18,7 @@ from .figures import (
     tone_residual,
     worst,
 )
-from .raw import read_raw
+from .raw import MissingVariableError, read_raw
 
 NOMINAL_GAIN_DB = 20.0
 HD3_TONE_HZ = 500e3
@@ -44,6 +44,13 @@ STARTUP_CASES = ("low", "high", "ramp")
 STARTUP_RANGES = ("fast", "slow")
 STARTUP_RELEASE_S = 6e-6
 STARTUP_BAND_V = 0.03
+# The replica's node in the extracted core and in the schematic; a run holds one
+REPLICA_VECTORS = ("v(xdut.xcore.xcm_vrep)", "v(xdut.xcore.xcm.vrep)")
+
+# release testbench: the end of power-down and the last stretch of each free
+# run, over which the output common mode counts as settled (s)
+RELEASE_POWER_DOWN_S = 1e-6
+RELEASE_SETTLED_S = 2e-6
 
 # rejection testbench: each range at its IF, and both at a low frequency
 REJECTION_RANGES = (("fast", 1.75e6), ("slow", 100e3))
@@ -68,6 +75,11 @@ AGC_STEP_COMMON_LEAD_S = 5e-6
 # The steady tone is fitted with its second and third harmonics, so the slow
 # range's own HD3 (up to 0.56% at its limit) is not taken for settling error.
 AGC_STEP_HARMONICS = 3
+
+# range-step testbench: each change of range under the tone, from its edge to
+# the next edge or the end (s); the common-mode window opens before the edge
+RANGE_STEP_CHANGES = (("to_slow", 12.5e-6, 32.5e-6), ("to_fast", 32.5e-6, 42.5e-6))
+RANGE_STEP_COMMON_LEAD_S = 5e-6
 
 # loop testbench: the driven nodes and the probe sources, p side first
 LOOP_NODES = ("v(outp)", "v(outn)")
@@ -96,9 +108,12 @@ def spot_noise(plot, frequency):
     return 10 ** np.interp(math.log10(frequency), np.log10(freq), np.log10(density))
 
 
+def noise_top(folder):
+    return [("noise_fast_nv", spot_noise(only_plot(folder / "noise_fast.raw", "frequency"), 1e6) * 1e9)]
+
+
 def noise(folder):
-    return [
-        ("noise_fast_nv", spot_noise(only_plot(folder / "noise_fast.raw", "frequency"), 1e6) * 1e9),
+    return noise_top(folder) + [
         ("noise_slow_nv", spot_noise(only_plot(folder / "noise_slow.raw", "frequency"), 1e5) * 1e9),
         ("noise_fast_low_nv",
          spot_noise(only_plot(folder / "noise_fast_low.raw", "frequency"), 1e6) * 1e9),
@@ -177,17 +192,44 @@ def function(folder):
     return figures
 
 
+def replica_level(plot):
+    for name in REPLICA_VECTORS:
+        if name in plot:
+            return plot[name]
+    raise MissingVariableError(f"{plot.source}: no replica level ({' or '.join(REPLICA_VECTORS)})")
+
+
+def startup_settle(plot):
+    """Time from letting the outputs go until their common mode stays near the replica's final level (s)."""
+    vocm = common(plot["v(outp)"], plot["v(outn)"])
+    target = replica_level(plot)[-1]
+    return settle_time(plot.scale, vocm, target, STARTUP_BAND_V, STARTUP_RELEASE_S)
+
+
 def startup(folder):
     figures, times = [], []
     for span in STARTUP_RANGES:
         for case in STARTUP_CASES:
-            plot = only_plot(folder / f"startup_{case}_{span}.raw", "time")
-            vocm = (plot["v(outp)"] + plot["v(outn)"]) / 2
-            target = plot["v(vrep)"][-1]
-            time = settle_time(plot.scale, vocm, target, STARTUP_BAND_V, STARTUP_RELEASE_S)
+            time = startup_settle(only_plot(folder / f"startup_{case}_{span}.raw", "time"))
             figures.append((f"settle_{case}_{span}_us", time * 1e6))
             times.append(time * 1e6)
     figures.append(("settle_us", worst(times, "max")))
+    return figures
+
+
+def release(folder):
+    figures = []
+    for span in STARTUP_RANGES:
+        plot = only_plot(folder / f"release_{span}.raw", "time")
+        level = common(plot["v(outp)"], plot["v(outn)"])
+        settled_from = plot.scale[-1] - RELEASE_SETTLED_S
+        if settled_from <= RELEASE_POWER_DOWN_S:
+            raise MeasureError(f"{plot.source}: the record ends {plot.scale[-1]:g} s, too soon "
+                               f"for {RELEASE_SETTLED_S:g} s of settled output after the release")
+        figures.append((f"vocm_max_{span}_v", worst(level[plot.scale >= RELEASE_POWER_DOWN_S], "max")))
+        figures.append((f"vocm_settled_{span}_v", worst(level[plot.scale >= settled_from], "min")))
+    held = only_plot(folder / "release_high_slow.raw", "time")
+    figures.append(("settle_high_slow_us", startup_settle(held) * 1e6))
     return figures
 
 
@@ -272,16 +314,35 @@ def agc_step(folder):
     return figures
 
 
+def range_step(folder):
+    plot = only_plot(folder / "range_step.raw", "time")
+    level = common(plot["v(outp)"], plot["v(outn)"])
+    # ngspice's last point lies a rounding error short of the stop time
+    end = RANGE_STEP_CHANGES[-1][2]
+    if plot.scale[-1] < end * (1 - 1e-6):
+        raise MeasureError(f"{plot.source}: the record ends at {plot.scale[-1]:g} s, before {end:g} s")
+
+    figures = []
+    for name, edge, end in RANGE_STEP_CHANGES:
+        window = (plot.scale >= edge - RANGE_STEP_COMMON_LEAD_S) & (plot.scale <= end)
+        figures.append((f"vocm_min_{name}_v", worst(level[window], "min")))
+        figures.append((f"vocm_max_{name}_v", worst(level[window], "max")))
+    return figures
+
+
 BENCHES = {
     "ac": ac_bench,
     "noise": noise,
+    "noise_top": noise_top,
     "loop": loop,
     "hd3": hd3,
     "hd3_low": hd3_low,
     "hd3_slow": hd3_slow,
     "function": function,
     "startup": startup,
+    "release": release,
     "rejection": rejection,
     "range": range_change,
     "agc_step": agc_step,
+    "range_step": range_step,
 }

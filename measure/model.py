@@ -124,8 +124,9 @@ def fit_core(folder, key, source, rf, capacitance, noise_band):
                                   GAIN_FIT_TOP * crossover)
     parameters.update({f"a0_{key}": a0, f"f1_{key}": f1, f"f2_{key}": f2, f"fz_{key}": fz})
 
-    swing = read_raw(folder / f"swing_{key}.raw").only("v(v-sweep)")
-    _, c3 = fit_cubic(swing["out"].real, swing["core"].real, SWING_FIT_V)
+    halves = [read_raw(folder / f"swing_{key}_{half}.raw").only("v(v-sweep)") for half in ("down", "up")]
+    _, c3 = fit_cubic(np.concatenate([half["out"].real for half in halves]),
+                      np.concatenate([half["core"].real for half in halves]), SWING_FIT_V)
     parameters[f"c3_{key}"] = c3
 
     noise = read_raw(folder / f"noise_{key}.raw").only("frequency")

@@ -2,8 +2,18 @@
 
 .subckt coopif_bias vdd vss iref fast pd agc fast_h fast_l pd_h pd_l agc_h agc_l vb_out ib_rep ib_cmt ib_zero ib_bleed
 * control inverters
-XMi1n fast_l fast vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMi1p fast_l fast vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* fast_l falls and rises through 30 um of rhigh on minimum devices, in 52 to
+* 85 ns and 76 to 114 ns over the corners. The slow-range capacitor switches
+* move their channel charge into the inputs' floating common mode on these
+* edges, and with fast edges the output common mode dipped to 0.29 V at ff_hot
+* on the change to the fast range. The edges are no slower because fast_h
+* follows fast_l: while fast_l lies between the thresholds of the two tail
+* switches, both conduct and pull vtail up, and with 100 um of rhigh the
+* outputs latched high for 1.5 us at ss_cold.
+XMi1n fast_l fast fast_l_down vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.9u pd=0.9u
+XRi1n fast_l_down vss vss rhigh w=0.5u l=30u
+XMi1p fast_l fast fast_l_up vdd sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.9u pd=0.9u
+XRi1p vdd fast_l_up vss rhigh w=0.5u l=30u
 XMi2n fast_h fast_l vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMi2p fast_h fast_l vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMi3n pd_l pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u

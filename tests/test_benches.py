@@ -58,18 +58,21 @@ def test_function_missing_record_fails(tmp_path):
 
 # Startup testbench
 
-def startup_records(path, settle_us, final=0.39, vrep=0.39):
+def settling_record(path, case, settle_us, final=0.39, vrep=0.39, stop=40e-6,
+                    replica=benches.REPLICA_VECTORS[0]):
     """Outputs that start 0.5 V from the final level and decay to 10 mV off it in settle_us."""
-    time = irregular_time(40e-6, 8000, seed=8)
-    release = benches.STARTUP_RELEASE_S
+    time = irregular_time(stop, int(stop * 2e8), seed=8)
+    tau = settle_us * 1e-6 / math.log(0.5 / 0.01)
+    start = final + (0.5 if case == "high" else -0.5)
+    decay = np.exp(-np.clip(time - benches.STARTUP_RELEASE_S, 0, None) / tau)
+    common = final + (start - final) * decay
+    write_raw(path, time, {"v(outp)": common, "v(outn)": common, replica: np.full_like(time, vrep)})
+
+
+def startup_records(path, settle_us, final=0.39, vrep=0.39):
     for span in benches.STARTUP_RANGES:
         for case in benches.STARTUP_CASES:
-            tau = settle_us[(case, span)] * 1e-6 / math.log(0.5 / 0.01)
-            start = final + (0.5 if case == "high" else -0.5)
-            decay = np.exp(-np.clip(time - release, 0, None) / tau)
-            common = final + (start - final) * decay
-            write_raw(path / f"startup_{case}_{span}.raw", time, {
-                "v(outp)": common, "v(outn)": common, "v(vrep)": np.full_like(time, vrep)})
+            settling_record(path / f"startup_{case}_{span}.raw", case, settle_us[(case, span)], final, vrep)
 
 
 def test_startup_worst_case(tmp_path):
@@ -87,6 +90,100 @@ def test_startup_outside_the_band_fails(tmp_path):
     startup_records(tmp_path, settle, final=0.45, vrep=0.39)
     with pytest.raises(MeasureError):
         benches.startup(tmp_path)
+
+
+def test_startup_reads_the_schematic_replica(tmp_path):
+    settle = {(case, span): 2.0 for case in benches.STARTUP_CASES for span in benches.STARTUP_RANGES}
+    startup_records(tmp_path, settle)
+    settling_record(tmp_path / "startup_low_fast.raw", "low", 3.0, replica="v(xdut.xcore.xcm.vrep)")
+    expected = 3.0 * math.log(0.5 / 0.03) / math.log(0.5 / 0.01)
+    assert dict(benches.startup(tmp_path))["settle_low_fast_us"] == pytest.approx(expected, rel=0.02)
+
+
+def test_startup_without_replica_fails(tmp_path):
+    settle = {(case, span): 2.0 for case in benches.STARTUP_CASES for span in benches.STARTUP_RANGES}
+    startup_records(tmp_path, settle)
+    settling_record(tmp_path / "startup_ramp_slow.raw", "ramp", 2.0, replica="v(vrep)")
+    with pytest.raises(RawFileError, match="no replica level"):
+        benches.startup(tmp_path)
+
+
+# Release testbench
+
+RELEASE_PEAK_S = 2e-6
+
+
+def release_records(path, peaks, settled_dips, final=0.38, held_settle_us=1.5):
+    """Outputs off until release, then at the final level with a bump at 2 us and a dip in the last us.
+
+    A spike during power-down and a deeper dip before the settled stretch count for neither figure.
+    """
+    for span, stop in (("fast", 8e-6), ("slow", 10e-6)):
+        dip_at = stop - 1e-6
+        time = irregular_time(stop, 4000, seed=13)
+        time = np.union1d(time, [RELEASE_PEAK_S, dip_at])
+        since = np.clip(time - benches.RELEASE_POWER_DOWN_S, 0, None)
+        level = final * (1 - np.exp(-since / 0.02e-6))
+        level += peaks[span] * np.exp(-((time - RELEASE_PEAK_S) / 0.1e-6) ** 2)
+        level -= settled_dips[span] * np.exp(-((time - dip_at) / 0.1e-6) ** 2)
+        level -= 0.1 * np.exp(-((time - (stop - 3e-6)) / 0.1e-6) ** 2)
+        level += np.where(time < 0.5e-6, 0.7, 0)
+        write_raw(path / f"release_{span}.raw", time, {"v(outp)": level + 0.01, "v(outn)": level - 0.01})
+    settling_record(path / "release_high_slow.raw", "high", held_settle_us, stop=26e-6,
+                    replica="v(xdut.xcore.xcm.vrep)")
+
+
+def test_release_peak_settled_level_and_held_start(tmp_path):
+    release_records(tmp_path, {"fast": 0.14, "slow": 0.05}, {"fast": 0.004, "slow": 0.02})
+    figures = dict(benches.release(tmp_path))
+    assert figures["vocm_max_fast_v"] == pytest.approx(0.52, abs=1e-6)
+    assert figures["vocm_max_slow_v"] == pytest.approx(0.43, abs=1e-6)
+    assert figures["vocm_settled_fast_v"] == pytest.approx(0.376, abs=1e-6)
+    assert figures["vocm_settled_slow_v"] == pytest.approx(0.36, abs=1e-6)
+    expected = 1.5 * math.log(0.5 / 0.03) / math.log(0.5 / 0.01)
+    assert figures["settle_high_slow_us"] == pytest.approx(expected, rel=0.02)
+
+
+def test_release_held_start_as_in_the_startup_bench(tmp_path):
+    release_records(tmp_path, {"fast": 0.1, "slow": 0.1}, {"fast": 0.0, "slow": 0.0}, held_settle_us=4.0)
+    settle = {(case, span): 2.0 for case in benches.STARTUP_CASES for span in benches.STARTUP_RANGES}
+    settle[("high", "slow")] = 4.0
+    startup_records(tmp_path, settle)
+    assert (dict(benches.release(tmp_path))["settle_high_slow_us"]
+            == pytest.approx(dict(benches.startup(tmp_path))["settle_high_slow_us"], rel=1e-3))
+
+
+def test_release_missing_record_fails(tmp_path):
+    release_records(tmp_path, {"fast": 0.1, "slow": 0.1}, {"fast": 0.0, "slow": 0.0})
+    (tmp_path / "release_high_slow.raw").unlink()
+    result = run_measure("bench", "release", "--dir", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "release_high_slow.raw" in result.stderr
+
+
+def test_release_truncated_record_fails(tmp_path):
+    release_records(tmp_path, {"fast": 0.1, "slow": 0.1}, {"fast": 0.0, "slow": 0.0})
+    content = (tmp_path / "release_slow.raw").read_bytes()
+    (tmp_path / "release_slow.raw").write_bytes(content[:len(content) * 2 // 3])
+    result = run_measure("bench", "release", "--dir", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "release_slow.raw" in result.stderr and "truncated" in result.stderr
+
+
+def test_release_garbled_header_fails(tmp_path):
+    release_records(tmp_path, {"fast": 0.1, "slow": 0.1}, {"fast": 0.0, "slow": 0.0})
+    content = (tmp_path / "release_fast.raw").read_bytes()
+    (tmp_path / "release_fast.raw").write_bytes(content.replace(b"No. Points:", b"No. Pints:", 1))
+    with pytest.raises(RawFileError):
+        benches.release(tmp_path)
+
+
+def test_release_record_too_short_to_settle_fails(tmp_path):
+    release_records(tmp_path, {"fast": 0.1, "slow": 0.1}, {"fast": 0.0, "slow": 0.0})
+    time = irregular_time(2.5e-6, 500, seed=14)
+    write_raw(tmp_path / "release_fast.raw", time, {"v(outp)": 0.38 + 0 * time, "v(outn)": 0.38 + 0 * time})
+    with pytest.raises(MeasureError, match="too soon"):
+        benches.release(tmp_path)
 
 
 # Rejection testbench
@@ -255,6 +352,75 @@ def test_agc_step_missing_range_fails(tmp_path):
     (tmp_path / "agc_step_slow.raw").unlink()
     with pytest.raises(RawFileError):
         benches.agc_step(tmp_path)
+
+
+
+# Range-step testbench
+
+def range_step_record(path, excursions, stop=None):
+    """A 0.4 Vppd tone on a 0.38 V common mode, with two decaying common-mode steps after each change.
+
+    excursions gives each change's two steps (V), 10 ns and 1 us after its edge. Before
+    the first change's window the common mode sits at 0.1 V, as in a start-up.
+    """
+    stop = stop or benches.RANGE_STEP_CHANGES[-1][2]
+    starts = [edge + delay for _, edge, _ in benches.RANGE_STEP_CHANGES for delay in (10e-9, 1e-6)]
+    time = irregular_time(stop, 20000, seed=13)
+    time = np.union1d(time, [start for start in starts if start < stop])
+    first_edge = benches.RANGE_STEP_CHANGES[0][1]
+    level = np.where(time < first_edge - benches.RANGE_STEP_COMMON_LEAD_S - 1e-6, 0.1, 0.38)
+    for start, step in zip(starts, itertools.chain(*excursions)):
+        since = time - start
+        level += np.where(since >= 0, step * np.exp(-np.clip(since, 0, None) / 0.1e-6), 0)
+    output = 0.2 * np.sin(2 * np.pi * benches.FAST_TONE_HZ * time)
+    write_raw(path / "range_step.raw", time,
+              {"v(outp)": level + output / 2, "v(outn)": level - output / 2})
+
+
+def test_range_step_common_mode_extremes(tmp_path):
+    range_step_record(tmp_path, ((0.05, -0.03), (-0.07, 0.09)))
+    figures = dict(benches.range_step(tmp_path))
+    assert figures["vocm_min_to_slow_v"] == pytest.approx(0.35, abs=1e-4)
+    assert figures["vocm_max_to_slow_v"] == pytest.approx(0.43, abs=1e-4)
+    assert figures["vocm_min_to_fast_v"] == pytest.approx(0.31, abs=1e-4)
+    assert figures["vocm_max_to_fast_v"] == pytest.approx(0.47, abs=1e-4)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_range_step_keeps_each_change_apart(tmp_path, swap):
+    # Unequal dips and bumps, in both orders within a change and between the changes
+    deep, shallow = (-0.06, 0.02), (0.04, -0.01)
+    if swap:
+        deep, shallow = shallow[::-1], deep[::-1]
+    range_step_record(tmp_path, (deep, shallow))
+    figures = dict(benches.range_step(tmp_path))
+    for name, steps in (("to_slow", deep), ("to_fast", shallow)):
+        assert figures[f"vocm_min_{name}_v"] == pytest.approx(0.38 + min(steps), abs=1e-4)
+        assert figures[f"vocm_max_{name}_v"] == pytest.approx(0.38 + max(steps), abs=1e-4)
+
+
+def test_range_step_missing_record_fails(tmp_path):
+    with pytest.raises(RawFileError, match="range_step.raw"):
+        benches.range_step(tmp_path)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda content: content[:len(content) * 3 // 4], "truncated"),
+    (lambda content: content.replace(b"No. Points:", b"No. Points", 1), "garbled header line"),
+])
+def test_range_step_garbled_record_fails(tmp_path, damage, message):
+    range_step_record(tmp_path, ((0.05, -0.03), (-0.07, 0.09)))
+    path = tmp_path / "range_step.raw"
+    path.write_bytes(damage(path.read_bytes()))
+    result = run_measure("bench", "range_step", "--dir", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "range_step.raw" in result.stderr and message in result.stderr
+
+
+def test_range_step_record_that_stops_early_fails(tmp_path):
+    range_step_record(tmp_path, ((0.05, -0.03), (-0.07, 0.09)), stop=36e-6)
+    with pytest.raises(MeasureError, match="ends at"):
+        benches.range_step(tmp_path)
 
 
 # HD3 testbench

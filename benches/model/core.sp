@@ -64,15 +64,22 @@ let out = v(outp) - v(outn)
 let core = v(core_p) - v(core_n)
 let input = (i(vcore_n) - i(vcore_p)) / 2
 write ac_fast.raw out core input
-dc vemf -65m 65m 2.5m
+* Each swing sweep runs out from zero in two halves. A sweep from -260 mV
+* reached its first point in low gain at ss_hot only by ngspice's transient
+* fallback.
+dc vemf 0 -65m -2.5m
 let out = v(outp) - v(outn)
 let core = v(core_p) - v(core_n)
-write swing_fast.raw out core
+write swing_fast_down.raw out core
+dc vemf 0 65m 2.5m
+let out = v(outp) - v(outn)
+let core = v(core_p) - v(core_n)
+write swing_fast_up.raw out core
 
 alterparam core_ac=1
 reset
 noise v(outp,outn) vcore_p dec 20 1k 20Meg 1
-setplot noise1
+setplot previous
 write noise_fast.raw all
 
 alterparam core_ac=0
@@ -87,15 +94,19 @@ let out = v(outp) - v(outn)
 let core = v(core_p) - v(core_n)
 let input = (i(vcore_n) - i(vcore_p)) / 2
 write ac_slow.raw out core input
-dc vemf -65m 65m 2.5m
+dc vemf 0 -65m -2.5m
 let out = v(outp) - v(outn)
 let core = v(core_p) - v(core_n)
-write swing_slow.raw out core
+write swing_slow_down.raw out core
+dc vemf 0 65m 2.5m
+let out = v(outp) - v(outn)
+let core = v(core_p) - v(core_n)
+write swing_slow_up.raw out core
 
 alterparam core_ac=1
 reset
 noise v(outp,outn) vcore_p dec 20 1k 20Meg 1
-setplot noise3
+setplot previous
 write noise_slow.raw all
 
 * low gain, both ranges
@@ -114,15 +125,19 @@ let out = v(outp) - v(outn)
 let core = v(core_p) - v(core_n)
 let input = (i(vcore_n) - i(vcore_p)) / 2
 write ac_fast_low.raw out core input
-dc vemf -260m 260m 10m
+dc vemf 0 -260m -10m
 let out = v(outp) - v(outn)
 let core = v(core_p) - v(core_n)
-write swing_fast_low.raw out core
+write swing_fast_low_down.raw out core
+dc vemf 0 260m 10m
+let out = v(outp) - v(outn)
+let core = v(core_p) - v(core_n)
+write swing_fast_low_up.raw out core
 
 alterparam core_ac=1
 reset
 noise v(outp,outn) vcore_p dec 20 1k 20Meg 1
-setplot noise5
+setplot previous
 write noise_fast_low.raw all
 
 alterparam core_ac=0
@@ -137,15 +152,19 @@ let out = v(outp) - v(outn)
 let core = v(core_p) - v(core_n)
 let input = (i(vcore_n) - i(vcore_p)) / 2
 write ac_slow_low.raw out core input
-dc vemf -260m 260m 10m
+dc vemf 0 -260m -10m
 let out = v(outp) - v(outn)
 let core = v(core_p) - v(core_n)
-write swing_slow_low.raw out core
+write swing_slow_low_down.raw out core
+dc vemf 0 260m 10m
+let out = v(outp) - v(outn)
+let core = v(core_p) - v(core_n)
+write swing_slow_low_up.raw out core
 
 alterparam core_ac=1
 reset
 noise v(outp,outn) vcore_p dec 20 1k 20Meg 1
-setplot noise7
+setplot previous
 write noise_slow_low.raw all
 .endc
 .end

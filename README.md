@@ -38,15 +38,15 @@ model's sweeps.
 | Gain from the EMF, fast range, 200 kHz | 19.4 to 20.6 dB | 19.90 to 20.09 dB | ff_hot, ss_hot |
 | Gain from the EMF, slow range, 20 kHz | 19.4 to 20.6 dB | 19.89 to 20.11 dB | ff_hot, tt |
 | Fast-range -3 dB bandwidth | 2.5 to 8 MHz | 3.25 to 6.39 MHz | ss_hot, ff_cold |
-| Fast-range bandwidth, 16 mismatch samples | 2.5 to 8 MHz | 3.06 MHz | ss_hot |
+| Fast-range bandwidth, 16 mismatch samples | 2.5 to 8 MHz | 3.05 MHz | ss_hot |
 | Slow-range -3 dB bandwidth | 250 to 1000 kHz | 320 to 645 kHz | ss_hot, ff_cold |
 | Input-referred noise, 1 MHz, fast | 16 nV/rtHz | 13.9 nV/rtHz | ss_hot |
 | Input-referred noise, 100 kHz, slow (stretch) | 40 nV/rtHz | 27.2 nV/rtHz | ss_hot |
 | Differential phase margin, fast / slow | 55 deg | 75.9 / 105.7 deg | ff_hot |
-| Common-mode phase margin, fast / slow | 45 deg | 62.3 / 69.5 deg | ff_cold, ff_hot |
-| Common-mode phase margin, 16 samples, fast / slow | 45 deg | 60.0 / 67.8 deg | ff_hot |
+| Common-mode phase margin, fast / slow | 45 deg | 62.2 / 69.5 deg | ff_cold, ff_hot |
+| Common-mode phase margin, 16 samples, fast / slow | 45 deg | 58.1 / 66.0 deg | ff_hot |
 | HD3, 0.8 Vppd, 500 kHz, fast | -45 dBc | -51.7 dBc | ff_hot |
-| HD3, 16 mismatch samples | -45 dBc | -64.1 dBc | tt |
+| HD3, 16 mismatch samples | -45 dBc | -65.0 dBc | tt |
 | Supply current, fast, tt | 240 uA | 198 uA | tt |
 | Supply current, slow, tt (stretch) | 50 uA | 83.5 uA, missed | tt |
 | Whole circuit, worst gain error | 0.6 dB | 0.13 dB | ff_hot |
@@ -57,12 +57,16 @@ The project adds rows of its own. In `signoff/coopif.toml`, on the extracted
 core: the output common mode in its 0.30 to 0.54 V window (over 16 samples
 at ss_cold and ff_hot as well), the common-mode loop gain and sign seen by the
 loop probe (over 16 samples at ff_hot as well), each start-up case in each
-range, settling after a change of range (20 us), the power-down current
-(1 uA), and over 16 samples at tt the output offset (50 mV) and the supply and
-common-mode rejection at each range's IF (40 dB). The model's own fast and
-slow bandwidths are held to the specification's windows, and HD3 at 0.8 Vppd
-in the slow range at 20 kHz and at 100 kHz (-45 dBc at every corner; -48.1 dBc
-at 20 kHz at ss_cold and -47.3 dBc at 100 kHz at ff_hot). In
+range, settling after a change of range (20 us), the output common mode
+through a change of range each way under a 0.4 Vppd tone and after release
+from power-down in each range (the same 0.30 to 0.54 V, after release over
+16 samples at ss_cold as well, with the slow range's start-up from its
+outputs held high), the power-down current (1 uA), and over 16 samples at tt the
+output offset (50 mV) and the supply and common-mode rejection at each
+range's IF (40 dB). The model's own fast and slow bandwidths are held to
+the specification's windows, and HD3 at 0.8 Vppd in the slow range at
+20 kHz and at 100 kHz (-45 dBc at every corner; -48.1 dBc at 20 kHz at
+ss_cold and -47.3 dBc at 100 kHz at ff_hot). In
 `signoff/coopif_schematic.toml`, on the schematic because they read devices
 by name: the saturation of the stack devices in both ranges and the recovery
 sinks idle at the operating point (over 16 samples at ff_hot as well). All of
@@ -107,7 +111,7 @@ gives their figures. Every one is met at every corner and over its samples.
 The slow range's common-mode rejection in low gain rests on the always-on
 input NMOS, which alone takes the input common mode in that range. Each side's
 is a stack of two 6.8/4 um devices, 13.6 times a unit's area, and the
-rejection is at least 48.5 dB over the 16 samples at tt (38.9 dB at 3.4 times
+rejection is at least 49.7 dB over the 16 samples at tt (38.9 dB at 3.4 times
 a unit's area, on the first drawn core). The supply current in low gain stays below full gain at every
 corner, but at ss_cold only by leakage currents that lie below what the
 operating point resolves (about 6 nA, design notes, Simulation time).
@@ -150,8 +154,9 @@ built yet, and CI prints it: the stretch row on the slow-range current, the
 project's aim of 52 degrees for the fast range's common-mode margin over
 mismatch at its weakest crossing (`make crossed`: 40.5 degrees at
 ff_cold_wcs, under the specification's 45 there too), the model testbench
-that stops at one crossing on its check of the feedback network, and a
-measurement that resolves the low-gain supply rows at ss_cold.
+that stops at one crossing on its check of the feedback network, a
+measurement that resolves the low-gain supply rows at ss_cold, and the IF
+strip, which is not built yet.
 
 ## Model
 
@@ -200,7 +205,9 @@ signoff/coopif_top.toml` holds it to zero DRC errors, an LVS match and the
 fast-range noise row on the fully extracted amplifier (13.92 nV/rtHz worst,
 ss_hot). The wires between the blocks that the models configuration loads
 (`benches/wires.inc`) are written by `python tools/wires.py` from the
-extractions of the four drawn configurations (`signoff extract`).
+extractions of the four drawn configurations (`signoff extract`). The whole
+amplifier's own noise testbench (`benches/noise_top.sp`) loads none, since
+its extraction already holds them.
 
 ![coopif layout](doc/coopif_layout.png)
 
