@@ -801,9 +801,11 @@ below the 200 kHz coupling corner of the output PMOS gate. The 50 kohm load
 draws up to 8.5 uA a side at ss_cold and 0.8 Vppd needs about 11 uA of peak
 current a side, so a class-A stage cannot go much under 18 uA a side. The
 slow range therefore needs a class-AB stage that works down to its lowest
-frequency. Three attempts were made, each run on the schematic in a scratch
+frequency. Four attempts were made, each run on the schematic in a scratch
 copy of the netlists (``signoff sim`` with the ac, loop, current, op,
-startup and slow-range HD3 testbenches). None landed.
+startup and slow-range HD3 testbenches, and every other testbench for the
+fourth). The first three missed a row. The fourth meets the stretch row on
+the schematic and waits to be drawn.
 
 1. A translinear class-AB control on each output, in the slow range only: a
    PMOS source of 0.5 uA into the output PMOS gate, and an NMOS and a PMOS
@@ -834,8 +836,117 @@ startup and slow-range HD3 testbenches). None landed.
    ss_cold, but the held-low and ramp cases there then ended high, and the
    fast range's start-up ended in a false state at tt.
 
-The best figure that holds every row is therefore the class-A stage with
-the scaled CMFB, 83.6 uA at tt, and the stretch row stays missed with it.
+4. The third attempt's stage with the start-up and current changes of the
+   plan, and a few of its own, run on the schematic. The slow range drew
+   48.68 uA at tt, and every row we could run on the schematic was met at
+   the five corners and over its samples, in both ranges and both gains.
+   It is not yet in the netlists, because the drawn core must change with
+   it, and the model's rows were not run.
+
+   - Control: in the slow range a PMOS source feeds each output PMOS gate,
+     an NMOS (gate vbn) and a PMOS (gate vbp) join that gate to o1, and the
+     gate's bias resistor is cut from vb_out by a transmission gate. vbn and
+     vbp sit on replica stacks in the CMFB, so no new net runs to the bias
+     block. The sources are two 2/20 um devices a side in strong inversion
+     on a diode of their own, because their current leaves through o1: as a
+     2.4/0.3 um mirror they unbalanced the slow input pair and the low-gain
+     common-mode rejection fell to 28.3 dB.
+   - Start-up: a mirror of the high-state recovery path, at four times its
+     diode, pulls vbn down, so the control's NMOS lets go of the PMOS gate
+     while the outputs are high. A 32 um MIM square on vbn holds the release
+     about 2 us, since without it one ss_cold sample swung between the
+     states for the whole run. Held high at ss_cold the slow range settled
+     in 2.39 us, and in 3.15 us in the worst of 16 samples.
+   - Output NMOS: a separate 8/0.13 um device serves the slow range. With
+     the fast range's 8/0.5 um device at class-AB current, o1 fell until the
+     input NMOS left saturation at ff_hot.
+   - Current: the replica runs at a quarter (a 2.5 um source and a 1/4 um
+     NMOS switched in; a 0.5/2 um one strayed by 11 mV with the corner), the
+     output-bias diode carries only the PMOS stack's 0.88 uA, and the CMFB
+     stays at a quarter with a 4:1 tail (half of the tail diode added in the
+     slow range). Half current with 8:1, as in the plan's budget, gave
+     38 degrees of common-mode margin at tt for 49.7 uA; a quarter with 4:1
+     gives 71 to 77 degrees, and 66 over the ff_hot samples.
+   - Compensation: two direct and two cross Miller units in the slow range,
+     behind 40 um more rppd, which lifts the slow loop gain at 300 kHz to
+     4.9 to 9.4 (2.4 at tt before). HD3 at 100 kHz at ss_cold came from the
+     stacks' current and the ratio of the control devices: -48.4 dBc there
+     and -47.7 dBc at ss_hot, the two corners pulling the ratio opposite
+     ways.
+
+   Slow-range figures of the fourth attempt on the schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+        - ff_hot
+      * - Supply current (uA)
+        - 48.68
+        - 41.79
+        - 45.74
+        - 54.46
+        - 58.61
+      * - Common-mode margin (deg)
+        - 74.7
+        - 75.9
+        - 76.6
+        - 72.6
+        - 71.0
+      * - HD3 at 20 kHz (dBc)
+        - -63.5
+        - -60.3
+        - -70.3
+        - -64.2
+        - -63.4
+      * - HD3 at 100 kHz (dBc)
+        - -49.1
+        - -48.4
+        - -47.7
+        - -51.8
+        - -52.1
+      * - Start-up, held low, held high, ramp (us)
+        - 2.86, 0.41, 2.30
+        - 5.47, 2.39, 5.97
+        - 4.18, 0.41, 4.25
+        - 2.52, 0.41, 1.40
+        - 2.52, 0.76, 0
+      * - Band edge (kHz)
+        - 761
+        - 767
+        - 629
+        - 958
+        - 874
+
+   Where the 48.68 uA goes at tt: 5.00 reference, 2.45 bias (master, bleed,
+   output-bias diode), 1.26 replica, 6.35 CMFB, 8.43 tail and its diodes,
+   and 25.18 in the output stages (two output PMOS at 11.55, the control
+   sources and the stacks). Against the plan's budget of 48 uA the output
+   stages take 8 uA more and the CMFB 6 uA less. The weak points are the
+   slow range's common-mode rejection in low gain (43.6 dB in the worst of
+   16 samples at tt, and 38.9 dB in one sample of an earlier variant with
+   other draws), the slow band edge at ff_cold (958 kHz against 1000 kHz),
+   and the fast range, whose crossovers moved by 1 to 3.5% through the new
+   series switches (78.3 against 78.7 degrees of common-mode margin at tt).
+   The planted coupling-resistor fault no longer fails the slow HD3 row,
+   since the resistor is cut in the slow range; it fails the fast HD3 row
+   instead (-29.2 dBc at ss_cold).
+
+   These figures come from ``signoff sim`` with the ac, op, loop, current,
+   startup, range, agc_step, hd3, hd3_low, hd3_slow, noise, function and
+   rejection testbenches on a copy of the models configuration whose core
+   is the schematic flattened to the extracted core's net names, with the
+   Sparse solver. The testbenches' start values name the extracted core's
+   nets, and KLU refuses start values on the schematic's resistor-chain
+   nodes, so ``--schematic`` alone cannot run them.
+
+The class-A stage with the scaled CMFB, 83.5 uA at tt, is still the one in
+the netlists and the drawn core, and the stretch row stays missed until the
+fourth attempt is drawn and holds every row on the extracted blocks.
 
 The output PMOS gate's coupling corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

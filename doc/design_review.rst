@@ -182,8 +182,9 @@ the run that covers it and where it stands now.
        output PMOS gate's coupling corner).
      - idd_slow; hd3_slow_20k and hd3_slow_100k at every corner; gain_slow,
        function and startup at every corner; fault_coupling_resistor
-     - idd_slow 83.6 uA, missed, on the pending list; slow-range HD3 met at
-       every corner (-50.0 dBc at 20 kHz, ss_cold; -48.9 dBc at 100 kHz,
+     - idd_slow 83.5 uA, missed, on the pending list (a fourth attempt at
+       48.7 uA on the schematic, see R24); slow-range HD3 met at
+       every corner (-48.1 dBc at 20 kHz, ss_cold; -47.3 dBc at 100 kHz,
        ff_hot), and the fault caught
    * - R16
      - Tapping Rf for the low gain would make the outputs drive 8.7 kohm
@@ -277,8 +278,10 @@ the run that covers it and where it stands now.
        savings (replica at a quarter, output-bias diode at 1:20), about
        48 uA with the CMFB at 12 uA.
      - idd_slow with pm_cm_slow and its samples at every corner
-     - open: see the fourth attempt (design notes, The output stage in the
-       slow range)
+     - open: the fourth attempt draws 48.7 uA at tt on the schematic with
+       every row run there met, with the CMFB at a quarter and a 4:1 tail
+       (71 to 77 degrees) instead of half; not yet drawn (design notes, The
+       output stage in the slow range)
    * - R25
      - The strip's clocked function runs would cost about ten minutes a
        corner on the extracted amplifier, 50 core-minutes for five corners.

@@ -139,10 +139,12 @@ branch currents, from the headroom testbench on the schematic at tt:
 
 The output stages now take two thirds of it. Below the coupling corner of
 the output PMOS gate they are class A, and a class A stage needs about 18 uA
-a side to drive the 50 kohm loads through 0.8 Vppd. Three attempts at a
+a side to drive the 50 kohm loads through 0.8 Vppd. Four attempts at a
 class-AB stage for the slow range are recorded in the design notes (Slow
-range at a lower current). None held every row, so the stretch row stays
-missed. The coupling corner itself now sits at about 330 kHz, on an rppd
+range at a lower current). The first three each missed a row. The fourth
+draws 48.7 uA at tt and holds every row we could run on the schematic, but
+it is not yet drawn, so the netlists keep the class-A stage and the stretch
+row stays missed. The coupling corner itself now sits at about 330 kHz, on an rppd
 bias resistor, between the slow range's 20 kHz tone, where a partly coupled
 PMOS current would lead the load current and cut off the output NMOS at
 ss_cold, and its 100 kHz tone, where the stage needs some of the PMOS's push.
@@ -155,8 +157,10 @@ project's aim of 52 degrees for the fast range's common-mode margin over
 mismatch at its weakest crossing (`make crossed`: 40.5 degrees at
 ff_cold_wcs, under the specification's 45 there too), the model testbench
 that stops at one crossing on its check of the feedback network, a
-measurement that resolves the low-gain supply rows at ss_cold, and the IF
-strip, which is not built yet.
+measurement that resolves the low-gain supply rows at ss_cold, one planted
+fault's run whose operating point still comes from ngspice's transient
+fallback, schematic runs of the models configuration, and the IF strip,
+which is not built yet.
 
 ## Model
 
