@@ -1297,7 +1297,8 @@ releases the slow range with its outputs held high, the start-up case in
 which the third class-AB attempt latched, over the same samples. The peak
 keeps little margin: on the schematic 0.525 V at tt and 0.537 V in the worst
 of the 16 samples at ss_cold, and 16 samples at tt or ss_hot, which no row
-runs, reach 0.540 V.
+runs, reach 0.5395 V. On the drawn blocks the sign-off run gives 0.527 V at
+ss_hot and 0.534 V over the samples at ss_cold.
 
 Design failures
 ~~~~~~~~~~~~~~~
