@@ -288,6 +288,14 @@ def ac_bench(folder):
     return full + low
 
 
+def common_extremes(plot, start, end, tag):
+    """Least and greatest output common mode from start to end (s), as figures named by tag."""
+    level = common(plot["v(outp)"], plot["v(outn)"])
+    window = (plot.scale >= start) & (plot.scale <= end)
+    return [(f"vocm_min_{tag}_v", worst(level[window], "min")),
+            (f"vocm_max_{tag}_v", worst(level[window], "max"))]
+
+
 def agc_step(folder):
     figures = []
     for span, tone, periods, edges in AGC_STEP_RANGES:
@@ -307,16 +315,12 @@ def agc_step(folder):
             figures.append((f"settle_{span}_{direction}_us", settle * 1e6))
             figures.append((f"kick_{span}_{direction}_mv", np.abs(residual[segment]).max() * 1e3))
 
-        level = common(plot["v(outp)"], plot["v(outn)"])
-        steady = (plot.scale >= edges[0] - AGC_STEP_COMMON_LEAD_S) & (plot.scale <= edges[-1])
-        figures.append((f"vocm_min_{span}_v", worst(level[steady], "min")))
-        figures.append((f"vocm_max_{span}_v", worst(level[steady], "max")))
+        figures += common_extremes(plot, edges[0] - AGC_STEP_COMMON_LEAD_S, edges[-1], span)
     return figures
 
 
 def range_step(folder):
     plot = only_plot(folder / "range_step.raw", "time")
-    level = common(plot["v(outp)"], plot["v(outn)"])
     # ngspice's last point lies a rounding error short of the stop time
     end = RANGE_STEP_CHANGES[-1][2]
     if plot.scale[-1] < end * (1 - 1e-6):
@@ -324,9 +328,7 @@ def range_step(folder):
 
     figures = []
     for name, edge, end in RANGE_STEP_CHANGES:
-        window = (plot.scale >= edge - RANGE_STEP_COMMON_LEAD_S) & (plot.scale <= end)
-        figures.append((f"vocm_min_{name}_v", worst(level[window], "min")))
-        figures.append((f"vocm_max_{name}_v", worst(level[window], "max")))
+        figures += common_extremes(plot, edge - RANGE_STEP_COMMON_LEAD_S, end, name)
     return figures
 
 
