@@ -116,45 +116,57 @@ asymmetry.
 
 .. begin characteristics
 
-=====================================================  =====  =====  =====  ======================  =======
-Parameter                                              Min    Typ    Max    Limit                   Unit
-=====================================================  =====  =====  =====  ======================  =======
-Gain from the EMF, fast range, 200 kHz                 19.90  20.07  20.09  19.4 to 20.6            dB
-Gain from the EMF, fast range, 1.75 MHz                20.22  20.44  20.44  none                    dB
-Gain from the EMF, slow range, 20 kHz                  19.89  20.11  20.11  19.4 to 20.6            dB
-Gain from the EMF, slow range, 100 kHz                 19.27  19.64  19.77  none                    dB
--3 dB bandwidth, fast range                            3.25   4.53   6.39   2.5 to 8                MHz
--3 dB bandwidth, slow range                            320    458    645    250 to 1000             kHz
-Input-referred noise, 1 MHz, fast range                10.2   11.9   13.9   16 max                  nV/rtHz
-Input-referred noise, 100 kHz, slow range              17.5   21.6   27.2   40 max (stretch)        nV/rtHz
-HD3, 0.8 Vppd output, 500 kHz, fast range              -70.1  -67.3  -51.7  -45 max                 dBc
-HD3, 0.8 Vppd output, 20 kHz, slow range               -66.7  -60.7  -48.1  -45 max (project)       dBc
-HD3, 0.8 Vppd output, 100 kHz, slow range              -57.3  -56.2  -47.3  -45 max (project)       dBc
-Differential phase margin, fast range                  75.9   83.8   91.6   55 min                  deg
-Differential phase margin, slow range                  105.7  108.9  112.8  55 min                  deg
-Common-mode phase margin, fast range                   62.2   75.6   88.3   45 min                  deg
-Common-mode phase margin, slow range                   69.5   75.9   82.5   45 min                  deg
-Output common mode, fast range                         0.330  0.379  0.425  0.30 to 0.54 (project)  V
-Output common mode, slow range                         0.328  0.375  0.421  0.30 to 0.54 (project)  V
-Supply current, fast range, tt only                    198    198    198    240 max                 uA
-Supply current, slow range, tt only                    83     83     83     50 max (stretch)        uA
-Supply current in power-down                           0.001  0.012  0.326  1 max (project)         uA
-Start-up from power-down, worst starting state         0.8    1.3    2.1    20 max                  us
-Settling after a change to the slow range              0.00   0.00   0.00   20 max (project)        us
-Settling after a change to the fast range              0.08   0.11   0.25   20 max (project)        us
-Output common mode, change to the slow range, least    0.319  0.371  0.420  0.30 min (project)      V
-Output common mode, change to the slow range, most     0.345  0.385  0.438  0.54 max (project)      V
-Output common mode, change to the fast range, least    0.323  0.373  0.419  0.30 min (project)      V
-Output common mode, change to the fast range, most     0.409  0.453  0.505  0.54 max (project)      V
-Output common mode after release, fast range, most     0.439  0.527  0.527  0.54 max (project)      V
-Output common mode after release, slow range, most     0.370  0.423  0.444  0.54 max (project)      V
-Output common mode after release, fast range, settled  0.330  0.379  0.425  0.30 min (project)      V
-Output common mode after release, slow range, settled  0.328  0.376  0.422  0.30 min (project)      V
-Whole circuit, worst gain error of the ranges          0.04   0.10   0.13   0.6 max                 dB
-Model fast-range bandwidth against the transistors     0.5    4.5    7.6    10 max                  %
-=====================================================  =====  =====  =====  ======================  =======
+===========================================================================  =====  =====  =====  ======================  =======
+Parameter                                                                    Min    Typ    Max    Limit                   Unit
+===========================================================================  =====  =====  =====  ======================  =======
+Gain from the EMF, fast range, 200 kHz                                       19.90  20.07  20.09  19.4 to 20.6            dB
+Gain from the EMF, fast range, 1.75 MHz                                      20.22  20.44  20.44  none                    dB
+Gain from the EMF, slow range, 20 kHz                                        19.89  20.11  20.11  19.4 to 20.6            dB
+Gain from the EMF, slow range, 100 kHz                                       19.27  19.64  19.77  none                    dB
+-3 dB bandwidth, fast range                                                  3.25   4.53   6.39   2.5 to 8                MHz
+-3 dB bandwidth, slow range                                                  320    458    645    250 to 1000             kHz
+Input-referred noise, 1 MHz, fast range                                      10.2   11.9   13.9   16 max                  nV/rtHz
+Input-referred noise, 100 kHz, slow range                                    17.5   21.6   27.2   40 max (stretch)        nV/rtHz
+HD3, 0.8 Vppd output, 500 kHz, fast range                                    -70.1  -67.3  -51.7  -45 max                 dBc
+HD3, 0.8 Vppd output, 20 kHz, slow range                                     -66.7  -60.7  -48.1  -45 max (project)       dBc
+HD3, 40 mV peak EMF (0.73 to 0.78 Vppd output), 100 kHz, slow range          -57.3  -56.2  -47.3  -45 max (project)       dBc
+Differential phase margin, fast range                                        75.9   83.8   91.6   55 min                  deg
+Differential phase margin, slow range                                        105.7  108.9  112.8  55 min                  deg
+Common-mode phase margin, fast range                                         62.2   75.6   88.3   45 min                  deg
+Common-mode phase margin, slow range                                         69.5   75.9   82.5   45 min                  deg
+Output common mode, fast range                                               0.330  0.379  0.425  0.30 to 0.54 (project)  V
+Output common mode, slow range                                               0.328  0.375  0.421  0.30 to 0.54 (project)  V
+Supply current, fast range, tt only                                          198    198    198    240 max                 uA
+Supply current, slow range, tt only                                          83     83     83     50 max (stretch)        uA
+Supply current in power-down, fast range, reference current excluded         0.001  0.012  0.326  1 max (project)         uA
+Output common mode settled, from the outputs' release, worst starting state  0.8    1.3    2.1    20 max                  us
+Settling after a change to the slow range                                    0.00   0.00   0.00   20 max (project)        us
+Settling after a change to the fast range                                    0.08   0.11   0.25   20 max (project)        us
+Output common mode, change to the slow range, least                          0.319  0.371  0.420  0.30 min (project)      V
+Output common mode, change to the slow range, most                           0.345  0.385  0.438  0.54 max (project)      V
+Output common mode, change to the fast range, least                          0.323  0.373  0.419  0.30 min (project)      V
+Output common mode, change to the fast range, most                           0.409  0.453  0.505  0.54 max (project)      V
+Output common mode after release, fast range, most                           0.439  0.527  0.527  0.54 max (project)      V
+Output common mode after release, slow range, most                           0.370  0.423  0.444  0.54 max (project)      V
+Output common mode after release, fast range, settled                        0.330  0.379  0.425  0.30 min (project)      V
+Output common mode after release, slow range, settled                        0.328  0.376  0.422  0.30 min (project)      V
+Whole circuit, worst gain error of the ranges                                0.04   0.10   0.13   0.6 max                 dB
+Model fast-range bandwidth against the transistors                           0.5    4.5    7.6    10 max                  %
+===========================================================================  =====  =====  =====  ======================  =======
 
 .. end characteristics
+
+Three of the rows cover less than a user might assume. The start-up row
+(output common mode settled) times the common mode alone, into 30 mV of the
+replica's level. In the worst of three starting states the outputs are held at a rail (low or
+high) and let go 5 us after power-down ends, or the supply ramps up over
+5 us and the time runs from the ramp's end. The differential output settles
+later (see Application notes). The slow range's HD3 at 100 kHz is driven by
+the same 40 mV peak EMF as at 20 kHz. The gain at 100 kHz is 0.2 to 0.7 dB
+below 20 dB, so the output is 0.73 to 0.78 Vppd. At a full 0.8 Vppd output
+the HD3 at 100 kHz exceeds the project's -45 dBc at ff_hot. The power-down
+current is measured in the fast range only, with the 5 uA reference taken
+off, and the slow range's power-down current is not in the table.
 
 The slow-range supply current misses its stretch target of 50 uA. The
 output stages are class A below the coupling corner of the output PMOS gate
@@ -275,8 +287,8 @@ MHz least), the output common mode over 16 samples at ss_cold and ff_hot
 (58.1 deg least phase margin in the fast range, 66.0 deg in the slow range).
 Over 16 samples at ss_cold, released from power-down, the output common mode
 peaks at 0.534 V at most in the fast range and 0.453 V in the slow range,
-and the slow range released with its outputs held high settles within
-0.98 us.
+and in the slow range released with its outputs held high the output common
+mode settles within 0.98 us of their release.
 
 The core alone is held in ``signoff run signoff/coopif_core.toml``: zero
 DRC errors in the kit's KLayout deck, an LVS match, and the fast-range noise
@@ -553,9 +565,12 @@ Application notes
 
 - The inputs must float. coopif sets its own input common mode through the
   feedback resistors, equal to the output common mode.
-- Start-up from power-down takes at most about 2 us (ss_cold). A change of
-  range needs no wait: the outputs stay within 5 mV (differential) and 30 mV
-  (common mode) of their final values, or settle within 0.1 us.
+- The start-up figure times the output common mode alone. The differential
+  gain settles several microseconds later, slowest in the slow range at
+  ss_cold, so allow for this before the output is used after power-down.
+- With no input, a change of range needs no wait: the outputs stay within
+  5 mV (differential) and 30 mV (common mode) of their final values, or
+  settle within 0.1 us.
 - The output offset changes with the range, by up to 6.8 mV over the 16
   mismatch samples at tt (op testbench, sign-off run), because nine tenths of
   each input NMOS are switched off in the slow range. A receiver that removes the offset should do so

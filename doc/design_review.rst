@@ -183,9 +183,9 @@ the run that covers it and where it stands now.
      - idd_slow; hd3_slow_20k and hd3_slow_100k at every corner; gain_slow,
        function and startup at every corner; fault_coupling_resistor
      - idd_slow 83.5 uA, missed, on the pending list (a fourth attempt at
-       48.7 uA on the schematic, see R24); slow-range HD3 met at
-       every corner (-48.1 dBc at 20 kHz, ss_cold; -47.3 dBc at 100 kHz,
-       ff_hot), and the fault caught
+       48.7 uA on the schematic, see R24); slow-range HD3 with a 40 mV
+       peak EMF met at every corner (-48.1 dBc at 20 kHz, ss_cold; -47.3 dBc
+       at 100 kHz, ff_hot), and the fault caught
    * - R16
      - Tapping Rf for the low gain would make the outputs drive 8.7 kohm
        instead of 34.8 kohm, which doubles their peak current at 0.8 Vppd and

@@ -50,27 +50,35 @@ model's sweeps.
 | Supply current, fast, tt | 240 uA | 198 uA | tt |
 | Supply current, slow, tt (stretch) | 50 uA | 83.5 uA, missed | tt |
 | Whole circuit, worst gain error | 0.6 dB | 0.13 dB | ff_hot |
-| Start-up, worst case | 20 us | 2.1 us | ss_cold |
+| Output common mode settled, from the outputs' release, worst starting state | 20 us | 2.1 us | ss_cold |
 | Model bandwidth against transistors | 10 % | 7.6 % | ss_hot |
+
+The start-up row (output common mode settled) times the common mode alone,
+from the outputs' release 5 us after power-down ends (or from the end of a 5
+us supply ramp). The differential output settles several microseconds later,
+slowest in the slow range at ss_cold.
 
 The project adds rows of its own. In `signoff/coopif.toml`, on the extracted
 core: the output common mode in its 0.30 to 0.54 V window (over 16 samples
-at ss_cold and ff_hot as well), the common-mode loop gain and sign seen by the
-loop probe (over 16 samples at ff_hot as well), each start-up case in each
-range, settling after a change of range (20 us), the output common mode
+at ss_cold and ff_hot as well), the common-mode loop gain and sign seen by
+the loop probe (over 16 samples at ff_hot as well), each start-up case in
+each range, settling after a change of range (20 us), the output common mode
 through a change of range each way under a 0.4 Vppd tone and after release
 from power-down in each range (the same 0.30 to 0.54 V, after release over
 16 samples at ss_cold as well, with the slow range's start-up from its
-outputs held high), the power-down current (1 uA), and over 16 samples at tt the
-output offset (50 mV) and the supply and common-mode rejection at each
-range's IF (40 dB). The model's own fast and slow bandwidths are held to
-the specification's windows, and HD3 at 0.8 Vppd in the slow range at
-20 kHz and at 100 kHz (-45 dBc at every corner; -48.1 dBc at 20 kHz at
-ss_cold and -47.3 dBc at 100 kHz at ff_hot). In
+outputs held high), the power-down current in the fast range (1 uA), and
+over 16 samples at tt the output offset (50 mV) and the supply and
+common-mode rejection at each range's IF (40 dB). The model's own fast and
+slow bandwidths are held to the specification's windows, and HD3 in the slow
+range with a 40 mV peak EMF at 20 kHz (0.8 Vppd output) and at 100 kHz (0.73
+to 0.78 Vppd output, since the gain there is below 20 dB), -45 dBc at every
+corner (-48.1 dBc at 20 kHz at ss_cold and -47.3 dBc at 100 kHz at ff_hot).
+At a full 0.8 Vppd output the HD3 at 100 kHz exceeds -45 dBc at ff_hot. In
 `signoff/coopif_schematic.toml`, on the schematic because they read devices
 by name: the saturation of the stack devices in both ranges and the recovery
-sinks idle at the operating point (over 16 samples at ff_hot as well). All of
-them are met at every corner.
+sinks idle at the operating point (over 16 samples at ff_hot as well).
+Every one of these rows, driven as its testbench drives it, is met at every
+corner.
 
 `signoff run signoff/coopif_core.toml` holds the drawn core alone: zero
 errors in the kit's KLayout DRC, an LVS match, and the noise row on the
