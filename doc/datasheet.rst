@@ -157,16 +157,16 @@ Model fast-range bandwidth against the transistors                           0.5
 .. end characteristics
 
 Three of the rows cover less than a user might assume. The start-up row
-(output common mode settled) times the common mode alone, into 30 mV of the
-replica's level. In the worst of three starting states the outputs are held at a rail (low or
-high) and let go 5 us after power-down ends, or the supply ramps up over
-5 us and the time runs from the ramp's end. The differential output settles
-later (see Application notes). The slow range's HD3 at 100 kHz is driven by
-the same 40 mV peak EMF as at 20 kHz. The gain at 100 kHz is 0.2 to 0.7 dB
-below 20 dB, so the output is 0.73 to 0.78 Vppd. At a full 0.8 Vppd output
-the HD3 at 100 kHz exceeds the project's -45 dBc at ff_hot. The power-down
-current is measured in the fast range only, with the 5 uA reference taken
-off, and the slow range's power-down current is not in the table.
+(output common mode settled) counts until the common mode is within 30 mV of
+the replica's level. In the worst of three starting states the outputs are
+held at a rail (low or high) and let go 5 us after power-down ends, or the
+supply ramps up over 5 us and the time runs from the ramp's end. The slow
+range's HD3 at 100 kHz is driven by the same 40 mV peak EMF as at 20 kHz.
+The gain at 100 kHz is 0.2 to 0.7 dB below 20 dB, so the output is 0.73 to
+0.78 Vppd. At a full 0.8 Vppd output the HD3 at 100 kHz exceeds the
+project's -45 dBc at ff_hot. The power-down current is measured in the fast
+range only, with the 5 uA reference taken off, and the slow range's
+power-down current is not in the table.
 
 The slow-range supply current misses its stretch target of 50 uA. The
 output stages are class A below the coupling corner of the output PMOS gate
